@@ -1,0 +1,258 @@
+"""Figures of the Dinqa benches, computed from what ngspice wrote.
+
+python3 -m dinqa.measure sweep|comparator|bitcell [FOLDER] prints `name = value`
+lines for the sign-off tool; FOLDER defaults to $SIGNOFF_DIR.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from dinqa import stimulus
+from dinqa.spicedata import SimulationDataError, read_raw, read_table
+
+LSB_PER_VDD = 32
+CODE_BITS = 5
+
+
+class MeasurementError(Exception):
+    """A figure that cannot be taken from the data."""
+
+
+# decoding
+
+def logic_level(volts, vdd):
+    if volts > 0.7 * vdd:
+        return 1
+    if volts < 0.3 * vdd:
+        return 0
+    raise MeasurementError(f"{volts:.3f} V is no logic level at {vdd:.3f} V")
+
+
+def word(levels, vdd):
+    """An unsigned word from bit voltages, most significant first."""
+    value = 0
+    for volts in levels:
+        value = value << 1 | logic_level(volts, vdd)
+    return value
+
+
+def count_from_code(code):
+    """Counts sit on even codes, so the count is half the code rounded up."""
+    if not 0 <= code < 1 << CODE_BITS:
+        raise MeasurementError(f"code {code} is out of range")
+    return (code + 1) >> 1
+
+
+def column_error_lsb(volts, count, vdd):
+    """Column voltage against count x VDD/16, in LSB = VDD/32."""
+    if vdd <= 0:
+        raise MeasurementError(f"supply {vdd} V")
+    return (volts - count * vdd / 16) / (vdd / LSB_PER_VDD)
+
+
+def worst_magnitude(values):
+    values = list(values)
+    if not values:
+        raise MeasurementError("no values to take the worst of")
+    return max(abs(value) for value in values)
+
+
+# waveforms
+
+def crossings(time, wave, level, rising=True):
+    """Interpolated times at which wave crosses level in one direction."""
+    above = wave > level
+    index = np.flatnonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def value_at(time, wave, moment):
+    if not time[0] <= moment <= time[-1]:
+        raise MeasurementError(f"{moment:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    return float(np.interp(moment, time, wave))
+
+
+def energy(time, power, start, stop):
+    """Integral of power from start to stop, by the trapezoid rule on the simulator's own points."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, power)], power[inside], [np.interp(stop, time, power)]))
+    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2))
+
+
+# sweep
+
+def sweep_figures(vectors, plan):
+    """Decoded counts, column error, energy and lowest plate voltages of a plan's evaluations."""
+    need = ["time", "v(clk)", "v(vdda)", "v(vdda_in)", "v(vddd_in)", "i(vvdda)", "i(vvddd)", "v(rst_n)", "v(xtop.cl)",
+            *(f"v({pin})" for pin in stimulus.OUTPUT_PINS)]
+    missing = [name for name in need if name not in vectors]
+    if missing:
+        raise MeasurementError(f"the run lacks {', '.join(missing)}")
+    time = vectors["time"]
+    vdd = float(np.median(vectors["v(vdda_in)"]))
+    edges = crossings(time, vectors["v(clk)"], vdd / 2)
+    if len(edges) != plan.length:
+        raise MeasurementError(f"{len(edges)} rising clock edges, the plan has {plan.length}")
+    period = float(np.median(np.diff(edges)))
+    power_vdda = -vectors["v(vdda_in)"] * vectors["i(vvdda)"]
+    power_vddd = -vectors["v(vddd_in)"] * vectors["i(vvddd)"]
+    plates = [name for name in vectors if name.endswith(".u)") or ".p" in name and name.startswith("v(xtop.xcdac.")]
+    lines = [*plates, "v(xtop.cl)", *(["v(xtop.vdac)"] if "v(xtop.vdac)" in vectors else [])]
+
+    def lowest(start, stop):
+        inside = (time >= start) & (time <= stop)
+        return min(float(np.min(vectors[name][inside])) for name in lines)
+
+    rows, errors, columns, vdda_energy, vddd_energy = [], 0, [], [], []
+    for evaluation in plan.evaluations:
+        start = edges[evaluation.edge]
+        if evaluation.aborted:
+            continue
+        done_time = edges[evaluation.edge + 7] + 0.75 * period
+        bits = lambda prefix: [value_at(time, vectors[f"v({prefix}{bit})"], done_time) for bit in reversed(range(CODE_BITS))]
+        code, count = word(bits("code"), vdd), word(bits("count"), vdd)
+        done = logic_level(value_at(time, vectors["v(done)"], done_time), vdd)
+        wrong = count != evaluation.count or count != count_from_code(code) or not done
+        errors += wrong
+        sample = edges[evaluation.edge + 2] - 0.02 * period
+        column = value_at(time, vectors["v(xtop.cl)"], sample)
+        columns.append(column_error_lsb(column, evaluation.count, value_at(time, vectors["v(vdda)"], sample)))
+        stop = edges[evaluation.edge + stimulus.CYCLES_PER_EVALUATION]
+        vdda_energy.append(energy(time, power_vdda, start, stop))
+        vddd_energy.append(energy(time, power_vddd, start, stop))
+        rows.append((evaluation.count, code, count, done, column, columns[-1], vdda_energy[-1] + vddd_energy[-1], wrong))
+
+    figures = {
+        "count_errors": errors,
+        "column_error_lsb": worst_magnitude(columns),
+        "energy_pj": (np.mean(vdda_energy) + np.mean(vddd_energy)) * 1e12,
+        "energy_vdda_pj": np.mean(vdda_energy) * 1e12,
+        "energy_vddd_pj": np.mean(vddd_energy) * 1e12,
+        "lowest_plate_v": lowest(edges[plan.evaluations[0].edge], time[-1]),
+    }
+    falls = crossings(time, vectors["v(rst_n)"], vdd / 2, rising=False)
+    aborted = [evaluation for evaluation in plan.evaluations if evaluation.aborted]
+    if aborted:
+        after = falls[falls > edges[aborted[0].edge]]
+        if not len(after):
+            raise MeasurementError("RST_N never falls during the evaluation that it should cut")
+        figures["lowest_plate_rst_n_v"] = lowest(after[0], after[0] + 2 * period)
+    return figures, rows
+
+
+def sweep_table(rows):
+    lines = ["count  code  decoded  done  column V  error LSB  energy pJ"]
+    for count, code, decoded, done, column, error, joules, wrong in rows:
+        mark = "  wrong" if wrong else ""
+        lines.append(f"{count:5d}  {code:4d}  {decoded:7d}  {done:4d}  {column:8.4f}  {error:9.3f}  {joules * 1e12:9.3f}{mark}")
+    return lines
+
+
+# comparator
+
+def decisions(time, vinp, vinn, clkc, dec):
+    """(input difference at each firing, decision read when that evaluation ends)."""
+    low, high = float(np.min(clkc)), float(np.max(clkc))
+    if high - low < 0.5:
+        raise MeasurementError("CLKC never swings")
+    middle = (low + high) / 2
+    fires, ends = crossings(time, clkc, middle), crossings(time, clkc, middle, rising=False)
+    taken = []
+    for fire in fires:
+        later = ends[ends > fire]
+        if len(later):
+            taken.append((value_at(time, vinp, fire) - value_at(time, vinn, fire),
+                          logic_level(value_at(time, dec, later[0]), high)))
+    if len(taken) < 4:
+        raise MeasurementError(f"only {len(taken)} decisions in the run")
+    return taken
+
+
+def offset_volts(taken, allowed_misses=2):
+    """The input difference where decisions turn from 0 to 1, at the split that leaves fewest misses."""
+    taken = sorted(taken)
+    if len({decision for _, decision in taken}) < 2:
+        raise MeasurementError("the decision never changes across the ramp, so the offset lies outside it")
+    ones_below = np.concatenate(([0], np.cumsum([decision for _, decision in taken])))
+    zeros_above = np.concatenate((np.cumsum([1 - decision for _, decision in taken][::-1])[::-1], [0]))
+    misses = ones_below + zeros_above
+    split = int(np.argmin(misses))
+    if misses[split] > allowed_misses or split in (0, len(taken)):
+        raise MeasurementError(f"decisions do not follow the input ({int(misses[split])} misses at the best split)")
+    return (taken[split - 1][0] + taken[split][0]) / 2
+
+
+# bitcell
+
+def noise_margin(force, a_qb, b_q):
+    """Hold noise margin of a butterfly: the side of the largest square in its smaller lobe.
+
+    Curve A is QB against a forced Q, curve B is Q against a forced QB. On each line of slope one
+    (QB = Q + c) a square's diagonal joins the two curves, and its side is half their spread in Q + QB.
+    """
+    if len(force) < 10 or np.any(np.diff(force) <= 0):
+        raise MeasurementError("the forced voltage is no rising sweep")
+    c_a, t_a = a_qb - force, a_qb + force
+    c_b, t_b = force - b_q, force + b_q
+    order_a, order_b = np.argsort(c_a), np.argsort(c_b)
+    low, high = max(c_a.min(), c_b.min()), min(c_a.max(), c_b.max())
+    if high <= low:
+        raise MeasurementError("the two transfer curves do not overlap")
+    grid = np.linspace(low, high, 2001)
+    spread = np.interp(grid, c_a[order_a], t_a[order_a]) - np.interp(grid, c_b[order_b], t_b[order_b])
+    swing = float(force[-1] - force[0])
+    ends_meet = abs(spread[0]) < 0.05 * swing and abs(spread[-1]) < 0.05 * swing
+    if not ends_meet:
+        return 0.0
+    return min(max(float(np.max(spread)), 0.0), max(float(-np.min(spread)), 0.0)) / 2
+
+
+# command line
+
+def _folder(argument):
+    folder = argument or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("no run folder: give one or set SIGNOFF_DIR")
+    return Path(folder)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dinqa.measure")
+    parser.add_argument("bench", choices=["sweep", "writes", "comparator", "bitcell"])
+    parser.add_argument("folder", nargs="?")
+    arguments = parser.parse_args(argv)
+    try:
+        folder = _folder(arguments.folder)
+        if arguments.bench == "sweep":
+            figures, rows = sweep_figures(read_raw(folder / "sweep.raw"), stimulus.sweep_plan())
+            print("\n".join(sweep_table(rows)))
+        elif arguments.bench == "writes":
+            counts, rows = sweep_figures(read_raw(folder / "writes.raw"), stimulus.writes_plan())
+            print("\n".join(sweep_table(rows)))
+            figures = {"readback_errors": counts["count_errors"]}
+        elif arguments.bench == "comparator":
+            table = read_table(folder / "comparator.dat", ["time", "v(inp)", "v(inn)", "v(clkc)", "v(dec)"])
+            taken = decisions(table["time"], table["v(inp)"], table["v(inn)"], table["v(clkc)"], table["v(dec)"])
+            figures = {"offset_mv": offset_volts(taken) * 1e3}
+        else:
+            table = read_table(folder / "bitcell.dat", ["v(a_qb)", "v(b_q)"])
+            force = next(iter(table.values()))
+            figures = {"snm_mv": noise_margin(force, table["v(a_qb)"], table["v(b_q)"]) * 1e3}
+    except (MeasurementError, SimulationDataError) as error:
+        print(f"dinqa.measure {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

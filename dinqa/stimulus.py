@@ -1,0 +1,243 @@
+"""Clock-cycle plans for dinqa_top and the ngspice decks that play them.
+
+Rising clock edge k lies at (k + 0.5) T. The inputs sampled at edge k change
+0.1 T after edge k - 1, as if launched by the user's own flip-flops.
+"""
+
+import argparse
+import sys
+from dataclasses import dataclass, field
+
+ROWS = 16
+CYCLES_PER_EVALUATION = 8
+SWEEP_WORDS = (0xA5C3, 0xFFFF)
+LAUNCH = 0.4          # inputs for edge k change at (k - LAUNCH) T
+EDGE_TIME = "0.2n"
+SOURCE_OHMS = 200
+OUTPUT_LOAD = "5f"
+
+INPUT_PINS = ["rst_n", "start", *(f"x{bit}" for bit in reversed(range(ROWS))), "we",
+              *(f"waddr{bit}" for bit in reversed(range(4))), "wd"]
+OUTPUT_PINS = [*(f"code{bit}" for bit in reversed(range(5))), *(f"count{bit}" for bit in reversed(range(5))), "done", "busy"]
+
+
+def popcount(word):
+    return bin(word).count("1")
+
+
+def activations(weights, count):
+    """An activation word with exactly count products of one: the lowest count set weights,
+    plus every row whose weight is zero, so inactive products are exercised too."""
+    rows = [row for row in range(ROWS) if weights >> row & 1]
+    if not 0 <= count <= len(rows):
+        raise ValueError(f"count {count} is not reachable with weights 0x{weights:04X}")
+    word = sum(1 << row for row in rows[:count])
+    return word | (~weights & 0xFFFF)
+
+
+@dataclass
+class Evaluation:
+    edge: int              # the rising edge at which START is taken
+    weights: int
+    x: int
+    aborted: bool = False
+
+    @property
+    def count(self):
+        return popcount(self.weights & self.x)
+
+
+@dataclass
+class Plan:
+    """Input levels for each rising edge, and the evaluations that they start."""
+    cycles: list = field(default_factory=list)
+    evaluations: list = field(default_factory=list)
+    weights: int = 0
+    rst_n_moved: dict = field(default_factory=dict)    # edge: RST_N launch time in periods
+
+    def _cycle(self, **levels):
+        base = dict(self.cycles[-1]) if self.cycles else {pin: 0 for pin in INPUT_PINS} | {"rst_n": 1}
+        base.update(start=0, we=0)
+        base.update(levels)
+        self.cycles.append(base)
+
+    def reset(self, cycles=2):
+        for _ in range(cycles):
+            self._cycle(rst_n=0)
+        self._cycle(rst_n=1)
+
+    def idle(self, cycles=1):
+        for _ in range(cycles):
+            self._cycle()
+
+    def write(self, row, bit):
+        self._cycle(we=1, wd=bit, **{f"waddr{index}": row >> index & 1 for index in range(4)})
+        self.weights = self.weights & ~(1 << row) | bit << row
+
+    def write_word(self, word, rows=range(ROWS)):
+        for row in rows:
+            self.write(row, word >> row & 1)
+
+    def evaluate(self, x):
+        self.evaluations.append(Evaluation(len(self.cycles), self.weights, x))
+        self._cycle(start=1, **{f"x{row}": x >> row & 1 for row in range(ROWS)})
+        self.idle(CYCLES_PER_EVALUATION - 1)
+
+    def evaluate_and_reset(self, x, after_cycles=4.25, hold_cycles=2):
+        """An evaluation cut short by RST_N, asserted after_cycles periods past its START edge."""
+        start = len(self.cycles)
+        self.evaluations.append(Evaluation(start, self.weights, x, aborted=True))
+        self._cycle(start=1, **{f"x{row}": x >> row & 1 for row in range(ROWS)})
+        self.idle(int(after_cycles))
+        self.rst_n_moved[len(self.cycles)] = start + 0.5 + after_cycles
+        for _ in range(hold_cycles):
+            self._cycle(rst_n=0)
+        self.idle(2)
+
+    @property
+    def rst_n_fall(self):
+        """The mid-cycle RST_N assertion, in clock periods, or None."""
+        return next(iter(self.rst_n_moved.values()), None)
+
+    @property
+    def length(self):
+        return len(self.cycles) + 1
+
+
+def sweep_plan():
+    """Counts 0 to 8 on the first word and 9 to 16 on the second, then a count of 15 cut by RST_N."""
+    plan = Plan()
+    plan.reset()
+    plan.write_word(SWEEP_WORDS[0])
+    plan.idle()
+    for count in range(0, 9):
+        plan.evaluate(activations(SWEEP_WORDS[0], count))
+    # only the rows that change are written for the second word
+    changed = [row for row in range(ROWS) if (SWEEP_WORDS[0] ^ SWEEP_WORDS[1]) >> row & 1]
+    plan.write_word(SWEEP_WORDS[1], changed)
+    for count in range(9, ROWS + 1):
+        plan.evaluate(activations(SWEEP_WORDS[1], count))
+    plan.evaluate_and_reset(activations(SWEEP_WORDS[1], 15))
+    return plan
+
+
+def writes_plan():
+    """Back-to-back complementary writes to adjacent rows, then each row read alone with a one-hot activation."""
+    plan = Plan()
+    plan.reset()
+    plan.write_word(0x5555)
+    plan.write_word(0xAAAA)
+    plan.idle()
+    for row in range(ROWS):
+        plan.evaluate(1 << row)
+    return plan
+
+
+def mac_plan(weights, x):
+    plan = Plan()
+    plan.reset()
+    plan.write_word(weights)
+    plan.idle()
+    plan.evaluate(x)
+    plan.idle()
+    return plan
+
+
+def _pwl(levels, pin, moved=None):
+    """PWL source of one input from its level at each edge; moved maps an edge to its own launch time."""
+    moved = moved or {}
+    points = [("0", levels[0])]
+    for edge in range(1, len(levels)):
+        if levels[edge] != levels[edge - 1]:
+            launch = moved.get(edge, edge - LAUNCH)
+            points.append((f"{{{launch:g}*tclk}}", levels[edge - 1]))
+            points.append((f"{{{launch:g}*tclk+tedge}}", levels[edge]))
+    words = [f"{time} {'{vdd}' if level else '0'}" for time, level in points]
+    lines, line = [], f"v{pin} {pin}_in 0 pwl("
+    for word in words:
+        if len(line) > 90:
+            lines.append(line)
+            line = "+"
+        line += ("" if line.endswith("(") else " ") + word
+    lines.append(line + ")")
+    return lines
+
+
+def probes():
+    plates = [f"v(xtop.xcolumn.xrow{row}.u)" for row in range(ROWS)]
+    dac = [f"v(xtop.xcdac.p{bit})" for bit in range(5)]
+    return ["v(clk)", "v(vdda)", "v(vddd)", "v(vdda_in)", "v(vddd_in)", "i(vvdda)", "i(vvddd)", "v(rst_n)",
+            "v(xtop.cl)", "v(xtop.vdac)", *(f"v({pin})" for pin in OUTPUT_PINS), *plates, *dac]
+
+
+LEVELS = ("../spice/dinqa_column.spice", "../spice/dinqa_top.spice")
+
+
+def deck(plan, title, raw_name, step="0.5n", includes=LEVELS):
+    levels = {pin: [cycle[pin] for cycle in plan.cycles] for pin in INPUT_PINS}
+    lines = [
+        title,
+        "* written by python3 -m dinqa.stimulus; edit the plan there, not this file",
+        ".param fclk_mhz=50",
+        ".param tclk={1/(fclk_mhz*1e6)}",
+        f".param tedge={EDGE_TIME}",
+        f".param rsource={SOURCE_OHMS}",
+        *(f".include {path}" for path in includes),
+        "",
+        "* supplies",
+        "vvdda vdda_in 0 {vdd}",
+        "rvdda vdda_in vdda 0.5",
+        "vvddd vddd_in 0 {vdd}",
+        "rvddd vddd_in vddd 0.5",
+        "",
+        "* clock, rising edge k at (k + 0.5) T",
+        "vclk clk_in 0 pulse(0 {vdd} {0.5*tclk-0.5*tedge} {tedge} {tedge} {0.5*tclk-tedge} {tclk})",
+        "rclk clk_in clk {rsource}",
+        "",
+        "* inputs",
+    ]
+    for pin in INPUT_PINS:
+        lines += _pwl(levels[pin], pin, plan.rst_n_moved if pin == "rst_n" else None)
+        lines.append(f"r{pin} {pin}_in {pin} {{rsource}}")
+    ports = " ".join(["vdda", "vddd", "0", "clk", *INPUT_PINS, *OUTPUT_PINS])
+    lines += [
+        "",
+        "* device under test",
+        f"xtop {ports} dinqa_top",
+        *(f"c{pin} {pin} 0 {OUTPUT_LOAD}" for pin in OUTPUT_PINS),
+        "",
+        ".save " + " ".join(probes()[:12]),
+        *(".save " + " ".join(probes()[start:start + 8]) for start in range(12, len(probes()), 8)),
+        "* KLU halves the time of this mostly digital netlist",
+        ".options klu",
+        f".tran {step} {{{plan.length}*tclk}}",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        "run",
+        f"write {raw_name}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+PLANS = {
+    "sweep": (sweep_plan, "Dinqa sweep: counts 0 to 16 through dinqa_top"),
+    "writes": (writes_plan, "Dinqa writes: complementary writes read back one row at a time"),
+}
+
+
+def bench_deck(name):
+    plan, title = PLANS[name]
+    return deck(plan(), title, f"{name}.raw")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dinqa.stimulus")
+    parser.add_argument("plan", choices=sorted(PLANS))
+    sys.stdout.write(bench_deck(parser.parse_args(argv).plan))
+
+
+if __name__ == "__main__":
+    main()

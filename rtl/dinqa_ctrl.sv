@@ -1,0 +1,239 @@
+`timescale 1ns / 1ps
+
+module dinqa_ctrl (
+  input  logic        CLK,
+  input  logic        RST_N,
+  input  logic        START,
+  input  logic [15:0] X,
+  input  logic        WE,
+  input  logic [3:0]  WADDR,
+  input  logic        WD,
+  input  logic        DEC,
+  output logic [15:0] WL,
+  output logic [15:0] XB,
+  output logic        BL,
+  output logic        BLB,
+  output logic        PRE,
+  output logic        PREB,
+  output logic [4:0]  D,
+  output logic        RSTD,
+  output logic        RSTDB,
+  output logic        CONN,
+  output logic        CONNB,
+  output logic        CLKC,
+  output logic [4:0]  CODE,
+  output logic [4:0]  COUNT,
+  output logic        DONE,
+  output logic        BUSY
+);
+
+  // gray-coded states
+  localparam logic [2:0] STATE_RESET   = 3'b000;
+  localparam logic [2:0] STATE_COMPUTE = 3'b001;
+  localparam logic [2:0] STATE_BIT4    = 3'b011;
+  localparam logic [2:0] STATE_BIT3    = 3'b010;
+  localparam logic [2:0] STATE_BIT2    = 3'b110;
+  localparam logic [2:0] STATE_BIT1    = 3'b111;
+  localparam logic [2:0] STATE_BIT0    = 3'b101;
+  localparam logic [2:0] STATE_DONE    = 3'b100;
+
+  logic [2:0] state;
+  logic [2:0] state_next;
+  logic       in_reset;
+  logic       in_done;
+  logic [4:0] trial;
+  logic [4:0] reached;
+
+  // sequencer, the only register clocked in every cycle
+  always_comb
+    case (state)
+      STATE_DONE:    state_next = START ? STATE_RESET : STATE_DONE;
+      STATE_RESET:   state_next = STATE_COMPUTE;
+      STATE_COMPUTE: state_next = STATE_BIT4;
+      STATE_BIT4:    state_next = STATE_BIT3;
+      STATE_BIT3:    state_next = STATE_BIT2;
+      STATE_BIT2:    state_next = STATE_BIT1;
+      STATE_BIT1:    state_next = STATE_BIT0;
+      default:       state_next = STATE_DONE;
+    endcase
+
+  always_ff @(posedge CLK or negedge RST_N)
+    if (!RST_N)
+      state <= STATE_DONE;
+    else
+      state <= state_next;
+
+  // state decodes
+  assign in_reset = state == STATE_RESET;
+  assign in_done  = state == STATE_DONE;
+  assign BUSY     = !in_done;
+
+  assign trial[4] = state == STATE_BIT4;
+  assign trial[3] = state == STATE_BIT3;
+  assign trial[2] = state == STATE_BIT2;
+  assign trial[1] = state == STATE_BIT1;
+  assign trial[0] = state == STATE_BIT0;
+
+  // bit k is reached from BITk through DONE
+  assign reached[4] = state[2] | state[1];
+  assign reached[3] = state[2] | (state[1] & !state[0]);
+  assign reached[2] = state[2];
+  assign reached[1] = state[2] & (state[0] | !state[1]);
+  assign reached[0] = state[2] & !state[1];
+
+  // activation
+  // The latch holds through DONE, so a low activation in DONE means that no
+  // evaluation has ended since RST_N. DONE and the parked precharge use this.
+  // The plates are released at the DONE edge, not at RESET: the X latches are
+  // open in the low half before START, and held plates would follow them.
+  logic activation_latch;
+  logic activation;
+  logic [15:0] x_latch;
+
+  always_latch
+    if (!RST_N)
+      activation_latch = 1'b0;
+    else if (!CLK && !in_done)
+      activation_latch = !in_reset;
+
+  assign activation = activation_latch && !in_reset && !in_done;
+
+  always_latch
+    if (!RST_N)
+      x_latch = '0;
+    else if (!CLK && in_done && START)
+      x_latch = X;
+
+  assign XB = ~(x_latch & {16{activation}});
+
+  // successive approximation
+  logic [4:0] sar;
+  logic [5:0] rounded;
+
+  for (genvar k = 0; k < 5; k++) begin : bits
+    logic open;
+    assign open = !CLK && trial[k];
+
+    always_latch
+      if (!RST_N)
+        sar[k] = 1'b0;
+      else if (open)
+        sar[k] = DEC;
+  end
+
+  dinqa_ctrl_dac dac (
+    .reached (reached),
+    .trial   (trial),
+    .sar     (sar),
+    .level   (D)
+  );
+
+  assign CODE    = sar;
+  assign rounded = {1'b0, sar} + 6'd1;
+  assign COUNT   = rounded[5:1];
+  assign DONE    = in_done && activation_latch;
+
+  // comparator
+  assign CONN  = state[1] | (state[2] & state[0]);
+  assign CONNB = !CONN;
+  assign CLKC  = CONN && !CLK;
+
+  // clock gate for the write port and the parked flag
+  logic write_q;
+  logic parked;
+  logic gate_enable;
+  logic gate_open;
+  logic gated_clock;
+
+  assign gate_enable = (WE && !BUSY) || write_q
+                    || (in_done && !activation_latch && !parked) || (in_reset && parked);
+
+  always_latch
+    if (!CLK)
+      gate_open = gate_enable;
+
+  assign gated_clock = CLK && gate_open;
+
+  // precharge
+  // Parked is held clear while RST_N is low, so that every output is known
+  // without a clock, and is set at the first rising edge after RST_N rises.
+  // It falls at the end of the next RESET.
+  always_ff @(posedge gated_clock or negedge RST_N)
+    if (!RST_N)
+      parked <= 1'b0;
+    else
+      parked <= in_done && !activation_latch;
+
+  assign PRE   = (in_reset && !CLK) || parked;
+  assign PREB  = !PRE;
+  assign RSTD  = PRE;
+  assign RSTDB = !PRE;
+
+  // write port
+  logic [3:0] address_q;
+  logic       data_q;
+  logic       word_enable;
+  logic       bit_line;
+
+  always_ff @(posedge gated_clock or negedge RST_N)
+    if (!RST_N) begin
+      write_q   <= 1'b0;
+      address_q <= '0;
+      data_q    <= 1'b0;
+    end else begin
+      write_q   <= WE && !BUSY;
+      address_q <= WADDR;
+      data_q    <= WD;
+    end
+
+  assign word_enable = write_q && !CLK;
+
+  dinqa_ctrl_rows rows (
+    .enable  (word_enable),
+    .address (address_q),
+    .lines   (WL)
+  );
+
+  always_latch
+    if (!RST_N)
+      bit_line = 1'b0;
+    else if (!CLK && write_q)
+      bit_line = data_q;
+
+  assign BL  = bit_line;
+  assign BLB = !bit_line;
+
+endmodule
+
+// DAC bit drivers
+// Kept as its own module so that abc maps each bit to one AND-OR cell. Each
+// input term holds steady while one state bit moves, whereas abc's minimal
+// cover of the flattened logic glitches D at the step after a kept bit.
+(* keep_hierarchy *)
+module dinqa_ctrl_dac (
+  input  logic [4:0] reached,
+  input  logic [4:0] trial,
+  input  logic [4:0] sar,
+  output logic [4:0] level
+);
+
+  assign level = reached & (trial | sar);
+
+endmodule
+
+// word line decoder
+// Kept apart so that CLK reaches the decoder through the one gate of
+// word_enable. Folded into the predecoders, it would toggle four cells in
+// every cycle.
+(* keep_hierarchy *)
+module dinqa_ctrl_rows (
+  input  logic        enable,
+  input  logic [3:0]  address,
+  output logic [15:0] lines
+);
+
+  for (genvar row = 0; row < 16; row++) begin : rows
+    assign lines[row] = enable && address == row;
+  end
+
+endmodule
