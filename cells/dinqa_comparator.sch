@@ -268,20 +268,20 @@ C {sky130_fd_pr/nfet_01v8.sym} 4000 0 0 0 {name=MIDN1 L=0.15 W=0.42 nf=1 mult=1 
 C {lab_pin.sym} 3980 0 0 0 {name=l169 lab=SET}
 C {lab_pin.sym} 4020 -30 0 1 {name=l170 lab=IDLE}
 C {lab_pin.sym} 4020 0 0 1 {name=l171 lab=VSS}
-C {lab_pin.sym} 4020 30 0 1 {name=l172 lab=VSS}
-T {minimum} 4110 -20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4020 30 0 1 {name=l172 lab=IDLEN1}
+T {minimum, with MIDN3: set and not clr} 4110 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 160 0 0 {name=MIDN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3980 160 0 0 {name=l173 lab=CLR}
 C {lab_pin.sym} 4020 130 0 1 {name=l174 lab=IDLE}
 C {lab_pin.sym} 4020 160 0 1 {name=l175 lab=VSS}
-C {lab_pin.sym} 4020 190 0 1 {name=l176 lab=VSS}
-T {minimum} 4110 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4020 190 0 1 {name=l176 lab=IDLEN2}
+T {minimum, with MIDN4: clr and not set} 4110 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 320 0 0 {name=MIDP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3980 320 0 0 {name=l177 lab=SET}
 C {lab_pin.sym} 4020 290 0 1 {name=l178 lab=VDDA}
 C {lab_pin.sym} 4020 320 0 1 {name=l179 lab=VDDA}
 C {lab_pin.sym} 4020 350 0 1 {name=l180 lab=IDLEA}
-T {minimum, two stacks in swapped order load set and clr alike} 4110 300 0 0 0.2 0.2 {}
+T {minimum; idle is xnor(set, clr), so a common-mode sag of both latch nodes keeps the tails on} 4110 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 480 0 0 {name=MIDP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3980 480 0 0 {name=l181 lab=CLR}
 C {lab_pin.sym} 4020 450 0 1 {name=l182 lab=IDLEA}
@@ -289,17 +289,29 @@ C {lab_pin.sym} 4020 480 0 1 {name=l183 lab=VDDA}
 C {lab_pin.sym} 4020 510 0 1 {name=l184 lab=IDLE}
 T {minimum} 4110 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 640 0 0 {name=MIDP3 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3980 640 0 0 {name=l185 lab=CLR}
+C {lab_pin.sym} 3980 640 0 0 {name=l185 lab=CLRB}
 C {lab_pin.sym} 4020 610 0 1 {name=l186 lab=VDDA}
 C {lab_pin.sym} 4020 640 0 1 {name=l187 lab=VDDA}
-C {lab_pin.sym} 4020 670 0 1 {name=l188 lab=IDLEB}
+C {lab_pin.sym} 4020 670 0 1 {name=l188 lab=IDLEA}
 T {minimum} 4110 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 800 0 0 {name=MIDP4 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3980 800 0 0 {name=l189 lab=SET}
-C {lab_pin.sym} 4020 770 0 1 {name=l190 lab=IDLEB}
+C {lab_pin.sym} 3980 800 0 0 {name=l189 lab=SETB}
+C {lab_pin.sym} 4020 770 0 1 {name=l190 lab=IDLEA}
 C {lab_pin.sym} 4020 800 0 1 {name=l191 lab=VDDA}
 C {lab_pin.sym} 4020 830 0 1 {name=l192 lab=IDLE}
 T {minimum} 4110 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 960 0 0 {name=MIDN3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3980 960 0 0 {name=l361 lab=CLRB}
+C {lab_pin.sym} 4020 930 0 1 {name=l362 lab=IDLEN1}
+C {lab_pin.sym} 4020 960 0 1 {name=l363 lab=VSS}
+C {lab_pin.sym} 4020 990 0 1 {name=l364 lab=VSS}
+T {minimum} 4110 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 1120 0 0 {name=MIDN4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3980 1120 0 0 {name=l365 lab=SETB}
+C {lab_pin.sym} 4020 1090 0 1 {name=l366 lab=IDLEN2}
+C {lab_pin.sym} 4020 1120 0 1 {name=l367 lab=VSS}
+C {lab_pin.sym} 4020 1150 0 1 {name=l368 lab=VSS}
+T {minimum} 4110 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4500 0 0 0 {name=MSRN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4480 0 0 0 {name=l193 lab=DECB}
 C {lab_pin.sym} 4520 -30 0 1 {name=l194 lab=DEC}

@@ -25,6 +25,10 @@ SUPPLY_RANGE = (1.62, 1.98)
 TEMPERATURE_RANGE = (-40, 125)
 LEAVES = ("dinqa_bitcell", "dinqa_precharge", "dinqa_rowdriver", "dinqa_cdac", "dinqa_comparator")
 
+# The kit's standard cells give sizes in units of its .option scale, which ngspice applies
+# in HSPICE compatibility mode; the sign-off runs start ngspice the same way.
+STARTUP = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
+
 
 class UsageError(Exception):
     pass
@@ -94,8 +98,11 @@ def simulate(plan, name, corner, vdd, temp, passives, folder):
               *(f".include {path}" for path in build_files())]
     (folder / f"{name}.sp").write_text("\n".join([title, *header, rest]))
     (folder / f"{name}.raw").unlink(missing_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(STARTUP) + "\n")
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder)}
     with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              env=environment)
     text = (folder / f"{name}.log").read_text(errors="replace")
     trouble = [line for line in text.splitlines() if re.match(r"\s*(Error|.*[Ff]atal)", line)]
     if done.returncode or trouble:

@@ -1,0 +1,80 @@
+Design notes
+============
+
+Failures met while building the first cut, each with its cause and fix. Figures come from
+schematic simulations in ngspice with the kit's models, at the corner named.
+
+Plates followed the activations in idle
+---------------------------------------
+The activation latches are open in the low half of the cycle before START. With the plates
+held through DONE and idle, XB followed a new X half a cycle before RESET, so plates switched
+on VDDA for nothing and CL moved while the lines floated. The plates are now released at the
+rising edge of DONE. CODE and COUNT are held in the SAR latches, so nothing that the user reads
+changes. RESET then only closes the precharge pair.
+
+Precharge after RST_N
+---------------------
+The parked flag that keeps PRE and RSTD closed in idle is cleared while RST_N is low and set at
+the first rising edge after RST_N rises. Every output is then known without a clock. Under a
+long reset the lines float at about 0 V until release. If RST_N falls just before a rising edge,
+PRE can close before the plates have finished their slow release; the sweep's RST_N case falls
+in the middle of a cycle and does not cover that timing.
+
+Synthesis glitched the DAC drivers
+----------------------------------
+abc's cover of the flattened logic glitched D3 and D1 low when a kept bit met the next state.
+The DAC drivers, D = reached and (trial or sar), and the word-line decoder are each mapped in a
+module of their own and flattened afterwards. Every latch gate ends in a NOR with CLK as a
+direct input, so no latch opens while CLK is high. read_slang folded the latch resets into the
+enables, so the script reads the RTL with read_verilog.
+
+Gated long PMOS in the slow drivers
+-----------------------------------
+A single long PMOS gated by the input kicked XB to -0.39 V through its gate overlap, and in the
+DAC's first inverter it drove the inner node to 2.5 V and -0.83 V and delayed the bit-4 rise by
+about 2 ns. The slow pull-up is now a short PMOS switch at VDDA in series with a long PMOS whose
+gate is tied to VSS.
+
+A slow XB edge alone did not hold the inactive plate
+----------------------------------------------------
+At count 15 the active plates fall at the NOR's switching point, not along the XB ramp. With an
+XB-gated pull-down of 0.84 um and a 5 ns XB edge, the held plate still fell to -0.40 V at ff,
+125 C. The hold resistance sets the dip, so the XB-gated NMOS is 4 um and the QB-gated one 2 um.
+The held plate then stays at -0.16 V in a column bench at ff, and at -0.13 V in the sweep at tt.
+
+Comparator stopped its tails on a common-mode sag
+-------------------------------------------------
+The comparator switches its tails off once a decision is made, to save energy. The first cut
+took the decision from NOR(SET, CLR). At an even code the inputs are equal, both latch nodes
+sagged together to about 0.77 V, SET and CLR both asserted, and the tails stopped before the
+latch had regenerated. DEC then hung at a middle level for several nanoseconds, and in the tt
+sweep two SAR latches lost a kept bit during such a decision (counts 5 and 12 decoded as 2 and
+6). The decision is now XNOR(SET, CLR), built from SET, CLR and their buffered complements, so
+the tails run until one side alone has fallen. With exactly equal inputs at tt every one of 81
+decisions reached a rail before the end of its evaluation.
+
+Comparator offset at 31/32 of the supply
+----------------------------------------
+With the common mode near VDD the N pair enters triode before the latch regenerates, and the
+latch NMOS mismatch reaches the input almost unscaled. Widening the latch NMOS from 1 um to 8 um
+brought the sigma at 31/32 from 8.6 mV to 5.8 mV over 20 seeds at tt, against the
+specification's 5 mV. The row stays open.
+
+Comparator bench needs a tight tolerance
+----------------------------------------
+With ngspice's default reltol and a 0.2 ns to 1 ns step, decisions within a millivolt of the
+offset flipped 11 to 19 times on one ramp. The comparator bench sets reltol=1e-4.
+
+DAC energy above its budget line
+--------------------------------
+Up-switching from a grounded top plate, with a rejected bit falling at the next rising edge,
+costs 0.634 x 32 Cu x VDD^2 with ideal switches, 4.20 pJ at tt. The DAC draws 4.31 pJ per
+conversion against the 3.5 pJ line of the energy budget. Only a different switching order
+recovers that line.
+
+Simulation time of the sweep
+----------------------------
+The logic is 1285 of the circuit's transistors. Expanding the kit's device subcircuits takes
+about 37 s before the transient starts, and the transient runs at about 104 CPU seconds per
+simulated microsecond at tt with KLU and a 0.5 ns step. Tightening reltol to 1e-4, or the step
+to 0.1 ns, each doubled the time.

@@ -1,0 +1,76 @@
+# Dinqa
+
+Dinqa is a 16-row charge-domain compute-in-memory column for SKY130. It stores sixteen binary
+weights in 6T bitcells, takes sixteen binary activations, and returns their exact dot-product
+count, 0 to 16, through a 5-bit successive-approximation read-out at a 50 MHz clock, from 1.62 V
+to 1.98 V and -40 C to 125 C.
+
+Each row drives the bottom plates of two MIM units on a shared column line (CL) when its weight
+and its activation are both one, so CL settles to n x VDD x 2 Cu / (32 Cu + Cp). A replica DAC
+line of 32 identical units, a StrongARM comparator and a SAR in the control logic digitise CL in
+steps of VDD/32. Counts sit on even codes, COUNT = (CODE + 1) >> 1, and the whole chain is
+ratiometric to VDD, so any total error under VDD/32 still decodes correctly.
+
+```
+  CLK RST_N START X[15:0] WE WADDR[3:0] WD
+              |
+  +-----------v-----------------------------+   CODE[4:0] COUNT[4:0]
+  |  dinqa_ctrl: sequencer, SAR latches,    |---------------------->
+  |  X latches, write port (VDDD)           |   DONE BUSY
+  +---+------------+----------+--------+----+
+      | WL, XB,    | PRE,     | D[4:0], | CONN, CLKC   ^ DEC
+      | BL, BLB    | PREB     | RSTD    |              |
+  +---v------------v---+  +---v-------+ |  +-----------+------+
+  |  dinqa_column      |  | dinqa_cdac| +->| dinqa_comparator |
+  |  16 row drivers,   |  | 32 units, |    | input switches,  |
+  |  16 bitcells,      |  | slow-fall |    | StrongARM, SR    |
+  |  precharge pair    |  | drivers   |    | latch            |
+  +---------+----------+  +-----+-----+    +--+----------+----+
+            | CL                | VDAC        ^ INP      ^ INN
+            +-------------------|-------------+          |
+                                +------------------------+
+```
+
+RESULTS_PLACEHOLDER
+
+## Setting up and running
+
+On a fresh machine, from a clone of this repository:
+
+| purpose | command |
+|---|---|
+| main job: install, build and run one evaluation | `bash .ci/setup && make mac` |
+| tests: install, build, unit tests and the whole sign-off | `bash .ci/run` |
+
+`.ci/setup` installs make from Debian and numpy and pytest from PyPI, and checks for the tools
+that come with the machine image: ngspice 45, xschem, Yosys, the SKY130 kit under `$PDK_ROOT`,
+and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+
+## Make targets
+
+| target | what it does |
+|---|---|
+| `make` | netlists the xschem leaves into `build/xschem/`, synthesises `dinqa_ctrl` with Yosys to sky130_fd_sc_hd and writes its SPICE netlist of kit cells to `build/dinqa_ctrl.spice` |
+| `make mac W=0xA5C3 X=0x0FF0 CORNER=tt VDD=1.8 T=27` | writes the weights through the bit lines, runs one evaluation in ngspice, and prints the true count, the code, the decoded count and the column voltage |
+| `make sweep CORNER=ff` | runs counts 0 to 16 once each and prints a table with the column error and energy |
+| `make test` | builds everything, runs the unit tests and `signoff run signoff/dinqa.toml`, and prints `signoff/pending` |
+| `make decks` | writes the generated benches `benches/sweep.sp` and `benches/writes.sp` from `dinqa/stimulus.py` |
+| `make budget`, `make model`, `make column`, `make datasheet` | not built yet; they stop with exit status 2 |
+
+CORNER is one of tt, ss, ff, sf and fs. VDD and T default to the corner's own values and must
+lie within 1.62 V to 1.98 V and -40 C to 125 C. A bad W or X, an unknown corner, or an
+out-of-range VDD or T stops with exit status 2 before anything is simulated.
+
+## Layout of the repository
+
+| folder | content |
+|---|---|
+| `cells/` | xschem leaf schematics: dinqa_bitcell, dinqa_precharge, dinqa_rowdriver, dinqa_cdac, dinqa_comparator |
+| `spice/` | hand-written levels above them: dinqa_column and dinqa_top |
+| `rtl/` | dinqa_ctrl in SystemVerilog and its self-checking testbench |
+| `synth/` | the Yosys script |
+| `benches/` | ngspice decks run by signoff: sweep, writes (generated), comparator, bitcell |
+| `dinqa/` | Python: stimulus plans and deck writer, measurements, the SPICE writer for the logic, and `make mac` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review table and the design notes |
