@@ -126,8 +126,9 @@ cbusy busy 0 5f
 .save v(done) v(busy) v(xtop.xcolumn.xrow0.u) v(xtop.xcolumn.xrow1.u) v(xtop.xcolumn.xrow2.u) v(xtop.xcolumn.xrow3.u) v(xtop.xcolumn.xrow4.u) v(xtop.xcolumn.xrow5.u)
 .save v(xtop.xcolumn.xrow6.u) v(xtop.xcolumn.xrow7.u) v(xtop.xcolumn.xrow8.u) v(xtop.xcolumn.xrow9.u) v(xtop.xcolumn.xrow10.u) v(xtop.xcolumn.xrow11.u) v(xtop.xcolumn.xrow12.u) v(xtop.xcolumn.xrow13.u)
 .save v(xtop.xcolumn.xrow14.u) v(xtop.xcolumn.xrow15.u) v(xtop.xcdac.p0) v(xtop.xcdac.p1) v(xtop.xcdac.p2) v(xtop.xcdac.p3) v(xtop.xcdac.p4)
-* KLU halves the time of this mostly digital netlist
-.options klu
+* KLU halves the time of this mostly digital netlist. Gear integration: with the
+* trapezoidal rule, coarse steps through a comparator decision rang and flipped closed latches.
+.options klu method=gear
 .tran 0.5n {174*tclk}
 .control
 set num_threads=1
