@@ -78,3 +78,15 @@ The logic is 1285 of the circuit's transistors. Expanding the kit's device subci
 about 37 s before the transient starts, and the transient runs at about 104 CPU seconds per
 simulated microsecond at tt with KLU and a 0.5 ns step. Tightening reltol to 1e-4, or the step
 to 0.1 ns, each doubled the time.
+
+Trapezoidal integration rang at the logic edges
+-----------------------------------------------
+With ngspice's default trapezoidal integration the transient rang from one time point to the
+next after the fast edges of the standard cells. The transient benches use Gear integration
+(method=gear), which damps that ringing and costs about 15 % more time.
+
+Standard cells need HSPICE compatibility mode
+---------------------------------------------
+The kit's standard-cell netlists give device sizes in units of their .option scale, which
+ngspice only applies in HSPICE compatibility mode. make mac writes the same start-up file as
+the sign-off runs (ngbehavior=hsa, one thread), so both simulate the same logic.
