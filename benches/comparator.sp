@@ -1,8 +1,9 @@
 dinqa comparator offset against a slow differential ramp
 
 .param vdd=1.8 level=0.5
-.param span=40m
-.param tfirst=30n tlast=1650n
+* a differential ramp of +-40 mV, eight times the 5 mV sigma limit, at 0.5 mV a decision
+.param span=80m
+.param tfirst=30n tlast=3250n
 .param vcm={level*vdd}
 
 vsupply vdda 0 {vdd}
@@ -41,7 +42,7 @@ cdec dec 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 1650n
+tran 1n 3250n
 wrdata comparator.dat v(inp) v(inn) v(clkc) v(dec)
 .endc
 

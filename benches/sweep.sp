@@ -128,8 +128,10 @@ cbusy busy 0 5f
 .save v(xtop.xcolumn.xrow14.u) v(xtop.xcolumn.xrow15.u) v(xtop.xcdac.p0) v(xtop.xcdac.p1) v(xtop.xcdac.p2) v(xtop.xcdac.p3) v(xtop.xcdac.p4)
 * KLU halves the time of this mostly digital netlist. Gear integration: with the
 * trapezoidal rule, coarse steps through a comparator decision rang and flipped closed latches.
+* Steps of at most 0.1 ns: with 0.5 ns, a closed SAR latch still flipped in one step while
+* the comparator hung on equal inputs.
 .options klu method=gear
-.tran 0.5n {174*tclk}
+.tran 0.1n {174*tclk}
 .control
 set num_threads=1
 set filetype=binary

@@ -42,6 +42,27 @@ XB-gated pull-down of 0.84 um and a 5 ns XB edge, the held plate still fell to -
 125 C. The hold resistance sets the dip, so the XB-gated NMOS is 4 um and the QB-gated one 2 um.
 The held plate then stays at -0.16 V in a column bench at ff, and at -0.13 V in the sweep at tt.
 
+A write of one failed at ss
+---------------------------
+In the sweep at ss, 1.62 V, -40 C (schematic), row 6 of the first weight word kept its zero,
+and 14 of the seventeen counts came out wrong. BL and BLB came from one latch, BLB through an
+inverter on the BL pin. The word line and the bit lines change at the same falling edge, so the
+cell being written, still holding its zero, pulled BL through its access device against the
+latch's output stage. BL stayed at 0.69 V for the whole low half, below the inverter's
+threshold, so BLB never fell and no side of the cell was pulled low. Each bit line now has a
+latch of its own, so the low line falls whatever the high line does and the cell flips from
+that side within about 1 ns. The sweep at ss then decodes every count.
+
+A closed SAR latch flipped in one time step
+-------------------------------------------
+At fs, 1.62 V, -40 C, count 6 decoded as 4 (code 7). The bit-3 latch, closed, with its gate
+and its input steady, fell from one to zero within a single 0.2 ns step, just as the comparator
+went metastable on the equal inputs of the bit-2 trial. A latch cannot do that. The same deck
+with steps of at most 0.1 ns, or with reltol=1e-4, holds the bit, and the comparator then sits
+with both latch outputs low until its reset, with DEC holding its last level. The transient
+benches now step at most 0.1 ns, which took 363 s against 195 s for the first 74 cycles of
+the sweep at fs; reltol=1e-4 took 519 s. The whole sweep at fs then decodes every count.
+
 Comparator stopped its tails on a common-mode sag
 -------------------------------------------------
 The comparator switches its tails off once a decision is made, to save energy. The first cut
@@ -65,6 +86,13 @@ Comparator bench needs a tight tolerance
 With ngspice's default reltol and a 0.2 ns to 1 ns step, decisions within a millivolt of the
 offset flipped 11 to 19 times on one ramp. The comparator bench sets reltol=1e-4.
 
+Comparator offset outside the ramp
+----------------------------------
+The first ramp spanned +-20 mV. At 31/32 of the supply one of the fifty mismatch samples never
+changed its decision, so the row had no value. The ramp now spans +-40 mV at the same 0.5 mV a
+decision, and that sample's offset is 22.8 mV; the sigma at 31/32 over fifty samples is
+8.4 mV (signoff sim comparator at tt, schematic).
+
 DAC energy above its budget line
 --------------------------------
 Up-switching from a grounded top plate, with a rejected bit falling at the next rising edge,
@@ -77,7 +105,10 @@ Simulation time of the sweep
 The logic is 1285 of the circuit's transistors. Expanding the kit's device subcircuits takes
 about 37 s before the transient starts, and the transient runs at about 104 CPU seconds per
 simulated microsecond at tt with KLU and a 0.5 ns step. Tightening reltol to 1e-4, or the step
-to 0.1 ns, each doubled the time.
+to 0.1 ns, each doubled the time. With the 0.1 ns step that the benches now need, a sweep of
+3.48 us took 1436 s to 1593 s at ss, ff, sf and fs while fourteen runs shared eight cores, and
+four tt runs that shared the machine in the same way passed the sign-off's default limit of
+30 min a run and were stopped. The sweep and the writes benches now allow 60 min a run.
 
 Trapezoidal integration rang at the logic edges
 -----------------------------------------------

@@ -55,15 +55,22 @@ signoff/pending under review_runs_corners.
      - The 3-bit sequencer is the only register clocked in every cycle; SAR bits and
        activations are latches; the write port and the parked flag sit behind a clock gate;
        VDDD is a pin of its own.
-     - The sweep reports VDDA and VDDD energy apart: run at tt (see the README's results).
+     - The sweep reports VDDA and VDDD energy apart. At tt, 10.84 pJ per evaluation, 7.96 pJ
+       from VDDA and 2.88 pJ from VDDD (signoff sim sweep at tt, schematic). The energy row
+       stays open.
    * - 6
      - A whole-circuit sweep of about 2400 transistors takes about 9 min on one core, and CI
        would need about 44 min on 8 cores.
      - serious
      - A 1285-transistor controller, 24 write cycles in the sweep, five mismatch samples, a
        comparator run of a few seconds, KLU and a 0.5 ns step.
-     - Seconds per simulated microsecond measured on one evaluation first, then each bench's
-       time at tt (see the README).
+     - One evaluation first: make mac (16 writes and one evaluation, 0.6 us simulated) took
+       66 s at tt with 0.5 ns steps, about 37 s of it expanding the netlist, and 162 s with
+       0.1 ns steps while seven other runs shared the machine. With 0.1 ns steps
+       each sweep (3.48 us) took 923 s to 974 s at tt while eight runs shared eight cores,
+       about 270 s per simulated microsecond, and 1436 s to 1593 s at the four outer corners
+       while fourteen runs shared them; the writes bench took 1173 s
+       and each comparator sample about 10 s. The README gives the times.
    * - 7
      - At count 15 at ff the active plates fall fast at RESET and pull CL, and CL pulls the
        one inactive plate to about -1.86 V, forward-biasing its drain junction. RST_N in the
@@ -73,15 +80,18 @@ signoff/pending under review_runs_corners.
        PRE and RSTD close half a cycle after the release; low hold resistance in the bitcell.
      - Rows plate_floor and plate_floor_rst_n of the project's configuration (lowest plate,
        CL and VDAC voltage over the sweep and after RST_N falls mid-evaluation at count 15,
-       at least -0.3 V) at every corner.
+       at least -0.3 V) at every corner. Lowest -0.168 V, at ff, and -0.161 V over five
+       mismatch samples at tt (signoff sim sweep at each corner, schematic).
    * - 8
      - Back-to-back writes at ff, -40 C: the edge that ended one word line also launched the
        next data onto the shared bit lines, 0.1 ns to 0.2 ns apart.
      - serious
      - WL is high in the low half of the write cycle; BL and BLB change at the falling edge
-       and hold to the next falling edge.
+       and hold to the next falling edge. Each bit line has a latch of its own, so the low
+       line falls even while the cell being written holds the high one down.
      - Row write_readback of the project's configuration: 0x5555 then 0xAAAA written back to
-       back, each row read alone with a one-hot activation, at ff, 1.98 V, -40 C.
+       back, each row read alone with a one-hot activation, at ff, 1.98 V, -40 C: 0 rows wrong
+       (signoff sim writes, schematic).
    * - 9
      - The DAC switching energy factor of 0.56 x Ctot x VDD^2 was recounted as 0.55 to 0.65.
      - minor

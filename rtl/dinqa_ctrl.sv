@@ -194,14 +194,26 @@ module dinqa_ctrl (
     .lines   (WL)
   );
 
+  // Each bit line has a latch of its own. The cell being written holds its
+  // side of the pair near ground through the access device until it flips,
+  // so BLB must not be derived from the BL pin: the low line does the write.
+  // Both lines are low under RST_N, when no word line can open.
+  logic bit_line_b;
+
   always_latch
     if (!RST_N)
       bit_line = 1'b0;
     else if (!CLK && write_q)
       bit_line = data_q;
 
+  always_latch
+    if (!RST_N)
+      bit_line_b = 1'b0;
+    else if (!CLK && write_q)
+      bit_line_b = !data_q;
+
   assign BL  = bit_line;
-  assign BLB = !bit_line;
+  assign BLB = bit_line_b;
 
 endmodule
 

@@ -109,14 +109,15 @@ module dinqa_ctrl_tb;
   always @(negedge CLK) last_fall = $realtime;
 
   // column model
-  // A row takes BL while its word line is high, as a bitcell would.
+  // A row takes BL while its word line is high, as a bitcell would, and
+  // only when BL and BLB differ: the low line does the write.
   logic [15:0] weight = 'x;
   logic [15:0] weight_written = 'x;
 
   always @(WL or BL or BLB) begin
     for (int row = 0; row < 16; row++)
       if (WL[row] === 1'b1)
-        weight[row] = BL;
+        weight[row] = (BL !== BLB) ? BL : 1'bx;
   end
 
   // comparator model
@@ -198,11 +199,11 @@ module dinqa_ctrl_tb;
     end
   end
 
-  always @(BL) begin
+  always @(BL or BLB) begin
     #0.1;
     if (RST_N && $realtime > 1.0)
       check(CLK == 1'b0 && $realtime - last_fall < SKEW && write_cycle,
-            "BL changes only at the falling edge of a write cycle");
+            "BL and BLB change only at the falling edge of a write cycle");
   end
 
   // stimulus helpers

@@ -31,7 +31,40 @@ ratiometric to VDD, so any total error under VDD/32 still decodes correctly.
                                 +------------------------+
 ```
 
-RESULTS_PLACEHOLDER
+## Results
+
+First cut on the schematic: every leaf is netlisted from its xschem schematic and the logic is
+simulated as the kit's standard cells on their transistors. Nothing is drawn yet, so no figure
+comes from an extracted layout. Each figure comes from `signoff sim signoff/dinqa.toml BENCH
+--corner C` on this version (schematic); `signoff run signoff/dinqa.toml` repeats every one of
+them. Corners: tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.62 V 125 C, fs 1.62 V -40 C.
+
+| row | limit | tt | ss | ff | sf | fs | status |
+|---|---|---|---|---|---|---|---|
+| count_typical, count_exact: counts 0 to 16 decoded wrongly at 50 MHz | 0 | 0 | 0 | 0 | 0 | 0 | met on the schematic; count_exact names the extracted column, not drawn yet |
+| count_mismatch: counts wrong over 5 mismatch samples at tt | 0 | 0 in each of 5 | | | | | met |
+| column_error: worst column error before conversion | 0.5 LSB | 0.223 | 0.197 | 0.363 | 0.224 | 0.226 | met |
+| energy per evaluation, from every supply | 10 pJ at tt | 10.84 | 8.88 | 16.85 | 9.13 | 8.50 | open at tt: 7.96 pJ from VDDA, 2.88 pJ from VDDD |
+| plate_floor: lowest plate, CL or VDAC voltage | -0.3 V | -0.132 | -0.104 | -0.168 | -0.116 | -0.101 | met |
+| plate_floor_rst_n: the same after RST_N mid-evaluation | -0.3 V | -0.132 | -0.093 | -0.163 | -0.112 | -0.101 | met |
+| comparator_offset: sigma of 50 samples at 1/32, 1/2, 31/32 of VDD | 5 mV | 3.93, 3.68, 8.38 mV | | | | | open at 31/32 |
+| hold_snm: hold margin with compute active, 1.62 V | 200 mV | | 714 mV at -40 C, 659 mV at 125 C | | | | met |
+| write_readback: rows read back wrongly after complementary writes, ff 1.98 V -40 C | 0 | | | 0 | | | met |
+| count_100mhz (stretch): counts wrong at 100 MHz | 0 | 0 | 6 | 0 | 1 | 1 | not met at ss, sf, fs |
+| energy_5pj (stretch) | 5 pJ | 10.84 | | | | | not met |
+
+The model, the logic bench and flow, the layouts, the datasheet and the planted faults are not
+built yet; `signoff/pending` lists them with every row above that is not met.
+
+Simulation time: the sweep simulates 3.48 us (174 cycles: 24 writes, 17 evaluations and the
+RST_N case) of about 2400 transistors, 1285 of them in the logic, with steps of at most 0.1 ns.
+At tt each sweep, nominal and five mismatch samples, took 923 s to 974 s while eight runs
+shared eight cores; at the other corners 1436 s to 1593 s while fourteen runs shared them.
+That is over the 6 min aimed at: the standard-cell logic dominates the matrix, expanding the
+kit's subcircuits takes about 37 s, and the 0.1 ns step that keeps closed latches from flipping
+numerically doubles the time of a 0.5 ns step. `make mac`, 16 writes and one evaluation
+(0.6 us), took 162 s with 0.1 ns steps while seven other runs shared the machine, and 66 s with
+the earlier 0.5 ns steps.
 
 ## Setting up and running
 
