@@ -51,7 +51,7 @@ cell being written, still holding its zero, pulled BL through its access device 
 latch's output stage. BL stayed at 0.69 V for the whole low half, below the inverter's
 threshold, so BLB never fell and no side of the cell was pulled low. Each bit line now has a
 latch of its own, so the low line falls whatever the high line does and the cell flips from
-that side within about 1 ns. The sweep at ss then decodes every count.
+that side within about 2 ns. The sweep at ss then decodes every count.
 
 A closed SAR latch flipped in one time step
 -------------------------------------------
