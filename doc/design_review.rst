@@ -66,7 +66,8 @@ signoff/pending under review_runs_corners.
        comparator run of a few seconds, KLU and a 0.5 ns step.
      - One evaluation first: make mac (16 writes and one evaluation, 0.6 us simulated) took
        66 s at tt with 0.5 ns steps, about 37 s of it expanding the netlist, and 162 s with
-       0.1 ns steps while seven other runs shared the machine. With 0.1 ns steps
+       0.1 ns steps while seven other runs shared the machine; from a fresh clone on an idle
+       machine, set-up and build included, 127 s. With 0.1 ns steps
        each sweep (3.48 us) took 923 s to 974 s at tt while eight runs shared eight cores,
        about 270 s per simulated microsecond, and 1436 s to 1593 s at the four outer corners
        while fourteen runs shared them; the writes bench took 1173 s

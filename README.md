@@ -62,9 +62,9 @@ At tt each sweep, nominal and five mismatch samples, took 923 s to 974 s while e
 shared eight cores; at the other corners 1436 s to 1593 s while fourteen runs shared them.
 That is over the 6 min aimed at: the standard-cell logic dominates the matrix, expanding the
 kit's subcircuits takes about 37 s, and the 0.1 ns step that keeps closed latches from flipping
-numerically doubles the time of a 0.5 ns step. `make mac`, 16 writes and one evaluation
-(0.6 us), took 162 s with 0.1 ns steps while seven other runs shared the machine, and 66 s with
-the earlier 0.5 ns steps.
+numerically doubles the time of a 0.5 ns step. `bash .ci/setup && make mac`, 16 writes and one
+evaluation (0.6 us), took 127 s from a fresh clone on an idle machine, set-up and build
+included. The whole `bash .ci/run` spent 2282 s in the sign-off's spec check on eight cores.
 
 ## Setting up and running
 
