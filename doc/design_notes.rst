@@ -41,6 +41,8 @@ At count 15 the active plates fall at the NOR's switching point, not along the X
 XB-gated pull-down of 0.84 um and a 5 ns XB edge, the held plate still fell to -0.40 V at ff,
 125 C. The hold resistance sets the dip, so the XB-gated NMOS is 4 um and the QB-gated one 2 um.
 The held plate then stays at -0.16 V in a column bench at ff, and at -0.13 V in the sweep at tt.
+The column bench was a design-time deck that the project does not keep; the sweep now reports
+-0.168 V at ff and -0.132 V at tt (signoff sim sweep, schematic).
 
 A write of one failed at ss
 ---------------------------
@@ -48,20 +50,22 @@ In the sweep at ss, 1.62 V, -40 C (schematic), row 6 of the first weight word ke
 and 14 of the seventeen counts came out wrong. BL and BLB came from one latch, BLB through an
 inverter on the BL pin. The word line and the bit lines change at the same falling edge, so the
 cell being written, still holding its zero, pulled BL through its access device against the
-latch's output stage. BL stayed at 0.69 V for the whole low half, below the inverter's
-threshold, so BLB never fell and no side of the cell was pulled low. Each bit line now has a
-latch of its own, so the low line falls whatever the high line does and the cell flips from
-that side within about 2 ns. The sweep at ss then decodes every count.
+latch's output stage. In a copy of the ss sweep deck with more probes, BL stayed at 0.69 V for
+the whole low half, below the inverter's threshold, so BLB never fell and no side of the cell
+was pulled low. Each bit line now has a latch of its own, so the low line falls whatever the
+high line does and the cell flips from that side within about 2 ns. The sweep at ss then
+decodes every count.
 
 A closed SAR latch flipped in one time step
 -------------------------------------------
-At fs, 1.62 V, -40 C, count 6 decoded as 4 (code 7). The bit-3 latch, closed, with its gate
-and its input steady, fell from one to zero within a single 0.2 ns step, just as the comparator
-went metastable on the equal inputs of the bit-2 trial. A latch cannot do that. The same deck
-with steps of at most 0.1 ns, or with reltol=1e-4, holds the bit, and the comparator then sits
-with both latch outputs low until its reset, with DEC holding its last level. The transient
-benches now step at most 0.1 ns, which took 363 s against 195 s for the first 74 cycles of
-the sweep at fs; reltol=1e-4 took 519 s. The whole sweep at fs then decodes every count.
+At fs, 1.62 V, -40 C, count 6 decoded as 4 (code 7). The bit-3 latch, closed, with its gate and
+its input steady, fell from one to zero within a single 0.2 ns step, just as the comparator
+went metastable on the equal inputs of the bit-2 trial, in the sweep and in a copy of its deck
+with more probes. A latch cannot do that. The same deck with steps of at most 0.1 ns, or with
+reltol=1e-4, holds the bit, and the comparator then sits with both latch outputs low until its
+reset, with DEC holding its last level. The transient benches now step at most 0.1 ns, which
+took 363 s against 195 s for the first 74 cycles of the sweep at fs; reltol=1e-4 took 519 s.
+The whole sweep at fs then decodes every count.
 
 Comparator stopped its tails on a common-mode sag
 -------------------------------------------------
@@ -72,14 +76,18 @@ latch had regenerated. DEC then hung at a middle level for several nanoseconds, 
 sweep two SAR latches lost a kept bit during such a decision (counts 5 and 12 decoded as 2 and
 6). The decision is now XNOR(SET, CLR), built from SET, CLR and their buffered complements, so
 the tails run until one side alone has fallen. With exactly equal inputs at tt every one of 81
-decisions reached a rail before the end of its evaluation.
+decisions reached a rail before the end of its evaluation, in a design-time deck that the
+project does not keep. Those lost bits were seen with 0.5 ns steps and may have been the
+numerical flip described under the closed SAR latch below; that was not checked. At fs one
+decision on equal inputs did not reach a rail at all (see that note).
 
 Comparator offset at 31/32 of the supply
 ----------------------------------------
 With the common mode near VDD the N pair enters triode before the latch regenerates, and the
 latch NMOS mismatch reaches the input almost unscaled. Widening the latch NMOS from 1 um to 8 um
-brought the sigma at 31/32 from 8.6 mV to 5.8 mV over 20 seeds at tt, against the
-specification's 5 mV. The row stays open.
+brought the sigma at 31/32 from 8.6 mV to 5.8 mV over 20 seeds at tt on the earlier +-20 mV
+ramp, in runs whose record the project does not keep, against the specification's 5 mV. The
+row stays open; fifty samples on the wider ramp give 8.4 mV (below).
 
 Comparator bench needs a tight tolerance
 ----------------------------------------
@@ -96,8 +104,9 @@ decision, and that sample's offset is 22.8 mV; the sigma at 31/32 over fifty sam
 DAC energy above its budget line
 --------------------------------
 Up-switching from a grounded top plate, with a rejected bit falling at the next rising edge,
-costs 0.634 x 32 Cu x VDD^2 with ideal switches, 4.20 pJ at tt. The DAC draws 4.31 pJ per
-conversion against the 3.5 pJ line of the energy budget. Only a different switching order
+costs 0.634 x 32 Cu x VDD^2 with ideal switches, 4.20 pJ at tt. The DAC drew 4.31 pJ per
+conversion against the 3.5 pJ line of the energy budget, in a DAC-only deck at tt on the
+schematic that the project does not keep; a DAC-only bench is listed under review_runs_corners. Only a different switching order
 recovers that line.
 
 Simulation time of the sweep

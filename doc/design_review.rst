@@ -22,7 +22,8 @@ signoff/pending under review_runs_corners.
      - serious
      - LVT input pairs and LVT input switches in dinqa_comparator.
      - Resolution at ss, 1.62 V, -40 C at all 31 levels with +-VDD/256 of each sign, within
-       8 ns: run once outside CI on the schematic, worst 6.83 ns at 13/32. The sweep at ss
+       8 ns: run once outside CI on the schematic, in a deck the project does not keep, worst
+       6.83 ns at 13/32. The sweep at ss
        runs in signoff. A 5 ns window (100 MHz) is not met at ss between about 1/4 and 13/32.
    * - 2
      - Kickback of about 55 fF of P-pair gate charge onto a 4.8 pF CL and a 0.8 pF VDAC moves
@@ -97,8 +98,8 @@ signoff/pending under review_runs_corners.
      - The DAC switching energy factor of 0.56 x Ctot x VDD^2 was recounted as 0.55 to 0.65.
      - minor
      - The budget gives 0.40 to 0.55 by switching scheme; the measured DAC energy decides.
-     - The sweep's VDDA energy at tt; a DAC-only run gave 4.31 pJ per conversion (0.634 with
-       ideal switches), above the 3.5 pJ line.
+     - The sweep's VDDA energy at tt; a DAC-only run, in a deck the project does not keep,
+       gave 4.31 pJ per conversion (0.634 with ideal switches), above the 3.5 pJ line.
    * - 10
      - A standard cell drives XB with a 0.1 ns edge, so fifteen plates fall together at
        RESET at ff, 1.98 V and the sixteenth goes far below -0.3 V. ngspice does not model the
