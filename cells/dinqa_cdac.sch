@@ -281,3 +281,22 @@ C {lab_pin.sym} 20 1370 0 1 {name=l180 sig_type=std_logic lab=VDAC}
 C {lab_pin.sym} 20 1430 0 1 {name=l181 sig_type=std_logic lab=VDAC}
 C {lab_pin.sym} 20 1400 0 1 {name=l182 sig_type=std_logic lab=VSS}
 T {as dinqa_precharge} 90 1390 0 0 0.2 0.2 {}
+C {capa.sym} 5400 0 0 0 {name=CW1 value='16*dac_unit_coupling' m=1}
+C {lab_pin.sym} 5400 -30 0 1 {name=l183 sig_type=std_logic lab=VDAC}
+C {lab_pin.sym} 5400 30 0 1 {name=l184 sig_type=std_logic lab=P4}
+C {capa.sym} 5400 200 0 0 {name=CW2 value='8*dac_unit_coupling' m=1}
+C {lab_pin.sym} 5400 170 0 1 {name=l185 sig_type=std_logic lab=VDAC}
+C {lab_pin.sym} 5400 230 0 1 {name=l186 sig_type=std_logic lab=P3}
+C {capa.sym} 5400 400 0 0 {name=CW3 value='4*dac_unit_coupling' m=1}
+C {lab_pin.sym} 5400 370 0 1 {name=l187 sig_type=std_logic lab=VDAC}
+C {lab_pin.sym} 5400 430 0 1 {name=l188 sig_type=std_logic lab=P2}
+C {capa.sym} 5400 600 0 0 {name=CW4 value='2*dac_unit_coupling' m=1}
+C {lab_pin.sym} 5400 570 0 1 {name=l189 sig_type=std_logic lab=VDAC}
+C {lab_pin.sym} 5400 630 0 1 {name=l190 sig_type=std_logic lab=P1}
+C {capa.sym} 5400 800 0 0 {name=CW5 value='1*dac_unit_coupling' m=1}
+C {lab_pin.sym} 5400 770 0 1 {name=l191 sig_type=std_logic lab=VDAC}
+C {lab_pin.sym} 5400 830 0 1 {name=l192 sig_type=std_logic lab=P0}
+C {capa.sym} 5400 1000 0 0 {name=CW6 value='dac_unit_coupling+dac_static_wiring' m=1}
+C {lab_pin.sym} 5400 970 0 1 {name=l193 sig_type=std_logic lab=VDAC}
+C {lab_pin.sym} 5400 1030 0 1 {name=l194 sig_type=std_logic lab=VSS}
+T {wiring of the line, from the column's extraction: each unit couples to its own plate as a column unit does} 5500 -60 0 0 0.2 0.2 {}

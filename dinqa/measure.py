@@ -54,6 +54,28 @@ def column_error_lsb(volts, count, vdd):
     return (volts - count * vdd / 16) / (vdd / LSB_PER_VDD)
 
 
+def trial_levels(code):
+    """DAC levels tried by the SAR, most significant bit first, for the code that it ended on."""
+    if not 0 <= code < 1 << CODE_BITS:
+        raise MeasurementError(f"code {code} is out of range")
+    levels = []
+    for bit in reversed(range(CODE_BITS)):
+        kept = code >> (bit + 1) << (bit + 1)
+        levels.append(kept | 1 << bit)
+    return levels
+
+
+def decode_margin_lsb(trials, count):
+    """Smallest |CL - VDAC| over the trials whose level is not the count's own even level.
+
+    trials holds (DAC level in LSB, CL - VDAC at the firing edge in LSB) for each bit.
+    """
+    others = [abs(difference) for level, difference in trials if level != 2 * count]
+    if not others:
+        raise MeasurementError(f"count {count} has no trial away from its own level")
+    return min(others)
+
+
 def worst_magnitude(values):
     values = list(values)
     if not values:
@@ -91,8 +113,8 @@ def energy(time, power, start, stop):
 
 def sweep_figures(vectors, plan):
     """Decoded counts, column error, energy and lowest plate voltages of a plan's evaluations."""
-    need = ["time", "v(clk)", "v(vdda)", "v(vdda_in)", "v(vddd_in)", "i(vvdda)", "i(vvddd)", "v(rst_n)", "v(xtop.cl)",
-            *(f"v({pin})" for pin in stimulus.OUTPUT_PINS)]
+    need = ["time", "v(clk)", "v(vdda)", "v(vdda_in)", "v(vddd_in)", "i(vvdda)", "i(vvddd)", "v(rst_n)", "v(xtop.cl)", "v(xtop.vdac)",
+            *(f"v({pin})" for pin in stimulus.OUTPUT_PINS), *stimulus.PLATES, *stimulus.DAC_PLATES]
     missing = [name for name in need if name not in vectors]
     if missing:
         raise MeasurementError(f"the run lacks {', '.join(missing)}")
@@ -104,14 +126,14 @@ def sweep_figures(vectors, plan):
     period = float(np.median(np.diff(edges)))
     power_vdda = -vectors["v(vdda_in)"] * vectors["i(vvdda)"]
     power_vddd = -vectors["v(vddd_in)"] * vectors["i(vvddd)"]
-    plates = [name for name in vectors if name.endswith(".u)") or ".p" in name and name.startswith("v(xtop.xcdac.")]
-    lines = [*plates, "v(xtop.cl)", *(["v(xtop.vdac)"] if "v(xtop.vdac)" in vectors else [])]
+    lines = [*stimulus.PLATES, *stimulus.DAC_PLATES, "v(xtop.cl)", "v(xtop.vdac)"]
 
     def lowest(start, stop):
         inside = (time >= start) & (time <= stop)
         return min(float(np.min(vectors[name][inside])) for name in lines)
 
-    rows, errors, columns, vdda_energy, vddd_energy = [], 0, [], [], []
+    falls = crossings(time, vectors["v(clk)"], vdd / 2, rising=False)
+    rows, trials, errors, columns, margins, vdda_energy, vddd_energy = [], [], 0, [], [], [], []
     for evaluation in plan.evaluations:
         start = edges[evaluation.edge]
         if evaluation.aborted:
@@ -122,6 +144,17 @@ def sweep_figures(vectors, plan):
         done = logic_level(value_at(time, vectors["v(done)"], done_time), vdd)
         wrong = count != evaluation.count or count != count_from_code(code) or not done
         errors += wrong
+
+        # the comparator fires at the falling edge of each bit cycle, 2 to 6
+        taken = []
+        for cycle, level in enumerate(trial_levels(code), start=2):
+            fire = falls[(falls > edges[evaluation.edge + cycle]) & (falls < edges[evaluation.edge + cycle + 1])]
+            if len(fire) != 1:
+                raise MeasurementError(f"{len(fire)} falling clock edges in cycle {cycle} of the evaluation at edge {evaluation.edge}")
+            difference = value_at(time, vectors["v(xtop.cl)"], fire[0]) - value_at(time, vectors["v(xtop.vdac)"], fire[0])
+            taken.append((level, difference / (vdd / LSB_PER_VDD)))
+        margins.append(decode_margin_lsb(taken, evaluation.count))
+        trials.append((evaluation.count, taken))
         sample = edges[evaluation.edge + 2] - 0.02 * period
         column = value_at(time, vectors["v(xtop.cl)"], sample)
         columns.append(column_error_lsb(column, evaluation.count, value_at(time, vectors["v(vdda)"], sample)))
@@ -133,19 +166,27 @@ def sweep_figures(vectors, plan):
     figures = {
         "count_errors": errors,
         "column_error_lsb": worst_magnitude(columns),
+        "decode_margin_lsb": min(margins),
         "energy_pj": (np.mean(vdda_energy) + np.mean(vddd_energy)) * 1e12,
         "energy_vdda_pj": np.mean(vdda_energy) * 1e12,
         "energy_vddd_pj": np.mean(vddd_energy) * 1e12,
         "lowest_plate_v": lowest(edges[plan.evaluations[0].edge], time[-1]),
     }
-    falls = crossings(time, vectors["v(rst_n)"], vdd / 2, rising=False)
+    resets = crossings(time, vectors["v(rst_n)"], vdd / 2, rising=False)
     aborted = [evaluation for evaluation in plan.evaluations if evaluation.aborted]
     if aborted:
-        after = falls[falls > edges[aborted[0].edge]]
+        after = resets[resets > edges[aborted[0].edge]]
         if not len(after):
             raise MeasurementError("RST_N never falls during the evaluation that it should cut")
         figures["lowest_plate_rst_n_v"] = lowest(after[0], after[0] + 2 * period)
-    return figures, rows
+    return figures, rows, trials
+
+
+def trial_table(trials):
+    lines = ["count  CL - VDAC at each trial, LSB (DAC level in brackets)"]
+    for count, taken in trials:
+        lines.append(f"{count:5d}  " + "  ".join(f"[{level:2d}] {difference:+7.3f}" for level, difference in taken))
+    return lines
 
 
 def sweep_table(rows):
@@ -154,6 +195,29 @@ def sweep_table(rows):
         mark = "  wrong" if wrong else ""
         lines.append(f"{count:5d}  {code:4d}  {decoded:7d}  {done:4d}  {column:8.4f}  {error:9.3f}  {joules * 1e12:9.3f}{mark}")
     return lines
+
+
+# column alone
+
+def column_figures(vectors, plan):
+    """Column error of each count, sampled at the end of COMPUTE."""
+    missing = [name for name in ("time", "v(cl)", "v(vdda)") if name not in vectors]
+    if missing:
+        raise MeasurementError(f"the run lacks {', '.join(missing)}")
+    time = vectors["time"]
+    period = stimulus.COLUMN_PERIOD_NS * 1e-9
+    if time[-1] < (plan.length - 1) * period:
+        raise MeasurementError(f"the run stops at {time[-1]:.4g} s, the plan needs {(plan.length - 1) * period:.4g} s")
+    rows = []
+    for count, moment in plan.samples:
+        column = value_at(time, vectors["v(cl)"], moment * period)
+        vdd = value_at(time, vectors["v(vdda)"], moment * period)
+        rows.append((count, column, column_error_lsb(column, count, vdd)))
+    return {"column_error_lsb": worst_magnitude(error for _, _, error in rows)}, rows
+
+
+def column_table(rows):
+    return ["count  column V  error LSB", *(f"{count:5d}  {column:8.4f}  {error:9.3f}" for count, column, error in rows)]
 
 
 # comparator
@@ -226,18 +290,21 @@ def _folder(argument):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dinqa.measure")
-    parser.add_argument("bench", choices=["sweep", "writes", "comparator", "bitcell"])
+    parser.add_argument("bench", choices=["sweep", "writes", "column", "comparator", "bitcell"])
     parser.add_argument("folder", nargs="?")
     arguments = parser.parse_args(argv)
     try:
         folder = _folder(arguments.folder)
         if arguments.bench == "sweep":
-            figures, rows = sweep_figures(read_raw(folder / "sweep.raw"), stimulus.sweep_plan())
-            print("\n".join(sweep_table(rows)))
+            figures, rows, trials = sweep_figures(read_raw(folder / "sweep.raw"), stimulus.sweep_plan())
+            print("\n".join(sweep_table(rows) + trial_table(trials)))
         elif arguments.bench == "writes":
-            counts, rows = sweep_figures(read_raw(folder / "writes.raw"), stimulus.writes_plan())
+            counts, rows, _ = sweep_figures(read_raw(folder / "writes.raw"), stimulus.writes_plan())
             print("\n".join(sweep_table(rows)))
             figures = {"readback_errors": counts["count_errors"]}
+        elif arguments.bench == "column":
+            figures, rows = column_figures(read_raw(folder / "column.raw"), stimulus.column_plan())
+            print("\n".join(column_table(rows)))
         elif arguments.bench == "comparator":
             table = read_table(folder / "comparator.dat", ["time", "v(inp)", "v(inn)", "v(clkc)", "v(dec)"])
             taken = decisions(table["time"], table["v(inp)"], table["v(inn)"], table["v(clkc)"], table["v(dec)"])

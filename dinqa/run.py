@@ -81,7 +81,8 @@ def model_lines(process, passives):
 
 def build_files():
     cells = [ROOT / "build" / "xschem" / f"{leaf}.spice" for leaf in LEAVES]
-    logic = [ROOT / "build" / "dinqa_ctrl.spice"]
+    logic = [ROOT / "build" / "dinqa_ctrl.spice", ROOT / "build" / "dinqa_cdac_loads.spice",
+             ROOT / "build" / "extracted" / "dinqa_column.spice"]
     kit = [Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")]
     missing = [str(path) for path in cells + logic + kit if not path.is_file()]
     if missing:
@@ -91,7 +92,7 @@ def build_files():
 
 def simulate(plan, name, corner, vdd, temp, passives, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    levels = [str(ROOT / "spice" / "dinqa_column.spice"), str(ROOT / "spice" / "dinqa_top.spice")]
+    levels = [str(ROOT / "spice" / "dinqa_top.spice")]
     body = stimulus.deck(plan, f"Dinqa {name} at {corner}, {vdd:g} V, {temp:g} C", f"{name}.raw", includes=levels)
     title, rest = body.split("\n", 1)
     header = [*model_lines(corner, passives), f".temp {temp:g}", f".param vdd={vdd:g}",
@@ -134,12 +135,12 @@ def main(argv=None):
     folder = ROOT / "build" / arguments.target / f"{corner}_{vdd:g}V_{temp:g}C"
     try:
         vectors = simulate(plan, arguments.target, corner, vdd, temp, passives, folder)
-        figures, rows = measure.sweep_figures(vectors, plan)
+        figures, rows, trials = measure.sweep_figures(vectors, plan)
     except (measure.MeasurementError, SimulationDataError) as error:
         print(f"make {arguments.target}: {error}", file=sys.stderr)
         return 1
 
-    print(f"{arguments.target} at {corner}, {vdd:g} V, {temp:g} C (schematic, {folder.relative_to(ROOT)})")
+    print(f"{arguments.target} at {corner}, {vdd:g} V, {temp:g} C (column extracted, {folder.relative_to(ROOT)})")
     if arguments.target == "mac":
         count, code, decoded, _, column, error, _, wrong = rows[0]
         print(f"weights {arguments.weights}, activations {arguments.activations}")
@@ -148,7 +149,7 @@ def main(argv=None):
         print(f"decoded count  {decoded}{'  WRONG' if wrong else ''}")
         print(f"column voltage {column:.4f} V ({error:+.3f} LSB against count x VDD/16)")
         return 0 if not wrong else 1
-    print("\n".join(measure.sweep_table(rows)))
+    print("\n".join(measure.sweep_table(rows) + measure.trial_table(trials)))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0 if figures["count_errors"] == 0 else 1

@@ -163,9 +163,13 @@ def _pwl(levels, pin, moved=None):
     return lines
 
 
+# The column is simulated from its extraction, which is flat: a row's plate is xrowN_u.
+PLATES = [f"v(xtop.xcolumn.xrow{row}_u)" for row in range(ROWS)]
+DAC_PLATES = [f"v(xtop.xcdac.p{bit})" for bit in range(5)]
+
+
 def probes():
-    plates = [f"v(xtop.xcolumn.xrow{row}.u)" for row in range(ROWS)]
-    dac = [f"v(xtop.xcdac.p{bit})" for bit in range(5)]
+    plates, dac = PLATES, DAC_PLATES
     return ["v(clk)", "v(vdda)", "v(vddd)", "v(vdda_in)", "v(vddd_in)", "i(vvdda)", "i(vvddd)", "v(rst_n)",
             "v(xtop.cl)", "v(xtop.vdac)", *(f"v({pin})" for pin in OUTPUT_PINS), *plates, *dac]
 
@@ -225,6 +229,131 @@ def deck(plan, title, raw_name, step="0.1n", includes=LEVELS):
     return "\n".join(lines) + "\n"
 
 
+# the column alone
+
+COLUMN_PERIOD_NS = 20
+COLUMN_PINS = ["bl", "blb", *(f"wl{row}" for row in reversed(range(ROWS))), *(f"xb{row}" for row in reversed(range(ROWS))),
+               "pre", "preb"]
+
+
+@dataclass
+class ColumnPlan:
+    """Level changes of dinqa_column's pins, as (time in periods, level), and the evaluations.
+
+    Rising edge k lies at (k + 0.5) T as in the whole circuit. Each row is written with a one,
+    then count n activates rows 0 to n - 1 in an evaluation of eight cycles: PRE closes at the
+    falling edge of RESET and opens at the rising edge of COMPUTE, XB falls at the falling edge
+    of COMPUTE, and the plates are released at the rising edge of DONE.
+    """
+    changes: dict = field(default_factory=lambda: {pin: [] for pin in COLUMN_PINS})
+    samples: list = field(default_factory=list)     # (count, time in periods)
+    length: int = 0
+
+    def set(self, pin, time, level):
+        self.changes[pin].append((time, level))
+
+    def start_level(self, pin):
+        return {"pre": 1, "preb": 0, "bl": 0, "blb": 0}.get(pin, 1 if pin.startswith("xb") else 0)
+
+
+def column_plan(counts=range(ROWS + 1)):
+    plan = ColumnPlan()
+    plan.set("bl", 0.6, 1)
+    for row in range(ROWS):
+        edge = 1 + row
+        plan.set(f"wl{row}", edge + 1.0, 1)
+        plan.set(f"wl{row}", edge + 1.5, 0)
+    first = ROWS + 2
+    for number, count in enumerate(counts):
+        edge = first + number * CYCLES_PER_EVALUATION
+        if number:
+            plan.set("pre", edge + 1.0, 1)
+            plan.set("preb", edge + 1.0, 0)
+        plan.set("pre", edge + 1.5, 0)
+        plan.set("preb", edge + 1.5, 1)
+        for row in range(count):
+            plan.set(f"xb{row}", edge + 2.0, 0)
+            plan.set(f"xb{row}", edge + 7.5, 1)
+        plan.samples.append((count, edge + 2.5 - 0.02))
+    plan.length = first + len(counts) * CYCLES_PER_EVALUATION + 1
+    return plan
+
+
+def _column_pwl(plan, pin):
+    level = plan.start_level(pin)
+    words = [f"0 {'{vdd}' if level else '0'}"]
+    for time, new in sorted(plan.changes[pin]):
+        if new == level:
+            continue
+        words += [f"{{{time:g}*tclk}} {'{vdd}' if level else '0'}", f"{{{time:g}*tclk+tedge}} {'{vdd}' if new else '0'}"]
+        level = new
+    lines, line = [], f"v{pin} {pin}_in 0 pwl("
+    for word in words:
+        if len(line) > 90:
+            lines.append(line)
+            line = "+"
+        line += ("" if line.endswith("(") else " ") + word
+    lines.append(line + ")")
+    return lines
+
+
+def column_deck(plan, step="0.1n"):
+    ports = " ".join([*COLUMN_PINS[:-2], "pre", "preb", "cl", "vdda", "0"])
+    lines = [
+        "Dinqa column alone: counts 0 to 16 with the comparator's open switch as load",
+        "* written by python3 -m dinqa.stimulus; edit the plan there, not this file",
+        f".param tclk={COLUMN_PERIOD_NS}n",
+        f".param tedge={EDGE_TIME}",
+        f".param rsource={SOURCE_OHMS}",
+        ".include ../build/xschem/dinqa_comparator.spice",
+        "",
+        "* supply",
+        "vvdda vdda_in 0 {vdd}",
+        "rvdda vdda_in vdda 0.5",
+        "",
+        "* pins, driven as by the logic's standard cells",
+    ]
+    for pin in COLUMN_PINS:
+        lines += _column_pwl(plan, pin)
+        lines.append(f"r{pin} {pin}_in {pin} {{rsource}}")
+    lines += [
+        "",
+        "* device under test",
+        f"xcolumn {ports} dinqa_column",
+        "",
+        "* next stage: the comparator with its input switches open",
+        "vconnb connb_in 0 {vdd}",
+        "rconnb connb_in connb {rsource}",
+        "rconn conn 0 {rsource}",
+        "rclkc clkc 0 {rsource}",
+        "rother other 0 {rsource}",
+        "xload cl other conn connb clkc dec vdda 0 dinqa_comparator",
+        "cdec dec 0 10f",
+        "",
+        "* line capacitance: a unit current at 1 MHz into CL, and into one unit alone",
+        "icl 0 cl dc 0 ac 1",
+        "xunit unit 0 sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5 MF=1 m=1",
+        "runit unit 0 1G",
+        "iunit 0 unit dc 0 ac 1",
+        "",
+        ".save v(cl) v(vdda) v(vdda_in) v(unit)",
+        ".options klu method=gear",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        f"tran {step} {plan.length * COLUMN_PERIOD_NS}n",
+        "write column.raw",
+        "ac lin 1 1meg 1meg",
+        "let cl_total_ff = imag(1/v(cl))/(2*pi*1e6)*1e15",
+        "let unit_ff = imag(1/v(unit))/(2*pi*1e6)*1e15",
+        "let cl_parasitic_ff = cl_total_ff - 32*unit_ff",
+        "print cl_total_ff unit_ff cl_parasitic_ff",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 PLANS = {
     "sweep": (sweep_plan, "Dinqa sweep: counts 0 to 16 through dinqa_top"),
     "writes": (writes_plan, "Dinqa writes: complementary writes read back one row at a time"),
@@ -232,13 +361,15 @@ PLANS = {
 
 
 def bench_deck(name):
+    if name == "column":
+        return column_deck(column_plan())
     plan, title = PLANS[name]
     return deck(plan(), title, f"{name}.raw")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dinqa.stimulus")
-    parser.add_argument("plan", choices=sorted(PLANS))
+    parser.add_argument("plan", choices=sorted([*PLANS, "column"]))
     sys.stdout.write(bench_deck(parser.parse_args(argv).plan))
 
 

@@ -39,42 +39,4 @@ xrow15 BL BLB WL15 xbrow15 CL q15 qb15 VDDA VSS dinqa_bitcell
 * precharge at the foot of the column
 xprecharge CL PRE PREB VSS dinqa_precharge
 
-* estimated wire loads
-* a 16-row column about 125 um tall on a 7.5 um row pitch
-cwire_cl CL VSS 10f
-cwire_bl BL VSS 20f
-cwire_blb BLB VSS 20f
-* each row: a word line across the cell and the driver's output to it
-cwire_wl0 WL0 VSS 2f
-cwire_wl1 WL1 VSS 2f
-cwire_wl2 WL2 VSS 2f
-cwire_wl3 WL3 VSS 2f
-cwire_wl4 WL4 VSS 2f
-cwire_wl5 WL5 VSS 2f
-cwire_wl6 WL6 VSS 2f
-cwire_wl7 WL7 VSS 2f
-cwire_wl8 WL8 VSS 2f
-cwire_wl9 WL9 VSS 2f
-cwire_wl10 WL10 VSS 2f
-cwire_wl11 WL11 VSS 2f
-cwire_wl12 WL12 VSS 2f
-cwire_wl13 WL13 VSS 2f
-cwire_wl14 WL14 VSS 2f
-cwire_wl15 WL15 VSS 2f
-cwire_xb0 xbrow0 VSS 3f
-cwire_xb1 xbrow1 VSS 3f
-cwire_xb2 xbrow2 VSS 3f
-cwire_xb3 xbrow3 VSS 3f
-cwire_xb4 xbrow4 VSS 3f
-cwire_xb5 xbrow5 VSS 3f
-cwire_xb6 xbrow6 VSS 3f
-cwire_xb7 xbrow7 VSS 3f
-cwire_xb8 xbrow8 VSS 3f
-cwire_xb9 xbrow9 VSS 3f
-cwire_xb10 xbrow10 VSS 3f
-cwire_xb11 xbrow11 VSS 3f
-cwire_xb12 xbrow12 VSS 3f
-cwire_xb13 xbrow13 VSS 3f
-cwire_xb14 xbrow14 VSS 3f
-cwire_xb15 xbrow15 VSS 3f
 .ends dinqa_column

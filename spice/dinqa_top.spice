@@ -15,7 +15,6 @@ xcolumn bl blb wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1
 
 * converter: DAC line as a replica of the column line
 xcdac vdac d4 d3 d2 d1 d0 rstd rstdb VDDA VSS dinqa_cdac
-cwire_vdac vdac VSS 10f
 xcomparator cl vdac conn connb clkc dec VDDA VSS dinqa_comparator
 
 * decoupling

@@ -232,11 +232,18 @@ def sweep_vectors(plan, code_of, column_of, vdda_amps=1e-3, vddd_amps=0.5e-3):
         vectors[f"v(code{bit})"] = np.zeros_like(time)
         vectors[f"v(count{bit})"] = np.zeros_like(time)
     for row in range(16):
-        vectors[f"v(xtop.xcolumn.xrow{row}.u)"] = np.zeros_like(time)
+        vectors[f"v(xtop.xcolumn.xrow{row}_u)"] = np.zeros_like(time)
+    for bit in range(5):
+        vectors[f"v(xtop.xcdac.p{bit})"] = np.zeros_like(time)
+    vectors["v(xtop.vdac)"] = np.zeros_like(time)
     for evaluation in plan.evaluations:
         start = (evaluation.edge + 0.5) * period
         compute = (time >= start + period) & (time < start + 8 * period)
         vectors["v(xtop.cl)"][compute] = column_of(evaluation.count)
+        if not evaluation.aborted:
+            for cycle, level in enumerate(measure.trial_levels(code_of(evaluation.count)), start=2):
+                trial = (time >= start + cycle * period) & (time < start + (cycle + 1) * period)
+                vectors["v(xtop.vdac)"][trial] = level * VDD / 32
         done = (time >= start + 7 * period) & (time < start + 8 * period)
         vectors["v(done)"][done] = VDD
         code = code_of(evaluation.count)
@@ -249,7 +256,7 @@ def sweep_vectors(plan, code_of, column_of, vdda_amps=1e-3, vddd_amps=0.5e-3):
 def test_sweep_figures_of_a_correct_column():
     plan = stimulus.mac_plan(0xFFFF, 0x00FF)
     vectors = sweep_vectors(plan, lambda n: 2 * n, lambda n: n * VDD / 16 + VDD / 128)
-    figures, rows = measure.sweep_figures(vectors, plan)
+    figures, rows, _ = measure.sweep_figures(vectors, plan)
     assert figures["count_errors"] == 0
     assert figures["column_error_lsb"] == pytest.approx(0.25, abs=1e-6)
     assert figures["energy_vdda_pj"] == pytest.approx(VDD * 1e-3 * 160e-9 * 1e12, rel=1e-3)
@@ -260,20 +267,20 @@ def test_sweep_figures_of_a_correct_column():
 
 def test_sweep_counts_a_code_one_below_as_right():
     plan = stimulus.mac_plan(0xFFFF, 0x00FF)
-    figures, _ = measure.sweep_figures(sweep_vectors(plan, lambda n: 2 * n - 1, lambda n: n * VDD / 16), plan)
+    figures, _, _ = measure.sweep_figures(sweep_vectors(plan, lambda n: 2 * n - 1, lambda n: n * VDD / 16), plan)
     assert figures["count_errors"] == 0
 
 
 def test_sweep_counts_a_wrong_code():
     plan = stimulus.mac_plan(0xFFFF, 0x00FF)
-    figures, rows = measure.sweep_figures(sweep_vectors(plan, lambda n: 2 * n + 2, lambda n: n * VDD / 16), plan)
+    figures, rows, _ = measure.sweep_figures(sweep_vectors(plan, lambda n: 2 * n + 2, lambda n: n * VDD / 16), plan)
     assert figures["count_errors"] == 1
     assert rows[0][-1]
 
 
 def test_sweep_column_error_keeps_its_size_for_a_low_column():
     plan = stimulus.mac_plan(0xFFFF, 0x00FF)
-    figures, _ = measure.sweep_figures(sweep_vectors(plan, lambda n: 2 * n, lambda n: n * VDD / 16 - VDD / 32), plan)
+    figures, _, _ = measure.sweep_figures(sweep_vectors(plan, lambda n: 2 * n, lambda n: n * VDD / 16 - VDD / 32), plan)
     assert figures["column_error_lsb"] == pytest.approx(1.0, abs=1e-6)
 
 
@@ -297,6 +304,66 @@ def test_sweep_refuses_a_floating_output():
     plan = stimulus.mac_plan(0xFFFF, 0x00FF)
     vectors = sweep_vectors(plan, lambda n: 2 * n, lambda n: n * VDD / 16)
     vectors["v(code2)"][:] = VDD / 2
+    with pytest.raises(MeasurementError):
+        measure.sweep_figures(vectors, plan)
+
+
+# decode margin
+
+@pytest.mark.parametrize("code, levels", [(0, [16, 8, 4, 2, 1]), (31, [16, 24, 28, 30, 31]),
+                                          (13, [16, 8, 12, 14, 13]), (16, [16, 24, 20, 18, 17])])
+def test_trial_levels_follow_the_kept_bits(code, levels):
+    assert measure.trial_levels(code) == levels
+
+
+def test_trial_levels_refuse_a_code_out_of_range():
+    with pytest.raises(MeasurementError):
+        measure.trial_levels(32)
+
+
+def test_decode_margin_leaves_out_the_own_level_in_both_orders():
+    trials = [(16, 3.0), (8, -5.0), (12, -1.2), (10, 0.1)]
+    assert measure.decode_margin_lsb(trials, 5) == pytest.approx(1.2)
+    assert measure.decode_margin_lsb(trials[::-1], 5) == pytest.approx(1.2)
+    assert measure.decode_margin_lsb(trials, 4) == pytest.approx(0.1)
+
+
+def test_decode_margin_needs_a_trial():
+    with pytest.raises(MeasurementError):
+        measure.decode_margin_lsb([(10, 0.1)], 5)
+
+
+def test_sweep_decode_margin_of_a_high_column():
+    plan = stimulus.mac_plan(0xFFFF, 0x00FF)
+    vectors = sweep_vectors(plan, lambda n: 2 * n, lambda n: n * VDD / 16 + VDD / 128)
+    figures, _, trials = measure.sweep_figures(vectors, plan)
+    assert figures["decode_margin_lsb"] == pytest.approx(0.75, abs=1e-6)
+    assert [level for level, _ in trials[0][1]] == [16, 24, 20, 18, 17]
+    assert trials[0][1][1][1] == pytest.approx(-7.75, abs=1e-6)
+
+
+def test_sweep_decode_margin_of_a_low_column():
+    plan = stimulus.mac_plan(0xFFFF, 0x00FF)
+    vectors = sweep_vectors(plan, lambda n: 2 * n - 1, lambda n: n * VDD / 16 - 0.4 * VDD / 32)
+    figures, _, trials = measure.sweep_figures(vectors, plan)
+    assert [level for level, _ in trials[0][1]] == [16, 8, 12, 14, 15]
+    assert figures["decode_margin_lsb"] == pytest.approx(0.6, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["v(xtop.vdac)", "v(xtop.xcolumn.xrow15_u)", "v(xtop.xcdac.p0)"])
+def test_sweep_fails_without_a_line_or_plate(name):
+    plan = stimulus.mac_plan(0xFFFF, 0x00FF)
+    vectors = sweep_vectors(plan, lambda n: 2 * n, lambda n: n * VDD / 16)
+    del vectors[name]
+    with pytest.raises(MeasurementError):
+        measure.sweep_figures(vectors, plan)
+
+
+def test_sweep_fails_without_a_firing_edge():
+    plan = stimulus.mac_plan(0xFFFF, 0x00FF)
+    vectors = sweep_vectors(plan, lambda n: 2 * n, lambda n: n * VDD / 16)
+    start = (plan.evaluations[0].edge + 3.5) * 20e-9
+    vectors["v(clk)"][(vectors["time"] > start + 1e-9) & (vectors["time"] < start + 20.05e-9)] = VDD
     with pytest.raises(MeasurementError):
         measure.sweep_figures(vectors, plan)
 
@@ -376,12 +443,12 @@ def test_sweep_finds_the_lowest_plate_and_the_reset_dip():
     vectors = sweep_vectors(plan, lambda n: min(2 * n, 31), lambda n: n * VDD / 16)
     time = vectors["time"]
     dip = (time > (plan.evaluations[5].edge + 0.5) * 20e-9) & (time < (plan.evaluations[5].edge + 0.6) * 20e-9)
-    vectors["v(xtop.xcolumn.xrow7.u)"][dip] = -0.21
+    vectors["v(xtop.xcolumn.xrow7_u)"][dip] = -0.21
     fall = plan.rst_n_fall * 20e-9
     vectors["v(rst_n)"][time > fall] = 0.0
     later = (time > fall + 1e-9) & (time < fall + 2e-9)
-    vectors["v(xtop.xcolumn.xrow3.u)"][later] = -0.12
-    figures, _ = measure.sweep_figures(vectors, plan)
+    vectors["v(xtop.xcolumn.xrow3_u)"][later] = -0.12
+    figures, _, _ = measure.sweep_figures(vectors, plan)
     assert figures["lowest_plate_v"] == pytest.approx(-0.21)
     assert figures["lowest_plate_rst_n_v"] == pytest.approx(-0.12)
     assert figures["count_errors"] == 0
