@@ -133,10 +133,10 @@ cbusy busy 0 5f
 .save v(xtop.xcolumn.xrow14_u) v(xtop.xcolumn.xrow15_u) v(xtop.xcdac.p0) v(xtop.xcdac.p1) v(xtop.xcdac.p2) v(xtop.xcdac.p3) v(xtop.xcdac.p4)
 * KLU halves the time of this mostly digital netlist. Gear integration: with the
 * trapezoidal rule, coarse steps through a comparator decision rang and flipped closed latches.
-* Steps of at most 0.1 ns: with 0.5 ns, a closed SAR latch still flipped in one step while
-* the comparator hung on equal inputs.
+* Steps of at most 0.25 ns: with 0.5 ns a closed SAR latch flipped within one step while the
+* comparator hung on equal inputs. Tighter reltol, trtol or chgtol at 0.5 ns held it too, at a higher cost.
 .options klu method=gear
-.tran 0.1n {165*tclk}
+.tran 0.25n {165*tclk}
 .control
 set num_threads=1
 set filetype=binary

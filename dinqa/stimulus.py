@@ -177,7 +177,7 @@ def probes():
 LEVELS = ("../spice/dinqa_column.spice", "../spice/dinqa_top.spice")
 
 
-def deck(plan, title, raw_name, step="0.1n", includes=LEVELS):
+def deck(plan, title, raw_name, step="0.25n", includes=LEVELS):
     levels = {pin: [cycle[pin] for cycle in plan.cycles] for pin in INPUT_PINS}
     lines = [
         title,
@@ -214,8 +214,8 @@ def deck(plan, title, raw_name, step="0.1n", includes=LEVELS):
         *(".save " + " ".join(probes()[start:start + 8]) for start in range(12, len(probes()), 8)),
         "* KLU halves the time of this mostly digital netlist. Gear integration: with the",
         "* trapezoidal rule, coarse steps through a comparator decision rang and flipped closed latches.",
-        "* Steps of at most 0.1 ns: with 0.5 ns, a closed SAR latch still flipped in one step while",
-        "* the comparator hung on equal inputs.",
+        "* Steps of at most 0.25 ns: with 0.5 ns a closed SAR latch flipped within one step while the",
+        "* comparator hung on equal inputs. Tighter reltol, trtol or chgtol at 0.5 ns held it too, at a higher cost.",
         ".options klu method=gear",
         f".tran {step} {{{plan.length}*tclk}}",
         ".control",

@@ -67,6 +67,49 @@ reset, with DEC holding its last level. The transient benches now step at most 0
 took 363 s against 195 s for the first 74 cycles of the sweep at fs; reltol=1e-4 took 519 s.
 The whole sweep at fs then decodes every count.
 
+Closed latches and the time step
+--------------------------------
+The 0.1 ns step cap of the note above doubled the time of every transient bench, so other
+ways to keep the closed latch were tried on the case that needed the cap: the sweep's writes
+and counts 0 to 6 at fs, 1.62 V, -40 C (1.54 us simulated, schematic, three or four runs
+sharing the machine, so the times compare only roughly).
+
+.. list-table::
+   :header-rows: 1
+
+   * - transient settings
+     - count 6
+     - time
+   * - steps of at most 0.5 ns
+     - wrong (code 7)
+     - 201 s
+   * - at most 0.1 ns
+     - right
+     - 343 s
+   * - at most 0.25 ns
+     - right
+     - 275 s
+   * - at most 0.5 ns, trtol=1
+     - right
+     - 397 s
+   * - at most 0.5 ns, reltol=3e-4
+     - right
+     - 325 s
+   * - at most 0.5 ns, chgtol=1e-15
+     - right
+     - 386 s
+   * - at most 0.5 ns, chgtol=1e-16
+     - right
+     - 512 s
+
+ngspice weighs a step's truncation error in charge against chgtol, 10 fC by default, while a
+standard-cell node swings about 3 fC. That is the likely reason why the step control let a
+latch node jump within one long step, where Newton's method settled on the latch's other
+state. Tightening chgtol, trtol or reltol held the bit, but added time points everywhere, and
+each cost about as much as the 0.1 ns cap or more. The transient benches now step at most
+0.25 ns, the cheapest setting that held the bit. This is checked on that one case only; the
+sweep's mismatch samples and corners in the sign-off run are the wider test.
+
 Comparator stopped its tails on a common-mode sag
 -------------------------------------------------
 The comparator switches its tails off once a decision is made, to save energy. The first cut
@@ -130,3 +173,35 @@ Standard cells need HSPICE compatibility mode
 The kit's standard-cell netlists give device sizes in units of their .option scale, which
 ngspice only applies in HSPICE compatibility mode. make mac writes the same start-up file as
 the sign-off runs (ngbehavior=hsa, one thread), so both simulate the same logic.
+
+Plate probes vanished on the extracted column
+---------------------------------------------
+With the column's layout key in place, the sweep simulates the extracted column, which is
+flat: a row's plate is the net xrowN_u, not xrowN.u. The sweep still saved the plates by their
+schematic names, and ngspice dropped those saves without an error, so plate_floor would have
+measured only CL and VDAC. The sweep now saves the extracted names, and its measurement fails
+when any of the sixteen row plates or five DAC plates is missing.
+
+Row 15 saw less of CL's strap
+-----------------------------
+In the first draw of the column, CL's met4 strap ended at row 15's contact bar. Row 15's plate
+then coupled 0.87 fF to CL against 1.29 fF for the other rows, in Magic's extraction. The strap
+now runs to the top of row 15's pitch, and row 15 couples 1.28 fF.
+
+Poly contacts near P diffusion
+------------------------------
+Magic's full rules flagged two poly contacts per row at 0.195 um from P diffusion, which passes
+licon.14 but not licon.9 with psdm.5a (0.235 um). That row of poly contacts is placed 0.4 um
+lower, clear of the P band.
+
+Magic renamed the cell on save
+------------------------------
+Magic's save with a path gave the cell that path as its name, so the GDS held a cell called
+build/layout/dinqa_column. The layout script changes into build/layout before it saves.
+
+A weak planted bitcell fault
+----------------------------
+The first planted bitcell fault put the gate of the QB inverter's pull-up on its own drain.
+The latch still held 391 mV of hold margin at ss, 1.62 V, 125 C (signoff sim bitcell at ss on
+the faulted copy), above the 200 mV row, so the fault was not caught. The planted fault now
+wires that PMOS's drain to Q, which leaves nothing to pull QB up, and the margin is 0 mV.
