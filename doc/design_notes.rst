@@ -191,8 +191,8 @@ now runs to the top of row 15's pitch, and row 15 couples 1.28 fF.
 Poly contacts near P diffusion
 ------------------------------
 Magic's full rules flagged two poly contacts per row at 0.195 um from P diffusion, which passes
-licon.14 but not licon.9 with psdm.5a (0.235 um). That row of poly contacts is placed 0.4 um
-lower, clear of the P band.
+licon.14 but not licon.9 with psdm.5a (0.235 um). That row of poly contacts now sits
+lower, 0.235 um or more from the P band.
 
 Magic renamed the cell on save
 ------------------------------
