@@ -36,7 +36,7 @@ cdec dec 0 10f
 * decisions near the offset flip at random with the default tolerance, so it is tightened
 .option reltol=1e-4
 
-.save v(inp) v(inn) v(clkc) v(dec)
+.save v(inp) v(inn) v(clkc) v(dec) v(vdda) i(vsupply)
 
 .control
 set num_threads=1
@@ -44,6 +44,12 @@ set wr_singlescale
 set wr_vecnames
 tran 1n 3250n
 wrdata comparator.dat v(inp) v(inn) v(clkc) v(dec)
+
+* supply energy of one decision, over the 161 clock periods that start at the first firing
+meas tran supply_charge integ i(vsupply) from=30n to=3250n
+meas tran supply_volts avg v(vdda) from=30n to=3250n
+let decision_energy_fj = -supply_charge * supply_volts / 161 * 1e15
+print decision_energy_fj
 .endc
 
 .end

@@ -108,24 +108,24 @@ C {lab_pin.sym} 1020 1410 0 1 {name=l62 lab=VDDA}
 C {lab_pin.sym} 1020 1440 0 1 {name=l63 lab=VDDA}
 C {lab_pin.sym} 1020 1470 0 1 {name=l64 lab=EN}
 T {minimum} 1110 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=MINP L=1.2 W=6 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MINP L=0.6 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 0 0 0 {name=l65 lab=GATEP}
 C {lab_pin.sym} 1520 -30 0 1 {name=l66 lab=DRAINP}
 C {lab_pin.sym} 1520 0 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 1520 30 0 1 {name=l68 lab=TAILN}
-T {lvt, 7.2 um2 for 2.88 mV sigma, two fingers halve the drain} 1610 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 160 0 0 {name=MINN L=1.2 W=6 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {standard vt keeps the pair saturated until the latch takes over at 31/32 vdd; 7.2 um2 for 1.9 mV sigma; short and wide to carry the crossover at ss} 1610 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 160 0 0 {name=MINN L=0.6 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 160 0 0 {name=l69 lab=GATEN}
 C {lab_pin.sym} 1520 130 0 1 {name=l70 lab=DRAINN}
 C {lab_pin.sym} 1520 160 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 1520 190 0 1 {name=l72 lab=TAILN}
 T {same as MINP} 1610 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 320 0 0 {name=MTAILN L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 320 0 0 {name=MTAILN L=0.5 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 320 0 0 {name=l73 lab=EN}
 C {lab_pin.sym} 1520 290 0 1 {name=l74 lab=TAILN}
 C {lab_pin.sym} 1520 320 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1520 350 0 1 {name=l76 lab=VSS}
-T {weak: small swing of the tail node} 1610 300 0 0 0.2 0.2 {}
+T {twice the minimum: speeds the crossover at ss and lowers the fold share at 1/32} 1610 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=MPINP L=2 W=14 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 0 0 0 {name=l77 lab=GATEP}
 C {lab_pin.sym} 2020 -30 0 1 {name=l78 lab=TAILP}
@@ -173,20 +173,20 @@ C {lab_pin.sym} 2980 0 0 0 {name=l105 lab=LATCHN}
 C {lab_pin.sym} 3020 -30 0 1 {name=l106 lab=LATCHP}
 C {lab_pin.sym} 3020 0 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 3020 30 0 1 {name=l108 lab=DRAINP}
-T {wide: near vdd its mismatch reaches the input unscaled} 3110 -20 0 0 0.2 0.2 {}
+T {wide: the largest share at 31/32 vdd, about 0.55 of its mismatch reaches the input} 3110 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 160 0 0 {name=MLNN L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2980 160 0 0 {name=l109 lab=LATCHP}
 C {lab_pin.sym} 3020 130 0 1 {name=l110 lab=LATCHN}
 C {lab_pin.sym} 3020 160 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 3020 190 0 1 {name=l112 lab=DRAINN}
 T {same as MLNP} 3110 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 320 0 0 {name=MLPP L=0.3 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 320 0 0 {name=MLPP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2980 320 0 0 {name=l113 lab=LATCHN}
 C {lab_pin.sym} 3020 290 0 1 {name=l114 lab=VDDA}
 C {lab_pin.sym} 3020 320 0 1 {name=l115 lab=VDDA}
 C {lab_pin.sym} 3020 350 0 1 {name=l116 lab=LATCHP}
-T {mismatch divided by the pair gain} 3110 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 480 0 0 {name=MLPN L=0.3 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {strong: regenerates from a tie where both latch nodes sag, its mismatch is divided by the pair gain} 3110 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 480 0 0 {name=MLPN L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2980 480 0 0 {name=l117 lab=LATCHP}
 C {lab_pin.sym} 3020 450 0 1 {name=l118 lab=VDDA}
 C {lab_pin.sym} 3020 480 0 1 {name=l119 lab=VDDA}
@@ -319,13 +319,13 @@ C {lab_pin.sym} 4520 0 0 1 {name=l195 lab=VSS}
 C {lab_pin.sym} 4520 30 0 1 {name=l196 lab=SRA}
 T {minimum: drives the sar latch inputs} 4610 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4500 160 0 0 {name=MSRN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4480 160 0 0 {name=l197 lab=SETB}
+C {lab_pin.sym} 4480 160 0 0 {name=l197 lab=SETG}
 C {lab_pin.sym} 4520 130 0 1 {name=l198 lab=SRA}
 C {lab_pin.sym} 4520 160 0 1 {name=l199 lab=VSS}
 C {lab_pin.sym} 4520 190 0 1 {name=l200 lab=VSS}
 T {minimum} 4610 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4500 320 0 0 {name=MSRP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4480 320 0 0 {name=l201 lab=SETB}
+C {lab_pin.sym} 4480 320 0 0 {name=l201 lab=SETG}
 C {lab_pin.sym} 4520 290 0 1 {name=l202 lab=VDDA}
 C {lab_pin.sym} 4520 320 0 1 {name=l203 lab=VDDA}
 C {lab_pin.sym} 4520 350 0 1 {name=l204 lab=DEC}
@@ -343,13 +343,13 @@ C {lab_pin.sym} 4520 640 0 1 {name=l211 lab=VSS}
 C {lab_pin.sym} 4520 670 0 1 {name=l212 lab=SRB}
 T {same as MSRN1} 4610 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4500 800 0 0 {name=MSRN4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4480 800 0 0 {name=l213 lab=CLRB}
+C {lab_pin.sym} 4480 800 0 0 {name=l213 lab=CLRG}
 C {lab_pin.sym} 4520 770 0 1 {name=l214 lab=SRB}
 C {lab_pin.sym} 4520 800 0 1 {name=l215 lab=VSS}
 C {lab_pin.sym} 4520 830 0 1 {name=l216 lab=VSS}
 T {same as MSRN2} 4610 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4500 960 0 0 {name=MSRP3 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4480 960 0 0 {name=l217 lab=CLRB}
+C {lab_pin.sym} 4480 960 0 0 {name=l217 lab=CLRG}
 C {lab_pin.sym} 4520 930 0 1 {name=l218 lab=VDDA}
 C {lab_pin.sym} 4520 960 0 1 {name=l219 lab=VDDA}
 C {lab_pin.sym} 4520 990 0 1 {name=l220 lab=DECB}
@@ -370,3 +370,52 @@ T {latch} 2940 -80 0 0 0.4 0.4 {}
 T {output buffers} 3440 -80 0 0 0.4 0.4 {}
 T {decision detect} 3940 -80 0 0 0.4 0.4 {}
 T {sr latch} 4440 -80 0 0 0.4 0.4 {}
+T {sr latch inputs, gated by the clock} 4940 -80 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 0 0 0 {name=MGSN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4980 0 0 0 {name=l369 lab=SET}
+C {lab_pin.sym} 5020 -30 0 1 {name=l370 lab=SETG}
+C {lab_pin.sym} 5020 0 0 1 {name=l371 lab=VSS}
+C {lab_pin.sym} 5020 30 0 1 {name=l372 lab=GSA}
+T {minimum, with MGSN2: set only while clk is high} 5110 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 160 0 0 {name=MGSN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4980 160 0 0 {name=l373 lab=CLK}
+C {lab_pin.sym} 5020 130 0 1 {name=l374 lab=GSA}
+C {lab_pin.sym} 5020 160 0 1 {name=l375 lab=VSS}
+C {lab_pin.sym} 5020 190 0 1 {name=l376 lab=VSS}
+T {minimum} 5110 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 320 0 0 {name=MGSP1 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4980 320 0 0 {name=l377 lab=SET}
+C {lab_pin.sym} 5020 290 0 1 {name=l378 lab=VDDA}
+C {lab_pin.sym} 5020 320 0 1 {name=l379 lab=VDDA}
+C {lab_pin.sym} 5020 350 0 1 {name=l380 lab=SETG}
+T {long: setg is released after clrg, so a tie held to the reset leaves dec high} 5110 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 480 0 0 {name=MGSP2 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4980 480 0 0 {name=l381 lab=CLK}
+C {lab_pin.sym} 5020 450 0 1 {name=l382 lab=VDDA}
+C {lab_pin.sym} 5020 480 0 1 {name=l383 lab=VDDA}
+C {lab_pin.sym} 5020 510 0 1 {name=l384 lab=SETG}
+T {same as MGSP1} 5110 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 640 0 0 {name=MGCN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4980 640 0 0 {name=l385 lab=CLR}
+C {lab_pin.sym} 5020 610 0 1 {name=l386 lab=CLRG}
+C {lab_pin.sym} 5020 640 0 1 {name=l387 lab=VSS}
+C {lab_pin.sym} 5020 670 0 1 {name=l388 lab=GCA}
+T {minimum, with MGCN2: clear only while clkc is high, which falls first} 5110 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 800 0 0 {name=MGCN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4980 800 0 0 {name=l389 lab=CLKC}
+C {lab_pin.sym} 5020 770 0 1 {name=l390 lab=GCA}
+C {lab_pin.sym} 5020 800 0 1 {name=l391 lab=VSS}
+C {lab_pin.sym} 5020 830 0 1 {name=l392 lab=VSS}
+T {minimum} 5110 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 960 0 0 {name=MGCP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4980 960 0 0 {name=l393 lab=CLR}
+C {lab_pin.sym} 5020 930 0 1 {name=l394 lab=VDDA}
+C {lab_pin.sym} 5020 960 0 1 {name=l395 lab=VDDA}
+C {lab_pin.sym} 5020 990 0 1 {name=l396 lab=CLRG}
+T {minimum} 5110 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 1120 0 0 {name=MGCP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4980 1120 0 0 {name=l397 lab=CLKC}
+C {lab_pin.sym} 5020 1090 0 1 {name=l398 lab=VDDA}
+C {lab_pin.sym} 5020 1120 0 1 {name=l399 lab=VDDA}
+C {lab_pin.sym} 5020 1150 0 1 {name=l400 lab=CLRG}
+T {minimum} 5110 1100 0 0 0.2 0.2 {}

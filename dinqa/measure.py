@@ -1,6 +1,6 @@
 """Figures of the Dinqa benches, computed from what ngspice wrote.
 
-python3 -m dinqa.measure sweep|comparator|bitcell [FOLDER] prints `name = value`
+python3 -m dinqa.measure sweep|writes|comparator|bitcell|resolution|tie [FOLDER] prints `name = value`
 lines for the sign-off tool; FOLDER defaults to $SIGNOFF_DIR.
 """
 
@@ -16,6 +16,8 @@ from dinqa.spicedata import SimulationDataError, read_raw, read_table
 
 LSB_PER_VDD = 32
 CODE_BITS = 5
+# every level from 1/32 to 31/32 takes two decisions of opposite sign
+RESOLUTION_EDGES = 2 * (LSB_PER_VDD - 1)
 
 
 class MeasurementError(Exception):
@@ -254,6 +256,100 @@ def offset_volts(taken, allowed_misses=2):
     return (taken[split - 1][0] + taken[split][0]) / 2
 
 
+# resolution and ties
+
+def firings(time, clkc):
+    """(swing, [(firing edge, end of that evaluation)]) of a comparator clock."""
+    low, high = float(np.min(clkc)), float(np.max(clkc))
+    if high - low < 0.5:
+        raise MeasurementError("CLKC never swings")
+    middle = (low + high) / 2
+    fires, ends = crossings(time, clkc, middle), crossings(time, clkc, middle, rising=False)
+    pairs = []
+    for fire in fires:
+        later = ends[ends > fire]
+        if len(later):
+            pairs.append((fire, float(later[0])))
+    return high, pairs
+
+
+def resolution_times(time, vinp, vinn, clkc, dec):
+    """Time from each firing of CLKC to DEC crossing half its swing.
+
+    Every decision must end at the level that the sign of INP - INN asks for. A decision equal to
+    the one before leaves DEC still, so it is checked but gives no time.
+    """
+    high, pairs = firings(time, clkc)
+    times, previous = [], None
+    for number, (fire, end) in enumerate(pairs, start=1):
+        wanted = int(value_at(time, vinp, fire) > value_at(time, vinn, fire))
+        taken = logic_level(value_at(time, dec, end), high)
+        if taken != wanted:
+            raise MeasurementError(f"decision {number} at {fire * 1e9:.1f} ns is {taken}, the input asks for {wanted}")
+        if previous is not None and wanted != previous:
+            edges = crossings(time, dec, high / 2, rising=bool(wanted))
+            edges = edges[(edges > fire) & (edges <= end)]
+            if not len(edges):
+                raise MeasurementError(f"decision {number} at {fire * 1e9:.1f} ns moved DEC outside its evaluation")
+            times.append(float(edges[-1] - fire))
+        previous = wanted
+    if not times:
+        raise MeasurementError("no decision moved DEC")
+    return times
+
+
+def rail_time(time, wave, start, stop, vdd, band=0.1):
+    """When wave last reached the rail on which it stays from then to stop, or None if it is at no rail at stop."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, wave)
+    if values[-1] > (1 - band) * vdd:
+        away = values <= (1 - band) * vdd
+        level = (1 - band) * vdd
+    elif values[-1] < band * vdd:
+        away = values >= band * vdd
+        level = band * vdd
+    else:
+        return None
+    if not away.any():
+        return float(start)
+    last = int(np.flatnonzero(away)[-1])
+    fraction = (level - values[last]) / (values[last + 1] - values[last])
+    return float(points[last] + fraction * (points[last + 1] - points[last]))
+
+
+def tie_timing(time, clk, vinp, vinn, clkc, waves, outputs, tie_volts=1e-4):
+    """For each firing on equal inputs: when each wave and that tie's output reach their last rail, from the firing edge.
+
+    waves are the comparator's nodes that must settle before the next firing; outputs holds one
+    SAR latch output for each tie, in order, which must settle before the end of the run. DONE is
+    the first rising edge of CLK after the firing, where the latch closes. Each result is
+    {name: seconds after the firing, "done": seconds from firing to DONE}.
+    """
+    high, pairs = firings(time, clkc)
+    fires = [fire for fire, _ in pairs]
+    edges = crossings(time, clk, high / 2)
+    ties = [fire for fire in fires if abs(value_at(time, vinp, fire) - value_at(time, vinn, fire)) < tie_volts]
+    if len(ties) != len(outputs):
+        raise MeasurementError(f"{len(ties)} firings on equal inputs, and {len(outputs)} latch outputs to read them")
+    results = []
+    for fire, output in zip(ties, outputs):
+        done = edges[edges > fire]
+        if not len(done):
+            raise MeasurementError(f"no rising CLK edge closes the tie at {fire * 1e9:.1f} ns")
+        later = [other for other in fires if other > fire]
+        horizon = later[0] if later else float(time[-1])
+        timing = {"done": float(done[0] - fire)}
+        for name, wave in [*waves.items(), ("sar", output)]:
+            stop = float(time[-1]) if name == "sar" else horizon
+            moment = rail_time(time, wave, fire, stop, high)
+            if moment is None:
+                raise MeasurementError(f"{name} is at no rail {(stop - fire) * 1e9:.1f} ns after the tie at {fire * 1e9:.1f} ns")
+            timing[name] = moment - fire
+        results.append(timing)
+    return results
+
+
 # bitcell
 
 def noise_margin(force, a_qb, b_q):
@@ -290,7 +386,7 @@ def _folder(argument):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dinqa.measure")
-    parser.add_argument("bench", choices=["sweep", "writes", "column", "comparator", "bitcell"])
+    parser.add_argument("bench", choices=["sweep", "writes", "column", "comparator", "bitcell", "resolution", "tie"])
     parser.add_argument("folder", nargs="?")
     arguments = parser.parse_args(argv)
     try:
@@ -309,6 +405,23 @@ def main(argv=None):
             table = read_table(folder / "comparator.dat", ["time", "v(inp)", "v(inn)", "v(clkc)", "v(dec)"])
             taken = decisions(table["time"], table["v(inp)"], table["v(inn)"], table["v(clkc)"], table["v(dec)"])
             figures = {"offset_mv": offset_volts(taken) * 1e3}
+        elif arguments.bench == "resolution":
+            table = read_table(folder / "resolution.dat", ["time", "v(inp)", "v(inn)", "v(clkc)", "v(dec)"])
+            times = resolution_times(table["time"], table["v(inp)"], table["v(inn)"], table["v(clkc)"], table["v(dec)"])
+            if len(times) != RESOLUTION_EDGES:
+                raise MeasurementError(f"{len(times)} decisions moved DEC, the bench makes {RESOLUTION_EDGES}")
+            figures = {"resolution_ns": max(times) * 1e9}
+        elif arguments.bench == "tie":
+            names = ["time", "v(clk)", "v(inp)", "v(inn)", "v(clkc)", "v(dec)", "v(xcomparator.decb)", "v(codea)", "v(codeb)"]
+            table = read_table(folder / "tie.dat", names)
+            waves = {"dec": table["v(dec)"], "decb": table["v(xcomparator.decb)"]}
+            results = tie_timing(table["time"], table["v(clk)"], table["v(inp)"], table["v(inn)"], table["v(clkc)"],
+                                 waves, [table["v(codea)"], table["v(codeb)"]])
+            for timing in results:
+                for name in ("dec", "decb", "sar"):
+                    print(f"{name}_rail_ns = {timing[name] * 1e9:.6g}")
+                print(f"slack_ns = {(timing['done'] - max(timing['dec'], timing['sar'])) * 1e9:.6g}")
+            figures = {}
         else:
             table = read_table(folder / "bitcell.dat", ["v(a_qb)", "v(b_q)"])
             force = next(iter(table.values()))

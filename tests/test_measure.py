@@ -150,6 +150,135 @@ def test_decisions_need_a_clock():
         measure.decisions(time, vinp, vinn, np.zeros_like(clkc), dec)
 
 
+# comparator resolution
+
+STEP = 0.01e-9
+
+
+def resolution_waves(delays, sense=1, slot=40e-9):
+    """Decisions of alternating sign, one each slot, DEC ramping over 0.2 ns from fire + delay."""
+    time = np.arange(0, len(delays) * slot, STEP)
+    phase, number = time % slot, np.floor(time / slot).astype(int)
+    clkc = np.where((phase >= 25e-9) & (phase < 35e-9), VDD, 0.0)
+    sign = np.where(number % 2, 1.0, -1.0)
+    vinn = np.full_like(time, 0.9)
+    vinp = vinn + 0.006 * sign
+    dec = np.zeros_like(time)
+    for index, delay in enumerate(delays):
+        start = index * slot + 25e-9 + delay
+        wanted = VDD * ((index % 2 == 1) == (sense == 1))
+        after = time >= start
+        dec[after] = dec[after][0] + (wanted - dec[after][0]) * np.clip((time[after] - start) / 0.2e-9, 0, 1)
+    return time, vinp, vinn, clkc, dec
+
+
+@pytest.mark.parametrize("delays", [[1e-9, 2e-9, 3e-9, 7e-9, 2e-9], [7e-9, 2e-9, 3e-9, 1e-9, 2e-9], [1e-9, 2e-9, 3e-9, 2e-9, 7e-9]])
+def test_resolution_is_the_latest_decision(delays):
+    times = measure.resolution_times(*resolution_waves(delays))
+    assert len(times) == len(delays) - 1
+    assert max(times) == pytest.approx(max(delays[1:]) + 0.1e-9, abs=0.02e-9)
+
+
+def test_resolution_refuses_an_inverted_output():
+    with pytest.raises(MeasurementError):
+        measure.resolution_times(*resolution_waves([1e-9, 2e-9, 3e-9], sense=-1))
+
+
+def test_resolution_refuses_a_decision_that_never_comes():
+    with pytest.raises(MeasurementError):
+        measure.resolution_times(*resolution_waves([1e-9, 2e-9, 12e-9, 2e-9]))
+
+
+def test_resolution_refuses_dec_moving_during_reset():
+    time, vinp, vinn, clkc, dec = resolution_waves([1e-9, 2e-9, 3e-9])
+    dec[(time >= 60e-9) & (time < 70e-9)] = VDD
+    with pytest.raises(MeasurementError):
+        measure.resolution_times(time, vinp, vinn, clkc, dec)
+
+
+def test_resolution_needs_a_clock():
+    time, vinp, vinn, clkc, dec = resolution_waves([1e-9, 2e-9])
+    with pytest.raises(MeasurementError):
+        measure.resolution_times(time, vinp, vinn, np.zeros_like(clkc), dec)
+
+
+# ties
+
+def test_rail_time_of_a_ramp():
+    time = np.arange(0, 20e-9, STEP)
+    wave = VDD * np.clip((time - 5e-9) / 2e-9, 0, 1)
+    assert measure.rail_time(time, wave, 2e-9, 18e-9, VDD) == pytest.approx(6.8e-9, abs=0.02e-9)
+    assert measure.rail_time(time, VDD - wave, 2e-9, 18e-9, VDD) == pytest.approx(6.8e-9, abs=0.02e-9)
+
+
+def test_rail_time_takes_the_last_arrival():
+    time = np.arange(0, 20e-9, STEP)
+    wave = np.where((time > 3e-9) & (time < 9e-9), 0.5 * VDD, VDD)
+    assert measure.rail_time(time, wave, 1e-9, 18e-9, VDD) == pytest.approx(9e-9, abs=0.02e-9)
+
+
+def test_rail_time_of_a_still_wave_is_its_start():
+    time = np.arange(0, 20e-9, STEP)
+    assert measure.rail_time(time, np.zeros_like(time), 4e-9, 18e-9, VDD) == pytest.approx(4e-9)
+
+
+def test_rail_time_of_a_middle_level_is_none():
+    time = np.arange(0, 20e-9, STEP)
+    assert measure.rail_time(time, np.full_like(time, 0.5 * VDD), 4e-9, 18e-9, VDD) is None
+
+
+def tie_waves(settle_b, sar_b=None):
+    """Decisions +, tie, -, tie at 50 MHz, firing at 30, 50, 70 and 90 ns.
+
+    The first tie keeps DEC high. The second takes DEC from low to high settle_b after its firing.
+    """
+    time = np.arange(0, 130e-9, STEP)
+    clk = np.where((time % 20e-9) < 10e-9, VDD, 0.0)
+    clkc = np.where((time > 20e-9) & (time < 100e-9), VDD - clk, 0.0)
+    difference = np.select([(time > 20.5e-9) & (time < 40.5e-9), (time > 60.5e-9) & (time < 80.5e-9)], [0.05, -0.05], 0.0)
+    vinn = np.full_like(time, 0.9)
+    vinp = vinn + difference
+
+    def steps(moments):
+        wave = np.zeros_like(time)
+        for moment, level in moments:
+            wave[time >= moment] = level
+        return wave
+
+    dec = steps([(31e-9, VDD), (71e-9, 0.0), (90e-9 + settle_b, VDD)])
+    decb = VDD - dec
+    code_a = steps([(51e-9, VDD)])
+    code_b = sar_b if sar_b is not None else steps([(91e-9 + settle_b, VDD)])
+    return time, clk, vinp, vinn, clkc, {"dec": dec, "decb": decb}, [code_a, code_b]
+
+
+def test_tie_timing_of_settled_ties():
+    first, second = measure.tie_timing(*tie_waves(3e-9))
+    assert first["done"] == pytest.approx(10e-9, abs=0.02e-9)
+    assert first["dec"] == pytest.approx(0.0, abs=0.02e-9)
+    assert first["sar"] == pytest.approx(1e-9, abs=0.02e-9)
+    assert second["dec"] == pytest.approx(3e-9, abs=0.02e-9)
+    assert second["decb"] == pytest.approx(3e-9, abs=0.02e-9)
+    assert second["sar"] == pytest.approx(4e-9, abs=0.02e-9)
+
+
+def test_tie_timing_sees_dec_move_after_done():
+    _, second = measure.tie_timing(*tie_waves(12e-9))
+    assert second["dec"] - second["done"] == pytest.approx(2e-9, abs=0.02e-9)
+
+
+def test_tie_timing_refuses_a_latch_left_in_the_middle():
+    time = np.arange(0, 130e-9, STEP)
+    with pytest.raises(MeasurementError):
+        measure.tie_timing(*tie_waves(3e-9, sar_b=np.full_like(time, 0.5 * VDD)))
+
+
+def test_tie_timing_needs_one_output_for_each_tie():
+    time, clk, vinp, vinn, clkc, waves, outputs = tie_waves(3e-9)
+    with pytest.raises(MeasurementError):
+        measure.tie_timing(time, clk, vinp, vinn, clkc, waves, outputs[:1])
+
+
 # bitcell noise margin
 
 def inverter(volts, switch=VDD / 2, gain=40.0):
