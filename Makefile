@@ -11,7 +11,7 @@ CORNER ?= tt
 VDD ?=
 T ?=
 
-.PHONY: all test unit signoff mac sweep decks budget model column datasheet clean
+.PHONY: all test unit signoff mac sweep decks budget model column datasheet review crossings clean
 
 all: $(NETLISTS) build/dinqa_ctrl.spice build/dinqa_cdac_loads.spice
 
@@ -53,6 +53,7 @@ build/dinqa_cdac_loads.spice: build/extracted/dinqa_column.spice dinqa/loads.py
 # the sweep deck is generated and committed
 decks:
 	for plan in sweep writes; do $(PYTHON) -m dinqa.stimulus $$plan > benches/$$plan.sp; done
+	$(PYTHON) -m dinqa.levels deck > benches/dac_levels.sp
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -76,6 +77,65 @@ sweep: all
 column: all
 	signoff run signoff/column.toml
 	$(PYTHON) -m dinqa.loads build/extracted/dinqa_column.spice --report build/signoff/column/report.json
+
+# review and crossing runs, outside CI
+# Each run is a log file, so make reruns only what a changed deck or netlist touches.
+# make -j 2 runs two at once, one core each.
+REVIEW_OUT ?= build/review
+CROSSINGS_OUT ?= build/crossings
+SIMULATE := signoff sim benches/crossings.toml
+LEVELS := --at level=0.03125,0.5,0.96875
+ANALOG := $(NETLISTS) build/extracted/dinqa_column.spice build/dinqa_cdac_loads.spice
+WHOLE := $(ANALOG) build/dinqa_ctrl.spice spice/dinqa_top.spice
+
+corner_ss := --corner ss
+corner_ff := --corner ff
+corner_ss_hot := --corner ss --at vdd=1.62 --at temp=125
+corner_ff_low_supply := --corner ff --at vdd=1.62 --at temp=125
+corner_fs_high_supply := --corner fs --at vdd=1.98 --at temp=-40
+corner_sf_high_supply := --corner sf --at vdd=1.98 --at temp=-40
+corner_ss_passives_low := --corner ss_passives_low --at vdd=1.62 --at temp=-40
+corner_ff_passives_high := --corner ff_passives_high --at vdd=1.98 --at temp=125
+REVIEW_CORNERS := ss ff
+CROSSINGS := ss_hot ff_low_supply fs_high_supply sf_high_supply ss_passives_low ff_passives_high
+
+REVIEW_LOGS := $(foreach corner,$(REVIEW_CORNERS),$(foreach bench,kickback comparator dac_levels,$(REVIEW_OUT)/$(bench)_$(corner).log))
+CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,bitcell comparator dac_levels sweep,$(CROSSINGS_OUT)/$(bench)_$(corner).log))
+
+# a run's command goes beside its log; a run that fails still leaves its log for the table
+define simulate
+@mkdir -p $(@D)
+@echo '$(SIMULATE) $(1) --out $(basename $@) -j 1' > $(basename $@).cmd
+$(SIMULATE) $(1) --out $(basename $@) -j 1 > $@.part 2>&1; echo "exit status $$?" >> $@.part
+@mv $@.part $@
+endef
+
+$(REVIEW_OUT)/kickback_%.log: benches/kickback.sp $(ANALOG)
+	$(call simulate,kickback $(corner_$*) $(LEVELS))
+
+$(REVIEW_OUT)/comparator_%.log: benches/comparator.sp $(ANALOG)
+	$(call simulate,comparator $(corner_$*) --samples 0 $(LEVELS))
+
+$(CROSSINGS_OUT)/comparator_%.log: benches/comparator.sp $(ANALOG)
+	$(call simulate,comparator $(corner_$*) --samples 0 $(LEVELS))
+
+$(REVIEW_OUT)/dac_levels_%.log: benches/dac_levels.sp dinqa/levels.py $(ANALOG)
+	$(call simulate,dac_levels $(corner_$*))
+
+$(CROSSINGS_OUT)/dac_levels_%.log: benches/dac_levels.sp dinqa/levels.py $(ANALOG)
+	$(call simulate,dac_levels $(corner_$*))
+
+$(CROSSINGS_OUT)/bitcell_%.log: benches/bitcell.sp $(ANALOG)
+	$(call simulate,bitcell $(corner_$*))
+
+$(CROSSINGS_OUT)/sweep_%.log: benches/sweep.sp dinqa/measure.py $(WHOLE)
+	$(call simulate,sweep $(corner_$*) --samples 0 --at fclk_mhz=50)
+
+review: all $(REVIEW_LOGS)
+	@$(PYTHON) -m dinqa.review review $(REVIEW_LOGS)
+
+crossings: all $(CROSSING_LOGS)
+	@$(PYTHON) -m dinqa.review crossings $(CROSSING_LOGS)
 
 budget model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 2

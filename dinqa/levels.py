@@ -1,0 +1,306 @@
+"""DAC levels against the column line, both lines on the comparator and sampled at the trial that meets them.
+
+python3 -m dinqa.levels deck writes benches/dac_levels.sp; python3 -m dinqa.levels post [FOLDER]
+prints the tables and the figures for the sign-off tool, FOLDER defaulting to $SIGNOFF_DIR.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from dinqa.measure import LSB_PER_VDD, MeasurementError, crossings, logic_level, value_at, worst_magnitude
+from dinqa.spicedata import SimulationDataError, read_raw
+
+ROWS = 16
+BITS = 5
+CODES = 1 << BITS
+CLOCK_NS = 20
+EVALUATION_NS = 8 * CLOCK_NS
+FIRST_NS = 20
+WRITE_NS = (2, 12)
+EDGE_NS = 0.2
+SAMPLE_BEFORE_NS = 0.2
+SHOWN_CODES = (29, 30, 31)
+SHOWN_COUNTS = (14, 15, 16)
+
+
+def pairs():
+    """(code, count) of each evaluation: an even code 2n meets its count n, and an odd code
+    2n + 1 meets both counts n and n + 1, one LSB either side of it."""
+    found = []
+    for code in range(1, CODES):
+        half = code // 2
+        found += [(code, half)] if code % 2 == 0 else [(code, half), (code, half + 1)]
+    return found
+
+
+def lowest_bit(code):
+    return (code & -code).bit_length() - 1
+
+
+def evaluation_start(index):
+    return FIRST_NS + EVALUATION_NS * index
+
+
+def trial_edge(bit):
+    """Rising edge of trial BITk from the evaluation's start: RESET, COMPUTE, then BIT4 to BIT0."""
+    return (2 + BITS - 1 - bit) * CLOCK_NS
+
+
+def expected_decision(code, count):
+    if 2 * count == code:
+        return None
+    return 1 if 2 * count > code else 0
+
+
+# deck
+
+def pwl(intervals, idle_high=False, end_ns=None):
+    """A PWL between 0 and {vdd} with EDGE_NS edges, high within each (start, stop) in ns
+    (low within them when idle_high)."""
+    low, high = ("{vdd}", "0") if idle_high else ("0", "{vdd}")
+    points = [("0", low)]
+    for start, stop in intervals:
+        if start <= 0:
+            points = [("0", high)]
+        else:
+            points += [(f"{start:g}n", low), (f"{start + EDGE_NS:g}n", high)]
+        if end_ns is None or stop < end_ns:
+            points += [(f"{stop:g}n", high), (f"{stop + EDGE_NS:g}n", low)]
+    words = [f"{time} {level}" for time, level in points]
+    lines, line = [], "pwl("
+    for word in words:
+        if len(line) + len(word) > 96:
+            lines.append(line.rstrip())
+            line = "+ "
+        line += word + " "
+    lines.append(line.rstrip() + ")")
+    return "\n".join(lines)
+
+
+def bit_intervals(bit):
+    """The SAR's path to each code, its trial bit last: a bit that the code holds stays up to the
+    next RESET edge, and a rejected one falls at the next trial's edge."""
+    intervals = []
+    for index, (code, _) in enumerate(pairs()):
+        start = evaluation_start(index)
+        if bit < lowest_bit(code):
+            continue
+        rise = start + trial_edge(bit)
+        fall = start + EVALUATION_NS if code >> bit & 1 else rise + CLOCK_NS
+        intervals.append((rise, fall))
+    return intervals
+
+
+def deck():
+    evaluations = pairs()
+    end_ns = evaluation_start(len(evaluations))
+    starts = [evaluation_start(index) for index in range(len(evaluations))]
+    rows = {row: [(start + 30, start + 140) for start, (_, count) in zip(starts, evaluations) if count > row]
+            for row in range(ROWS)}
+    precharge = [(0, starts[0] + 20)] + [(start + 10, start + 20) for start in starts[1:]]
+    connected = [(start + 40, start + 140) for start in starts]
+    firing = [(start + trial_edge(bit) + 10, start + trial_edge(bit) + 20) for start in starts
+              for bit in reversed(range(BITS))]
+    wl_names = " ".join(f"wl{row}" for row in reversed(range(ROWS)))
+    xb_names = " ".join(f"xb{row}" for row in reversed(range(ROWS)))
+
+    lines = [
+        "dinqa DAC levels for codes 1 to 31 beside the column at counts 0 to 16",
+        "* written by python3 -m dinqa.levels deck; edit the plan there, not this file",
+        ".param vdd=1.8",
+        ".param rsource=200",
+        ".include ../spice/dinqa_column.spice",
+        "",
+        "vsupply vdda 0 {vdd}",
+        "",
+        "* every row written to weight 1 at once",
+        f"vbl bl_in 0 {pwl([(1, end_ns)], end_ns=end_ns)}",
+        "rbl bl_in bl {rsource}",
+        "vblb blb_in 0 0",
+        "rblb blb_in blb {rsource}",
+        f"vwl wl_in 0 {pwl([WRITE_NS])}",
+        *(f"rwl{row} wl_in wl{row} {{rsource}}" for row in reversed(range(ROWS))),
+        "",
+        f"* evaluations of eight cycles from {FIRST_NS} ns, as the sequencer plays them: DAC bits down at RESET,",
+        "* precharge in its low half, rows 0 to count - 1 active from the low half of COMPUTE,",
+        "* CONN from BIT4 to DONE, CLKC in the low half of BIT4 to BIT0, the code's path through its trials",
+    ]
+    for row in reversed(range(ROWS)):
+        lines += [f"vxb{row} xb{row}_in 0 {pwl(rows[row], idle_high=True)}", f"rxb{row} xb{row}_in xb{row} {{rsource}}"]
+    lines += [
+        f"vpre pre_in 0 {pwl(precharge)}",
+        f"vpreb preb_in 0 {pwl(precharge, idle_high=True)}",
+        "rpre pre_in pre {rsource}",
+        "rpreb preb_in preb {rsource}",
+        "rrstd pre_in rstd {rsource}",
+        "rrstdb preb_in rstdb {rsource}",
+    ]
+    for bit in reversed(range(BITS)):
+        lines += [f"vd{bit} d{bit}_in 0 {pwl(bit_intervals(bit), end_ns=end_ns)}", f"rd{bit} d{bit}_in d{bit} {{rsource}}"]
+    lines += [
+        f"vconn conn_in 0 {pwl(connected)}",
+        f"vconnb connb_in 0 {pwl(connected, idle_high=True)}",
+        "rconn conn_in conn {rsource}",
+        "rconnb connb_in connb {rsource}",
+        f"vclkc clkc_in 0 {pwl(firing)}",
+        "rclkc clkc_in clkc {rsource}",
+        "",
+        "* the converter as in dinqa_top",
+        f"xcolumn bl blb {wl_names}",
+        f"+ {xb_names} pre preb cl vdda 0 dinqa_column",
+        "xcdac vdac d4 d3 d2 d1 d0 rstd rstdb vdda 0 dinqa_cdac",
+        "cwire_vdac vdac 0 10f",
+        "xcomparator cl vdac conn connb clkc dec vdda 0 dinqa_comparator",
+        "",
+        "* sar latches of dinqa_ctrl on DEC, the trial bit open while CLKC is high",
+        "xsar4 dec clkc vdda 0 0 vdda vdda sar4 sky130_fd_sc_hd__dlrtp_1",
+        *(f"xsar{bit} dec 0 vdda 0 0 vdda vdda sar{bit} sky130_fd_sc_hd__dlrtp_1" for bit in reversed(range(4))),
+        "",
+        ".options method=gear reltol=1e-4",
+        ".save v(vdda) v(cl) v(vdac) v(clkc) v(dec)",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        f"tran 0.1n {end_ns:g}n",
+        "write dac_levels.raw",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# figures
+
+def levels(vectors):
+    """Per evaluation: VDAC and CL in LSB at the firing edge of its code's trial, and DEC as that
+    firing ends (None at no logic level, which a tie may leave)."""
+    need = ["time", "v(vdda)", "v(cl)", "v(vdac)", "v(clkc)", "v(dec)"]
+    missing = [name for name in need if name not in vectors]
+    if missing:
+        raise MeasurementError(f"the run lacks {', '.join(missing)}")
+    time = vectors["time"]
+    vdd = float(np.median(vectors["v(vdda)"]))
+    if vdd <= 0:
+        raise MeasurementError(f"supply {vdd} V")
+    evaluations = pairs()
+    fires = crossings(time, vectors["v(clkc)"], vdd / 2)
+    ends = crossings(time, vectors["v(clkc)"], vdd / 2, rising=False)
+    expected = BITS * len(evaluations)
+    if len(fires) != expected or len(ends) != expected:
+        raise MeasurementError(f"{len(fires)} firings and {len(ends)} resets, the plan has {expected}")
+    lsb = vdd / LSB_PER_VDD
+    rows = []
+    for index, (code, count) in enumerate(evaluations):
+        firing = BITS * index + BITS - 1 - lowest_bit(code)
+        sample = fires[firing] - SAMPLE_BEFORE_NS * 1e-9
+        try:
+            decision = logic_level(value_at(time, vectors["v(dec)"], ends[firing] - 0.1e-9), vdd)
+        except MeasurementError:
+            decision = None
+        rows.append((code, count, value_at(time, vectors["v(vdac)"], sample) / lsb,
+                     value_at(time, vectors["v(cl)"], sample) / lsb, decision))
+    return rows
+
+
+def figures(rows):
+    if [(code, count) for code, count, *_ in rows] != pairs():
+        raise MeasurementError("the evaluations do not follow the plan")
+    line = {(code, count): column for code, count, _, column, _ in rows}
+    dac = {}
+    for code, _, level, _, _ in rows:
+        dac.setdefault(code, []).append(level)
+    spread = max(max(values) - min(values) for values in dac.values())
+    dac = {code: float(np.mean(values)) for code, values in dac.items()}
+    column = {}
+    for (code, count), level in line.items():
+        column.setdefault(count, []).append(level)
+    column = {count: float(np.mean(values)) for count, values in column.items()}
+
+    distance = {}
+    for code in range(1, CODES):
+        half = code // 2
+        if code % 2:
+            distance[code] = dac[code] - (line[(code, half)] + line[(code, half + 1)]) / 2
+        else:
+            distance[code] = dac[code] - line[(code, half)]
+    margin = min(min(dac[code] - line[(code, code // 2)], line[(code, code // 2 + 1)] - dac[code])
+                 for code in range(1, CODES, 2))
+
+    def worst(codes):
+        chosen = {code: distance[code] for code in codes}
+        magnitude = worst_magnitude(chosen.values())
+        return next(code for code, value in chosen.items() if abs(value) == magnitude), magnitude
+
+    even_code, even_worst = worst(range(2, CODES, 2))
+    odd_code, odd_worst = worst(range(1, CODES, 2))
+    wrong = sum(1 for code, count, _, _, decision in rows
+                if expected_decision(code, count) is not None and decision != expected_decision(code, count))
+
+    result = {
+        "even_worst_lsb": even_worst,
+        "even_worst_code": even_code,
+        "odd_worst_lsb": odd_worst,
+        "odd_worst_code": odd_code,
+        "margin_lsb": margin,
+        "decision_errors": wrong,
+        "dac_repeat_lsb": spread,
+    }
+    for code in SHOWN_CODES:
+        result[f"dac_{code}_lsb"] = dac[code]
+    for count in SHOWN_COUNTS:
+        result[f"column_{count}_lsb"] = column[count]
+    for code in SHOWN_CODES:
+        result[f"distance_{code}_lsb"] = distance[code]
+    return result, dac, distance
+
+
+def tables(rows, dac, distance):
+    lines = ["evaluation  code  trial  count  VDAC LSB  CL LSB  VDAC - CL  DEC  expected"]
+    for index, (code, count, level, column, decision) in enumerate(rows):
+        expected = expected_decision(code, count)
+        shown = "-" if decision is None else str(decision)
+        mark = "tie" if expected is None else str(expected) + ("" if decision == expected else "  wrong")
+        lines.append(f"{index:10d}  {code:4d}  BIT{lowest_bit(code)}  {count:5d}  {level:8.3f}  {column:6.3f}"
+                     f"  {level - column:+9.3f}  {shown:>3s}  {mark}")
+    lines += ["", "code  VDAC LSB  against                     distance LSB"]
+    for code in range(1, CODES):
+        half = code // 2
+        against = f"count {half}" if code % 2 == 0 else f"midpoint of counts {half} and {half + 1}"
+        lines.append(f"{code:4d}  {dac[code]:8.3f}  {against:26s}  {distance[code]:+12.3f}")
+    return lines
+
+
+def post(folder):
+    rows = levels(read_raw(folder / "dac_levels.raw"))
+    result, dac, distance = figures(rows)
+    return result, tables(rows, dac, distance)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dinqa.levels")
+    parser.add_argument("action", choices=["deck", "post"])
+    parser.add_argument("folder", nargs="?")
+    arguments = parser.parse_args(argv)
+    if arguments.action == "deck":
+        sys.stdout.write(deck())
+        return 0
+    try:
+        folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasurementError("no run folder: give one or set SIGNOFF_DIR")
+        result, lines = post(Path(folder))
+    except (MeasurementError, SimulationDataError) as error:
+        print(f"dinqa.levels: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

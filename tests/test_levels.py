@@ -1,0 +1,151 @@
+import re
+
+import numpy as np
+import pytest
+
+from dinqa import levels
+from dinqa.measure import MeasurementError
+
+VDD = 1.62
+LSB = VDD / 32
+GAIN = 0.97
+
+
+def converter_run(dac_error=None, column_error=None, decisions=None, evaluations=None):
+    """Vectors of an ideal run: VDAC and CL flat through each evaluation, at GAIN of their levels,
+    with errors in LSB by code, by count or by (code, count)."""
+    dac_error = dac_error or {}
+    column_error = column_error or {}
+    decisions = decisions or {}
+    plan = levels.pairs() if evaluations is None else evaluations
+    time, clkc, vdac, cl, dec = [], [], [], [], []
+    for index, (code, count) in enumerate(plan):
+        start = levels.evaluation_start(index) * 1e-9
+        dac = (code * GAIN + dac_error.get(code, 0.0)) * LSB
+        line = (2 * count * GAIN + column_error.get(count, 0.0) + column_error.get((code, count), 0.0)) * LSB
+        expected = levels.expected_decision(code, count)
+        decision = decisions.get((code, count), 0 if expected is None else expected)
+        moments = [(0, 0)]
+        for bit in reversed(range(levels.BITS)):
+            fire = (levels.trial_edge(bit) + 10) * 1e-9
+            moments += [(fire - 0.1e-9, 0), (fire + 0.1e-9, VDD), (fire + 9.9e-9, VDD), (fire + 10.1e-9, 0)]
+        moments.append((159.9e-9, 0))
+        for moment, clock in moments:
+            time.append(start + moment)
+            clkc.append(clock)
+            vdac.append(dac)
+            cl.append(line)
+            dec.append(decision * VDD)
+    time = np.array(time)
+    return {"time": time, "v(vdda)": np.full_like(time, VDD), "v(clkc)": np.array(clkc), "v(vdac)": np.array(vdac),
+            "v(cl)": np.array(cl), "v(dec)": np.array(dec)}
+
+
+def test_plan_pairs_even_codes_once_and_odd_codes_with_both_counts():
+    plan = levels.pairs()
+    assert len(plan) == 47
+    assert plan[:3] == [(1, 0), (1, 1), (2, 1)]
+    assert plan[-4:] == [(29, 15), (30, 15), (31, 15), (31, 16)]
+    assert [levels.lowest_bit(code) for code in (1, 2, 12, 16, 30)] == [0, 1, 2, 4, 1]
+    assert levels.expected_decision(29, 14) == 0
+    assert levels.expected_decision(29, 15) == 1
+    assert levels.expected_decision(30, 15) is None
+
+
+def test_known_levels_of_an_ideal_converter():
+    result, dac, distance = levels.figures(levels.levels(converter_run()))
+    assert dac[31] == pytest.approx(31 * GAIN)
+    assert result["dac_29_lsb"] == pytest.approx(29 * GAIN)
+    assert result["column_14_lsb"] == pytest.approx(28 * GAIN)
+    assert result["column_16_lsb"] == pytest.approx(32 * GAIN)
+    assert result["even_worst_lsb"] == pytest.approx(0, abs=1e-9)
+    assert result["odd_worst_lsb"] == pytest.approx(0, abs=1e-9)
+    assert result["margin_lsb"] == pytest.approx(GAIN)
+    assert result["decision_errors"] == 0
+
+
+def test_a_high_dac_level_gives_a_positive_distance():
+    result, _, distance = levels.figures(levels.levels(converter_run(dac_error={30: 0.2, 31: -0.1})))
+    assert result["distance_30_lsb"] == pytest.approx(0.2)
+    assert result["distance_31_lsb"] == pytest.approx(-0.1)
+    assert result["even_worst_lsb"] == pytest.approx(0.2)
+    assert result["even_worst_code"] == 30
+    assert result["odd_worst_lsb"] == pytest.approx(0.1)
+    assert result["odd_worst_code"] == 31
+    assert result["margin_lsb"] == pytest.approx(GAIN - 0.1)
+
+
+def test_a_column_error_moves_even_codes_by_all_of_it_and_odd_codes_by_half():
+    result, _, distance = levels.figures(levels.levels(converter_run(column_error={15: 0.3})))
+    assert distance[30] == pytest.approx(-0.3)
+    assert distance[29] == pytest.approx(-0.15)
+    assert distance[31] == pytest.approx(-0.15)
+    assert result["even_worst_lsb"] == pytest.approx(0.3)
+
+
+def test_the_column_is_taken_at_the_same_trial_as_the_code():
+    result, _, distance = levels.figures(levels.levels(converter_run(column_error={(31, 16): -0.4})))
+    assert distance[31] == pytest.approx(0.2)
+    assert distance[30] == pytest.approx(0, abs=1e-9)
+    assert result["margin_lsb"] == pytest.approx(GAIN - 0.4)
+
+
+@pytest.mark.parametrize("first, second, code", [(0.1, -0.4, 20), (-0.4, 0.1, 10)])
+def test_worst_even_distance_in_both_orders(first, second, code):
+    result, *_ = levels.figures(levels.levels(converter_run(dac_error={10: first, 20: second})))
+    assert result["even_worst_lsb"] == pytest.approx(0.4)
+    assert result["even_worst_code"] == code
+
+
+@pytest.mark.parametrize("first, second, code", [(0.05, -0.25, 21), (-0.25, 0.05, 5)])
+def test_worst_odd_distance_in_both_orders(first, second, code):
+    result, *_ = levels.figures(levels.levels(converter_run(dac_error={5: first, 21: second})))
+    assert result["odd_worst_lsb"] == pytest.approx(0.25)
+    assert result["odd_worst_code"] == code
+
+
+def test_a_wrong_decision_is_counted_and_a_tie_is_not():
+    result, *_ = levels.figures(levels.levels(converter_run(decisions={(7, 3): 1, (7, 4): 0, (8, 4): 1})))
+    assert result["decision_errors"] == 2
+
+
+def test_a_missing_evaluation_fails():
+    with pytest.raises(MeasurementError):
+        levels.levels(converter_run(evaluations=levels.pairs()[:-1]))
+
+
+def test_a_missing_vector_fails():
+    vectors = converter_run()
+    del vectors["v(vdac)"]
+    with pytest.raises(MeasurementError):
+        levels.levels(vectors)
+
+
+def test_post_without_a_raw_file_fails(tmp_path):
+    assert levels.main(["post", str(tmp_path)]) == 1
+
+
+def test_post_with_a_garbled_raw_file_fails(tmp_path):
+    (tmp_path / "dac_levels.raw").write_bytes(b"Title: x\nNo. Variables: 6\nBinary:\n\x00\x01")
+    assert levels.main(["post", str(tmp_path)]) == 1
+
+
+def test_deck_activates_count_rows_and_plays_the_path_to_each_code():
+    deck = levels.deck()
+    assert deck.startswith("dinqa DAC levels")
+
+    def pulses(name):
+        text = re.search(rf"^{name} \S+ 0 pwl\((.*?)\)$", deck, re.S | re.M)[1].replace("\n+", " ")
+        words = text.split()
+        points = [(float(words[i].rstrip("n")), words[i + 1]) for i in range(0, len(words), 2)]
+        idle = points[0][1]
+        return [time for (time, level), (_, before) in zip(points[1:], points) if level != idle and before == idle]
+
+    plan = levels.pairs()
+    starts = [levels.evaluation_start(index) + levels.EDGE_NS for index in range(len(plan))]
+    assert pulses("vxb0") == pytest.approx([start + 30 for start, (_, count) in zip(starts, plan) if count])
+    assert pulses("vxb15") == pytest.approx([starts[-1] + 30])
+    # bit 4 is tried in every evaluation, and bit 0 only for odd codes
+    assert pulses("vd4") == pytest.approx([start + 40 for start in starts])
+    assert pulses("vd0") == pytest.approx([start + 120 for start, (code, _) in zip(starts, plan) if code % 2])
+    assert len(pulses("vclkc")) == levels.BITS * len(plan)
