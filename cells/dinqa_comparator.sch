@@ -17,13 +17,13 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 lab=CONN}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=INP}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 30 0 1 {name=l4 lab=GATEP}
-T {lvt, small: conducts near vdd at ss, about 2 fF on the line} 110 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=MSWPP L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt, small: conducts near vss at ss, about 2 fF on the line} 110 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=MSWPP L=0.7 W=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 160 0 0 {name=l5 lab=CONNB}
 C {lab_pin.sym} 20 130 0 1 {name=l6 lab=INP}
 C {lab_pin.sym} 20 160 0 1 {name=l7 lab=VDDA}
 C {lab_pin.sym} 20 190 0 1 {name=l8 lab=GATEP}
-T {lvt: conducts near vss at ss} 110 140 0 0 0.2 0.2 {}
+T {lvt: conducts near vdd at ss; 0.7 um long so that, open, it leaks 16 nA from a full line at ff 125 C (620 nA at 0.35 um)} 110 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MHOLDP L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 320 0 0 {name=l9 lab=CONNB}
 C {lab_pin.sym} 20 290 0 1 {name=l10 lab=GATEP}
@@ -36,7 +36,7 @@ C {lab_pin.sym} 520 -30 0 1 {name=l14 lab=INN}
 C {lab_pin.sym} 520 0 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 520 30 0 1 {name=l16 lab=GATEN}
 T {same as MSWNP} 610 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 160 0 0 {name=MSWPN L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 160 0 0 {name=MSWPN L=0.7 W=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 160 0 0 {name=l17 lab=CONNB}
 C {lab_pin.sym} 520 130 0 1 {name=l18 lab=INN}
 C {lab_pin.sym} 520 160 0 1 {name=l19 lab=VDDA}
@@ -120,12 +120,12 @@ C {lab_pin.sym} 1520 130 0 1 {name=l70 lab=DRAINN}
 C {lab_pin.sym} 1520 160 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 1520 190 0 1 {name=l72 lab=TAILN}
 T {same as MINP} 1610 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 320 0 0 {name=MTAILN L=0.5 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 320 0 0 {name=MTAILN L=0.5 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 320 0 0 {name=l73 lab=EN}
 C {lab_pin.sym} 1520 290 0 1 {name=l74 lab=TAILN}
 C {lab_pin.sym} 1520 320 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1520 350 0 1 {name=l76 lab=VSS}
-T {twice the minimum: speeds the crossover at ss and lowers the fold share at 1/32} 1610 300 0 0 0.2 0.2 {}
+T {1.2 um: speeds the crossover at ss, and an exact tie at ss resolves before the SAR latch closes (0.84 um missed by 0.1 ns)} 1610 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=MPINP L=2 W=14 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 0 0 0 {name=l77 lab=GATEP}
 C {lab_pin.sym} 2020 -30 0 1 {name=l78 lab=TAILP}

@@ -127,10 +127,87 @@ decision on equal inputs did not reach a rail at all (see that note).
 Comparator offset at 31/32 of the supply
 ----------------------------------------
 With the common mode near VDD the N pair enters triode before the latch regenerates, and the
-latch NMOS mismatch reaches the input almost unscaled. Widening the latch NMOS from 1 um to 8 um
-brought the sigma at 31/32 from 8.6 mV to 5.8 mV over 20 seeds at tt on the earlier +-20 mV
-ramp, in runs whose record the project does not keep, against the specification's 5 mV. The
-row stays open; fifty samples on the wider ramp give 8.4 mV (below).
+latch NMOS mismatch reaches the input almost unscaled. Each attempt below is a row of the offset
+sigma over the fifty locked samples at tt, schematic (signoff sim signoff/dinqa.toml comparator
+--corner tt), at 1/32, 1/2 and 31/32 of VDD.
+
+=============================================================== ======== ======== =================
+attempt                                                         1/32     1/2      31/32
+=============================================================== ======== ======== =================
+first cut: lvt N pair 6/1.2, latch NMOS 1 um                    not kept not kept 8.6 mV (20 seeds)
+1: latch NMOS 1 um to 8 um                                      3.93 mV  3.68 mV  8.38 mV
+2: standard-vt N pair 12/0.6, N tail 0.84 um, latch PMOS 2/0.15 3.91 mV  2.39 mV  3.52 mV
+tie fix below: N tail 1.2 um, input switch PMOS 3/0.7           3.68 mV  2.74 mV  3.53 mV
+=============================================================== ======== ======== =================
+
+The first cut's figure at 31/32 came from twenty seeds on a +-20 mV ramp (8.6 mV, to 5.8 mV
+after attempt 1, in runs whose record the project does not keep); fifty samples on the +-40 mV
+ramp gave 8.38 mV after attempt 1, with one sample at 22.8 mV.
+
+Which pairs carry it is measured with the command bench shares (signoff sim signoff/dinqa.toml
+shares --corner tt --samples 0), on the schematic of attempt 1 from the project's history and
+on the design as it stands: each matched pair's INP-side device takes
+a threshold step of one pair sigma, the comparator bench reads the shift of the input-referred
+offset, and the shift per volt times the pair's sigma is its share. The kit's nfet_01v8 draws
+its mismatch inside the geometry scaling of delvto, so its sigma is taken as the model draws
+it: 6.40 mV for the 8/0.15 latch NMOS pair against 4.33 mV from the matching constant. The
+ramp resolves 0.5 mV, so a share below 0.3 mV is at its grain. Shares in mV, after attempt 1 (then) and in the design as it stands (now):
+
+=================== ==================== ========= ======== ========== ======== ======= =========
+pair                W/L um, then and now 1/32 then 1/2 then 31/32 then 1/32 now 1/2 now 31/32 now
+=================== ==================== ========= ======== ========== ======== ======= =========
+input switch n      1/0.15               0.00      0.75     0.00       0.15     1.65    0.00
+input switch p      2/0.35, 3/0.7        0.00      0.00     0.45       0.00     0.15    0.00
+n input pair        lvt 6/1.2, 12/0.6    0.00      3.28     2.68       0.00     2.24    1.94
+p input pair        14/2                 2.38      0.30     0.00       2.38     0.30    0.15
+fold clear          0.42/0.15            0.15      0.00     0.30       0.15     0.00    0.30
+fold                2/1                  3.01      0.00     0.00       2.10     0.00    0.00
+latch n             8/0.15               0.60      0.75     7.62       0.45     0.60    3.59
+latch p             1/0.3, 2/0.15        0.15      0.15     0.15       0.30     0.30    0.15
+latch reset         0.42/0.15            0.00      0.00     0.15       0.00     0.00    0.30
+drain reset         0.42/0.15            0.00      0.00     0.00       0.00     0.00    0.15
+buffer n and p      0.42/0.15            0.00      0.00     0.15       0.00     0.00    0.30
+root sum of squares                      3.89      3.47     8.10       3.23     2.88    4.12
+=================== ==================== ========= ======== ========== ======== ======= =========
+
+At 31/32 the latch NMOS carried 7.6 mV with a sensitivity of 1.19: the lvt N pair had left
+saturation, and the latch's mismatch reached the input unscaled. A standard-vt pair at the same
+current sits 0.2 V further from triode at that common mode and keeps gain ahead of the latch,
+which halved the latch share. This goes against finding 1 of the design review, which asked
+for lvt pairs to cover the dead band at ss; at 1/2 the P pair, which is lvt, no longer
+conducts at ss, 1.62 V, -40 C, but the standard N pair does from about 0.6 V up, and the
+resolution bench at ss (slowest 7.32 ns for 1/8 LSB, every level) shows no dead band. The root
+sums of the shares stay within 0.7 mV of the sigmas over fifty samples; the rest is the ramp's
+grain and the pairs' interaction.
+
+Exact ties at ss
+----------------
+The tie bench (signoff sim signoff/dinqa.toml tie) fires the comparator on inputs equal to the
+last microvolt and times DEC, the SR latch and the SAR latch output to a rail. With the N tail at
+0.84 um the tie at ss resolved too late at the even levels of counts 6 and 7: the SAR latch
+output reached its rail 0.10 ns and 0.23 ns after the latch closed. A wider latch PMOS (3 um)
+changed nothing and a wider latch NMOS (10 um) made it worse, in copies of the tie deck. A 1.2 um
+tail gives 0.18 ns and 0.53 ns of slack there and 3.1 ns or more at every other corner and
+level; 1.68 um gives 0.35 ns and 1.13 ns, but draws about 15 % more energy per decision, so
+1.2 um stands, at about 25 fJ more per decision. An exact tie resolves from the simulator's own
+imbalance, so its time shifts by tenths of a nanosecond from one copy of the deck to another
+(0.17 ns against 0.23 ns at 0.84 um); the tie_slack row holds it at zero or more, as the
+architecture asks: the SAR latch output can only reach its rail before the latch closes if DEC
+arrived one latch delay earlier, 0.37 ns at ss, against a setup time of about 0.03 ns in the
+kit's slow Liberty file for the SAR latch cell. A sequence that keeps each SAR latch open until
+the next firing edge would give a tie the whole reset half as well; it was not needed.
+
+The open input switch leaked a full line at ff
+----------------------------------------------
+In the column bench at ff, 1.98 V, 125 C (extracted column), the column error was 0.341 LSB with
+the comparator's open input switches as CL's load and 0.200 LSB without them. Count 16 lost
+about 0.14 LSB: with CL near VDD and the comparator's input node held at VSS, the open lvt PMOS
+of the switch, 2/0.35 with its gate at VDD, leaked about 0.62 uA at 1.98 V and 125 C (an op
+deck at ff). At 3/0.7 it leaks 16 nA, and a standard-vt PMOS would leak picoamperes but no
+longer closes near 1 V at ss, 1.62 V, -40 C: 8.8 ns after CONN, the input node of a 2 pF line at
+1.0 V had moved only 7 % of a 10 mV step with a standard 2/0.35 PMOS, against 98 % or more
+with the lvt 3/0.7 one at every level from 0.1 V to 1.55 V. The column error at ff is now
+0.239 LSB (signoff sim signoff/column.toml column --corner ff).
 
 Comparator bench needs a tight tolerance
 ----------------------------------------
