@@ -226,17 +226,9 @@ def column_table(rows):
 
 def decisions(time, vinp, vinn, clkc, dec):
     """(input difference at each firing, decision read when that evaluation ends)."""
-    low, high = float(np.min(clkc)), float(np.max(clkc))
-    if high - low < 0.5:
-        raise MeasurementError("CLKC never swings")
-    middle = (low + high) / 2
-    fires, ends = crossings(time, clkc, middle), crossings(time, clkc, middle, rising=False)
-    taken = []
-    for fire in fires:
-        later = ends[ends > fire]
-        if len(later):
-            taken.append((value_at(time, vinp, fire) - value_at(time, vinn, fire),
-                          logic_level(value_at(time, dec, later[0]), high)))
+    high, pairs = firings(time, clkc)
+    taken = [(value_at(time, vinp, fire) - value_at(time, vinn, fire), logic_level(value_at(time, dec, end), high))
+             for fire, end in pairs]
     if len(taken) < 4:
         raise MeasurementError(f"only {len(taken)} decisions in the run")
     return taken

@@ -143,6 +143,18 @@ def mac_plan(weights, x):
     return plan
 
 
+def pwl_source(pin, words):
+    """A PWL voltage source on PIN_in, its time-value words wrapped onto continuation lines."""
+    lines, line = [], f"v{pin} {pin}_in 0 pwl("
+    for word in words:
+        if len(line) > 90:
+            lines.append(line)
+            line = "+"
+        line += ("" if line.endswith("(") else " ") + word
+    lines.append(line + ")")
+    return lines
+
+
 def _pwl(levels, pin, moved=None):
     """PWL source of one input from its level at each edge; moved maps an edge to its own launch time."""
     moved = moved or {}
@@ -153,14 +165,7 @@ def _pwl(levels, pin, moved=None):
             points.append((f"{{{launch:g}*tclk}}", levels[edge - 1]))
             points.append((f"{{{launch:g}*tclk+tedge}}", levels[edge]))
     words = [f"{time} {'{vdd}' if level else '0'}" for time, level in points]
-    lines, line = [], f"v{pin} {pin}_in 0 pwl("
-    for word in words:
-        if len(line) > 90:
-            lines.append(line)
-            line = "+"
-        line += ("" if line.endswith("(") else " ") + word
-    lines.append(line + ")")
-    return lines
+    return pwl_source(pin, words)
 
 
 # The column is simulated from its extraction, which is flat: a row's plate is xrowN_u.
@@ -287,14 +292,7 @@ def _column_pwl(plan, pin):
             continue
         words += [f"{{{time:g}*tclk}} {'{vdd}' if level else '0'}", f"{{{time:g}*tclk+tedge}} {'{vdd}' if new else '0'}"]
         level = new
-    lines, line = [], f"v{pin} {pin}_in 0 pwl("
-    for word in words:
-        if len(line) > 90:
-            lines.append(line)
-            line = "+"
-        line += ("" if line.endswith("(") else " ") + word
-    lines.append(line + ")")
-    return lines
+    return pwl_source(pin, words)
 
 
 def column_deck(plan, step="0.1n"):
