@@ -574,11 +574,10 @@ vclkc clkc_in 0 pwl(0 0 70n 0 70.2n {vdd} 80n {vdd} 80.2n 0 90n 0 90.2n {vdd} 10
 + 7490.2n {vdd} 7500n {vdd} 7500.2n 0 7510n 0 7510.2n {vdd} 7520n {vdd} 7520.2n 0)
 rclkc clkc_in clkc {rsource}
 
-* the converter as in dinqa_top
+* the converter as in dinqa_top; VDAC's wiring comes with dinqa_cdac's loads, split from the column's extraction
 xcolumn bl blb wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
 + xb15 xb14 xb13 xb12 xb11 xb10 xb9 xb8 xb7 xb6 xb5 xb4 xb3 xb2 xb1 xb0 pre preb cl vdda 0 dinqa_column
 xcdac vdac d4 d3 d2 d1 d0 rstd rstdb vdda 0 dinqa_cdac
-cwire_vdac vdac 0 10f
 xcomparator cl vdac conn connb clkc dec vdda 0 dinqa_comparator
 
 * sar latches of dinqa_ctrl on DEC, the trial bit open while CLKC is high

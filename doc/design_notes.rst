@@ -282,3 +282,13 @@ The first planted bitcell fault put the gate of the QB inverter's pull-up on its
 The latch still held 391 mV of hold margin at ss, 1.62 V, 125 C (signoff sim bitcell at ss on
 the faulted copy), above the 200 mV row, so the fault was not caught. The planted fault now
 wires that PMOS's drain to Q, which leaves nothing to pull QB up, and the margin is 0 mV.
+
+VDAC's wiring counted twice in the review decks
+-----------------------------------------------
+The kickback and DAC-levels decks were first written against the schematic column, when
+dinqa_top still put an estimated 10 fF wire on VDAC. On the extracted column, whose CL wiring
+the DAC's loads already copy from the extraction, the same 10 fF stayed in both decks, and the
+DAC-levels run at ff put code 31 0.140 LSB below the midpoint of counts 15 and 16 and code 30
+0.137 LSB below count 15 (0.110 and 0.107 LSB at ss), over the 1/8 LSB share of the lines'
+mismatch. The wire is gone from both decks; the figures in the review table come from the
+reruns.
