@@ -113,10 +113,19 @@ def energy(time, power, start, stop):
 
 # sweep
 
+def plate_names(vectors):
+    """The sixteen row plates of a run: the extracted column's names, else the schematic column's."""
+    for names in (stimulus.PLATES, stimulus.SCHEMATIC_PLATES):
+        if all(name in vectors for name in names):
+            return names
+    return stimulus.PLATES
+
+
 def sweep_figures(vectors, plan):
     """Decoded counts, column error, energy and lowest plate voltages of a plan's evaluations."""
+    plates = plate_names(vectors)
     need = ["time", "v(clk)", "v(vdda)", "v(vdda_in)", "v(vddd_in)", "i(vvdda)", "i(vvddd)", "v(rst_n)", "v(xtop.cl)", "v(xtop.vdac)",
-            *(f"v({pin})" for pin in stimulus.OUTPUT_PINS), *stimulus.PLATES, *stimulus.DAC_PLATES]
+            *(f"v({pin})" for pin in stimulus.OUTPUT_PINS), *plates, *stimulus.DAC_PLATES]
     missing = [name for name in need if name not in vectors]
     if missing:
         raise MeasurementError(f"the run lacks {', '.join(missing)}")
@@ -128,7 +137,7 @@ def sweep_figures(vectors, plan):
     period = float(np.median(np.diff(edges)))
     power_vdda = -vectors["v(vdda_in)"] * vectors["i(vvdda)"]
     power_vddd = -vectors["v(vddd_in)"] * vectors["i(vvddd)"]
-    lines = [*stimulus.PLATES, *stimulus.DAC_PLATES, "v(xtop.cl)", "v(xtop.vdac)"]
+    lines = [*plates, *stimulus.DAC_PLATES, "v(xtop.cl)", "v(xtop.vdac)"]
 
     def lowest(start, stop):
         inside = (time >= start) & (time <= stop)

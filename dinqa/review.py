@@ -68,6 +68,7 @@ class Run:
     results: dict = field(default_factory=dict)     # where (corner and parameters): figures
     failures: list = field(default_factory=list)
     number: int = 0
+    netlists: str = ""                              # signoff's words on what was simulated
 
     def figure(self, name, level=None):
         for where, figures in self.results.items():
@@ -112,6 +113,9 @@ def read_run(path):
     for line in path.read_text(errors="replace").splitlines():
         if line.startswith("exit status "):
             status = line.split()[-1]
+            continue
+        if line.startswith("Not a sign-off. "):
+            run.netlists = line[len("Not a sign-off. "):].split("; runs in")[0]
             continue
         match = RESULT.match(line)
         if not match or match["bench"] != bench:
@@ -186,9 +190,9 @@ def markdown(header, rows):
 
 
 def commands(runs):
-    lines = ["", "Runs (schematic):", ""]
+    lines = ["", "Runs, each with what signoff says it simulated; cells it does not name as schematics are extracted:", ""]
     for run in runs:
-        lines.append(f"{run.number}. `{run.command}`")
+        lines.append(f"{run.number}. `{run.command}`" + (f" ({run.netlists})" if run.netlists else ""))
         lines += [f"   failed: {failure}" for failure in run.failures]
     return lines
 

@@ -168,15 +168,18 @@ def _pwl(levels, pin, moved=None):
     return pwl_source(pin, words)
 
 
-# The column is simulated from its extraction, which is flat: a row's plate is xrowN_u.
+# The column is simulated from its extraction, which is flat: a row's plate is xrowN_u. On the
+# schematic column (signoff sim --schematic) it is xrowN.u. The decks save both, ngspice drops the
+# names that the netlist lacks, and the measurement takes whichever set is complete.
 PLATES = [f"v(xtop.xcolumn.xrow{row}_u)" for row in range(ROWS)]
+SCHEMATIC_PLATES = [f"v(xtop.xcolumn.xrow{row}.u)" for row in range(ROWS)]
 DAC_PLATES = [f"v(xtop.xcdac.p{bit})" for bit in range(5)]
 
 
 def probes():
-    plates, dac = PLATES, DAC_PLATES
     return ["v(clk)", "v(vdda)", "v(vddd)", "v(vdda_in)", "v(vddd_in)", "i(vvdda)", "i(vvddd)", "v(rst_n)",
-            "v(xtop.cl)", "v(xtop.vdac)", *(f"v({pin})" for pin in OUTPUT_PINS), *plates, *dac]
+            "v(xtop.cl)", "v(xtop.vdac)", *(f"v({pin})" for pin in OUTPUT_PINS), *PLATES, *SCHEMATIC_PLATES,
+            *DAC_PLATES]
 
 
 LEVELS = ("../spice/dinqa_column.spice", "../spice/dinqa_top.spice")

@@ -488,6 +488,26 @@ def test_sweep_fails_without_a_line_or_plate(name):
         measure.sweep_figures(vectors, plan)
 
 
+def test_sweep_reads_the_schematic_columns_plates():
+    plan = stimulus.mac_plan(0xFFFF, 0x00FF)
+    vectors = sweep_vectors(plan, lambda n: 2 * n, lambda n: n * VDD / 16)
+    for row in range(16):
+        vectors[f"v(xtop.xcolumn.xrow{row}.u)"] = vectors.pop(f"v(xtop.xcolumn.xrow{row}_u)")
+    time = vectors["time"]
+    dip = (time > (plan.evaluations[0].edge + 0.5) * 20e-9) & (time < (plan.evaluations[0].edge + 0.6) * 20e-9)
+    vectors["v(xtop.xcolumn.xrow7.u)"][dip] = -0.21
+    figures, _, _ = measure.sweep_figures(vectors, plan)
+    assert figures["lowest_plate_v"] == pytest.approx(-0.21)
+
+
+def test_sweep_fails_on_a_mix_of_plate_names():
+    plan = stimulus.mac_plan(0xFFFF, 0x00FF)
+    vectors = sweep_vectors(plan, lambda n: 2 * n, lambda n: n * VDD / 16)
+    vectors["v(xtop.xcolumn.xrow3.u)"] = vectors.pop("v(xtop.xcolumn.xrow3_u)")
+    with pytest.raises(MeasurementError):
+        measure.sweep_figures(vectors, plan)
+
+
 def test_sweep_fails_without_a_firing_edge():
     plan = stimulus.mac_plan(0xFFFF, 0x00FF)
     vectors = sweep_vectors(plan, lambda n: 2 * n, lambda n: n * VDD / 16)

@@ -103,3 +103,12 @@ def test_dac_distances_over_an_eighth_of_an_lsb_fail_and_the_margin_is_shown(tmp
     assert "| dac_levels.odd_worst_lsb | 0.130 fails (1/8 LSB) |" in text
     assert "| dac_levels.distance_31_lsb | -0.130 fails (1/8 LSB) |" in text
     assert "| dac_levels.margin_lsb | 0.800 |" in text
+
+
+def test_what_was_simulated_is_taken_from_signoff(tmp_path):
+    log = write_run(tmp_path, "comparator_ss", "signoff sim benches/crossings.toml comparator --corner ss --samples 0",
+                    ["comparator ss level=0.5: offset_mv=0.1",
+                     "Not a sign-off. Schematic of dinqa_comparator; runs in build/x/spec"])
+    run = review.read_run(log)
+    assert run.netlists == "Schematic of dinqa_comparator"
+    assert run.results == {"ss level=0.5": {"offset_mv": 0.1}}
