@@ -107,8 +107,22 @@ standard-cell node swings about 3 fC. That is the likely reason why the step con
 latch node jump within one long step, where Newton's method settled on the latch's other
 state. Tightening chgtol, trtol or reltol held the bit, but added time points everywhere, and
 each cost about as much as the 0.1 ns cap or more. The transient benches now step at most
-0.25 ns, the cheapest setting that held the bit. This is checked on that one case only; the
-sweep's mismatch samples and corners in the sign-off run are the wider test.
+0.25 ns, the cheapest setting that held the bit on that case.
+
+The 0.25 ns step did not hold at a crossing
+-------------------------------------------
+In the crossing run at ff, 1.98 V, 125 C with resistors and capacitors high (extracted column),
+count 3 decoded as 1: the SAR latch of bit 2, closed and holding a one, fell from 1.98 V to
+0.24 V within 0.21 ns, 3 ns into the bit-0 evaluation, while DEC moved. A copy of that deck with
+steps of at most 0.1 ns decodes every count (660 s of one core against about 10 min at
+0.25 ns with other runs sharing the machine). A flip of this kind can only spoil a bit that a
+latch holds, so it can turn a right count wrong but not a wrong count right: a pass at 0.25 ns
+stands, and a wrong count at 0.25 ns is rerun at 0.1 ns before it is taken as the circuit's.
+The step stays 0.25 ns because 0.1 ns makes each sweep about 1.5 times longer (290 against
+195 s per simulated microsecond with two runs sharing the machine), which by estimate would
+take CI past its 45 min. The sign-off's sweeps (five corners, five samples at tt) decode every
+count at 0.25 ns, in runs of the same decks (signoff sim sweep at each corner). The crossing
+runs document gives both figures.
 
 Comparator stopped its tails on a common-mode sag
 -------------------------------------------------

@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design by reading and hand calculation, and a second reading
-added one case. Each row gives the failing case, its severity, the fix and the test or run that
-covers it. Runs marked "not run yet" come with the corner work; they are listed in
-signoff/pending under review_runs_corners.
+added one case (rows 1 to 10). The first cut was then reviewed from its netlists, its sign-off
+figures and the sweep's waveforms at ss, and the revised plan by one more reader by hand
+calculation (rows 11 to 20). Each row gives the failing case, its severity, the fix and the
+test or run that covers it. "make review" and "make crossings" run the review's block benches
+outside CI; their tables, with each run's command, are in the crossing runs document
+(doc/crossings.md). Unless a row says otherwise, the column in these runs is the extracted one.
 
 .. list-table::
    :header-rows: 1
@@ -21,10 +24,11 @@ signoff/pending under review_runs_corners.
        0.45 V to 0.77 V, and counts 4 to 7 miss the 10 ns decision window.
      - serious
      - LVT input pairs and LVT input switches in dinqa_comparator.
-     - Resolution at ss, 1.62 V, -40 C at all 31 levels with +-VDD/256 of each sign, within
-       8 ns: run once outside CI on the schematic, in a deck the project does not keep, worst
-       6.83 ns at 13/32. The sweep at ss
-       runs in signoff. A 5 ns window (100 MHz) is not met at ss between about 1/4 and 13/32.
+     - Row resolution of the project's configuration: the slowest decision for 1/8 LSB at
+       each of the 31 levels at ss, 1.62 V, -40 C, at most 8 ns: 7.32 ns (signoff sim
+       resolution at ss, schematic). The N pair is now standard-vt for the offset (row 11);
+       the resolution bench shows no dead band. The sweep at ss decodes every count. A 5 ns
+       window (100 MHz) is the stretch row count_100mhz.
    * - 2
      - Kickback of about 55 fF of P-pair gate charge onto a 4.8 pF CL and a 0.8 pF VDAC moves
        the two lines by different amounts (15 mV to 33 mV apart at count 1), with a sign that
@@ -32,23 +36,33 @@ signoff/pending under review_runs_corners.
      - serious
      - VDAC is a replica of CL (32 units, the same precharge pair, a matched 10 fF wire), and
        the comparator is switched onto both lines only for the conversion.
-     - Kickback with floating real lines at 1/32, 1/2, 31/32 at ff and ss: not run yet. The
-       sweep decodes through the real floating lines at every corner in signoff.
+     - Kickback with the real floating lines, extracted column and DAC, at 1/32, 1/2 and
+       31/32 at ss and ff (make review, kickback bench): kickback, the offset on the floating lines less that on driven
+       lines, is at most 0.38 mV (ff, 1/32), and the lines drift apart by at most 0.56 mV by
+       the fifth firing (ff, 31/32), against 1/8 LSB, 6.33 mV at ss and 7.73 mV at ff. The sweep decodes
+       through the real floating lines at every corner in signoff.
    * - 3
      - With 12 um units at ff (capacitors low) and the comparator's input on the column, Cp
        nears 50 fF and attenuation at count 16 takes 0.38 LSB of the VDD/64 row.
      - serious
      - Comparator off the column during compute, Cp budgeted at 20 fF, at least 1.7 pF per
        line at capacitors low (32 units of 5.5 um).
-     - column_error of the sweep at every corner in signoff; a column bench reporting Cp at
-       ff: not run yet.
+     - The column bench of the drawn column's configuration (signoff sim column at ff,
+       extracted, CL loaded by the comparator's open switches): CL 1792.2 fF, one unit
+       54.9 fF, Cp 34.5 fF, column error 0.239 LSB against 0.5 LSB. Cp is over the 20 fF
+       budget line; the row holds. column_error of the sweep at every corner in signoff.
    * - 4
      - A trimmed termination unit cannot follow the MIM corners while the VDAC parasitic does
        not, moving the threshold at 31 by -0.13 to +0.10 LSB.
      - serious
      - No trimmed unit: every ratio is a count of identical units, and the replica line
        makes the DAC's attenuation follow the column's.
-     - DAC thresholds against the column's attenuation at ss and ff: not run yet.
+     - DAC levels of codes 1 to 31 against the column at counts 0 to 16, ss and ff
+       (make review, dac_levels bench): worst even code 0.009 LSB from its count at ss and 0.014 LSB
+       at ff (code 30), worst odd code 0.009 and 0.016 LSB from its counts' midpoint (code
+       31), smallest distance of an odd code from either count 0.943 and 0.924 LSB; no wrong
+       decision. An earlier run that still carried a 10 fF VDAC wire twice gave 0.14 LSB at
+       ff (design notes).
    * - 5
      - 42 flip-flops clocked in every cycle draw about 15.8 pJ per evaluation, over the whole
        10 pJ row.
@@ -56,9 +70,9 @@ signoff/pending under review_runs_corners.
      - The 3-bit sequencer is the only register clocked in every cycle; SAR bits and
        activations are latches; the write port and the parked flag sit behind a clock gate;
        VDDD is a pin of its own.
-     - The sweep reports VDDA and VDDD energy apart. At tt, 10.84 pJ per evaluation, 7.96 pJ
-       from VDDA and 2.88 pJ from VDDD (signoff sim sweep at tt, schematic). The energy row
-       stays open.
+     - The sweep reports VDDA and VDDD energy apart. At tt, 11.55 pJ per evaluation, 8.54 pJ
+       from VDDA and 3.01 pJ from VDDD (signoff sim sweep at tt, extracted column); the first
+       cut gave 10.84 pJ on the schematic. The energy row stays open.
    * - 6
      - A whole-circuit sweep of about 2400 transistors takes about 9 min on one core, and CI
        would need about 44 min on 8 cores.
@@ -82,8 +96,8 @@ signoff/pending under review_runs_corners.
        PRE and RSTD close half a cycle after the release; low hold resistance in the bitcell.
      - Rows plate_floor and plate_floor_rst_n of the project's configuration (lowest plate,
        CL and VDAC voltage over the sweep and after RST_N falls mid-evaluation at count 15,
-       at least -0.3 V) at every corner. Lowest -0.168 V, at ff, and -0.161 V over five
-       mismatch samples at tt (signoff sim sweep at each corner, schematic).
+       at least -0.3 V) at every corner. Lowest -0.167 V, at ff, and -0.167 V over five
+       mismatch samples at tt (signoff sim sweep at each corner, extracted column).
    * - 8
      - Back-to-back writes at ff, -40 C: the edge that ended one word line also launched the
        next data onto the shared bit lines, 0.1 ns to 0.2 ns apart.
@@ -108,3 +122,84 @@ signoff/pending under review_runs_corners.
      - A current-limited driver leaf, dinqa_rowdriver, for each row inside dinqa_column.
      - Rows plate_floor and plate_floor_rst_n, measured inside dinqa_top with the real
        drivers, at every corner.
+   * - 11
+     - Comparator offset near full scale: 8.38 mV sigma at 31/32 of VDD over 50 samples at
+       tt against 5 mV; the N pair leaves saturation before the latch engages.
+     - serious
+     - Shares of each matched pair measured from a threshold step (command bench shares);
+       the latch NMOS carried 7.6 mV. Standard-vt N pair 12/0.6, N tail wider, latch PMOS
+       2/0.15.
+     - Row comparator_offset at tt, 50 samples: 3.68, 2.74 and 3.53 mV at 1/32, 1/2 and
+       31/32 (signoff sim comparator at tt, schematic). Attempts and share tables in the
+       design notes.
+   * - 12
+     - VDAC overshoots after a rejected bit and settles about 7 ns after the edge at fs; six
+       counts fail at 100 MHz at ss, and the overlap costs about 0.54 pJ.
+     - serious
+     - The rejected plate falls no later than the next trial rises; slow release only at
+       RESET and RST_N.
+     - Not built yet; it comes with the energy work (energy and count_100mhz stay open).
+   * - 13
+     - A tie in every conversion: one decision hung at fs until the comparator's reset.
+     - serious
+     - Clock-gated SR inputs; the N tail widened to 1.2 um, so that an exact tie at ss
+       resolves before the SAR latch closes (0.84 um missed by 0.10 ns and 0.23 ns).
+     - Row tie_slack of the project's configuration, every corner, exact ties at 1/16, 3/8,
+       7/16, 1/2 and 15/16 of VDD, with the SAR latch cells: at least 0.18 ns left (ss, 3/8),
+       3.1 ns or more at tt, ff, sf and fs (signoff sim tie, schematic).
+   * - 14
+     - The decode margin was inferred, not measured.
+     - serious
+     - The sweep prints decode_margin_lsb and a trial table of CL - VDAC at every firing
+       edge.
+     - Rows decode_margin at every corner and decode_margin_mismatch over five samples, at
+       least 3/8 LSB: 0.922 LSB at ff to 0.940 LSB at ss (signoff sim sweep at each corner),
+       0.933 to 0.936 LSB over the five samples at tt.
+   * - 15
+     - CI time: about 17.5 sweep lengths at about 14 core-min each.
+     - serious
+     - Steps of at most 0.25 ns in place of 0.1 ns; tighter chgtol, trtol or reltol each
+       cost as much as the 0.1 ns cap. The RST_N case stays in the sweep: the writes bench
+       runs only at ff, -40 C, so moving it would narrow plate_floor_rst_n to one corner or
+       run the writes at five corners, which costs more than the case's 5 % of the sweep.
+     - 290 to 195 s per simulated microsecond with two runs sharing the machine; 155 s per
+       simulated microsecond (540.6 s for the sweep) on a quiet machine, extracted column.
+       CI's time is in the README. At one crossing the 0.25 ns step let a closed latch flip;
+       that run decodes every count at 0.1 ns (design notes).
+   * - 16
+     - dinqa_cdac redraws the precharge pair of dinqa_precharge.
+     - minor
+     - The DAC becomes a hand-written level over its leaves.
+     - Not built yet; it comes with the energy work.
+   * - 17
+     - Lumping CL's wiring to ground on VDAC attenuates VDAC by about 0.094 n LSB, because
+       met4 over the units couples CL to the row plates.
+     - serious
+     - CL as a narrow met4 strap over the top-plate contacts only; dinqa.loads splits CL's
+       extracted capacitance in the build: 20.61 fF to the row plates goes onto the DAC
+       units as top-to-bottom capacitance (0.644 fF a unit), 7.93 fF to VSS.
+     - DAC levels 29 to 31 against counts 14 to 16 at ss and ff (make review): codes 29 to 31 within 0.009 LSB (ss) and 0.016 LSB (ff) of
+       counts 14 to 16 and their midpoints.
+       decode_margin met at every corner on the extracted column.
+   * - 18
+     - Dummies with floating top plates and the MIM generator's bottom-plate bar break LVS
+       and CL's path.
+     - serious
+     - MIM units as plain geometry, bottom plates on via2 in the gap, the dummies' top plates
+       to VSS on their own met4.
+     - LVS of the column in signoff run signoff/column.toml: matched, 274 devices and 39
+       ports; the planted fault that leaves out one plate's via is caught by LVS.
+   * - 19
+     - MIM mismatch is 0.50 % a unit in the kit's model, not 0.08 %.
+     - serious
+     - The error budget takes the model's figure (with the error and noise model).
+     - count_mismatch and decode_margin_mismatch over five samples at tt on the extracted
+       column: no count wrong in any of the five samples, decode margin 0.933 LSB at
+       the least (signoff sim sweep at tt). The budget itself is not built yet.
+   * - 20
+     - Mending the DAC overlap gives about 10.3 pJ, still over 10 pJ.
+     - serious
+     - Mend the timing, take 0.3 pJ from the logic, split trial units towards 5 pJ.
+     - Not built yet; it comes with the energy work. The energy at tt is now 11.55 pJ
+       (8.54 pJ from VDDA, 3.01 pJ from VDDD; signoff sim sweep at tt, extracted column),
+       up from 10.98 pJ with the first cut's comparator.
