@@ -72,7 +72,7 @@ fs 1.62 V -40 C. Cells give extracted / schematic.
 | energy per evaluation, from every supply | 10 pJ at tt | 11.55 / 10.90 | 9.45 / 9.06 | 17.18 / 16.37 | 9.60 / 9.15 | 8.94 / 8.53 | open at tt: 8.54 pJ from VDDA, 3.01 pJ from VDDD (extracted); 11.34 to 11.40 pJ over the 5 samples |
 | plate_floor: lowest plate, CL or VDAC voltage | -0.3 V | -0.136 / -0.162 | -0.094 / -0.116 | -0.167 / -0.196 | -0.134 / -0.134 | -0.103 / -0.118 | met; -0.167 V over the 5 samples |
 | plate_floor_rst_n: the same after RST_N mid-evaluation | -0.3 V | -0.134 / -0.154 | -0.094 / -0.103 | -0.161 / -0.191 | -0.114 / -0.124 | -0.103 / -0.109 | met |
-| count_100mhz (stretch): counts wrong at 100 MHz | 0 | 0 | | | | | printed by the sign-off run at every corner |
+| count_100mhz (stretch): counts wrong at 100 MHz | 0 | 0 | 6 | 0 | 2 | 0 | not met at ss and sf (extracted, from the sign-off run in CI) |
 | energy_5pj (stretch) | 5 pJ | 11.55 | | | | | not met |
 
 On the schematic the column carries no wiring, while the DAC keeps the loads split from the
@@ -107,6 +107,13 @@ sharing the machine it ran at 195 s per simulated microsecond, against 290 s wit
 0.1 ns step. With ten runs sharing eight cores each corner's sweep took about 10 min. At one
 crossing the 0.25 ns step let a closed latch flip, and that run decodes every count at 0.1 ns
 (design notes).
+
+CI time: `bash .ci/run` on a clean clone with an empty HOME took 21 min 5 s on eight cores
+(146 min of CPU): set-up, build, 181 unit tests, `signoff run signoff/column.toml` (DRC, LVS,
+extraction and the column bench at five corners, with its planted fault; SIGNOFF PASS) and
+`signoff run signoff/dinqa.toml`, whose spec check took 1204 s (SIGNOFF OPEN, every open item
+in `signoff/pending`). The figures in the tables above are the same as that run's, which
+simulates the same decks with the same seeds.
 
 ## Setting up and running
 
