@@ -125,7 +125,7 @@ C {lab_pin.sym} 1480 320 0 0 {name=l73 lab=EN}
 C {lab_pin.sym} 1520 290 0 1 {name=l74 lab=TAILN}
 C {lab_pin.sym} 1520 320 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1520 350 0 1 {name=l76 lab=VSS}
-T {1.2 um: speeds the crossover at ss, and an exact tie at ss resolves before the SAR latch closes (0.84 um missed by 0.1 ns)} 1610 300 0 0 0.2 0.2 {}
+T {1.2 um: speeds the crossover at ss, and an exact tie at ss resolves before the SAR latch closes (0.84 um missed by up to 0.23 ns)} 1610 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=MPINP L=2 W=14 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 0 0 0 {name=l77 lab=GATEP}
 C {lab_pin.sym} 2020 -30 0 1 {name=l78 lab=TAILP}

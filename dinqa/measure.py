@@ -351,6 +351,15 @@ def tie_timing(time, clk, vinp, vinn, clkc, waves, outputs, tie_volts=1e-4):
     return results
 
 
+def tie_margins(timing):
+    """(DEC's lead, slack) of one tie in seconds, from a tie_timing result.
+
+    The lead runs from the later of DEC and its complement reaching a rail to DONE, where the SAR
+    latch closes; the slack from the later of DEC and the SAR latch's output reaching a rail to DONE.
+    """
+    return timing["done"] - max(timing["dec"], timing["decb"]), timing["done"] - max(timing["dec"], timing["sar"])
+
+
 # bitcell
 
 def noise_margin(force, a_qb, b_q):
@@ -421,7 +430,9 @@ def main(argv=None):
             for timing in results:
                 for name in ("dec", "decb", "sar"):
                     print(f"{name}_rail_ns = {timing[name] * 1e9:.6g}")
-                print(f"slack_ns = {(timing['done'] - max(timing['dec'], timing['sar'])) * 1e9:.6g}")
+                lead, slack = tie_margins(timing)
+                print(f"dec_lead_ns = {lead * 1e9:.6g}")
+                print(f"slack_ns = {slack * 1e9:.6g}")
             figures = {}
         else:
             table = read_table(folder / "bitcell.dat", ["v(a_qb)", "v(b_q)"])

@@ -185,12 +185,12 @@ root sum of squares                      3.89      3.47     8.10       3.23     
 =================== ==================== ========= ======== ========== ======== ======= =========
 
 At 31/32 the latch NMOS carried 7.6 mV with a sensitivity of 1.19: the lvt N pair had left
-saturation, and the latch's mismatch reached the input unscaled. A standard-vt pair at the same
-current sits 0.2 V further from triode at that common mode and keeps gain ahead of the latch,
-which halved the latch share. This goes against finding 1 of the design review, which asked
-for lvt pairs to cover the dead band at ss; at 1/2 the P pair, which is lvt, no longer
-conducts at ss, 1.62 V, -40 C, but the standard N pair does from about 0.6 V up, and the
-resolution bench at ss (slowest 7.32 ns for 1/8 LSB, every level) shows no dead band. The root
+saturation, and the latch's mismatch reached the input unscaled. A standard-vt pair, with its
+higher threshold, stays in saturation further up in common mode and keeps gain ahead of the
+latch, which halved the latch share (sensitivity 0.56). This goes against finding 1 of the design review, which asked
+for lvt pairs to cover the dead band at ss; the resolution bench at ss, 1.62 V, -40 C decides
+1/8 LSB at every level from 1/32 to 31/32 within 7.32 ns, so no level is left without a
+conducting pair. The root
 sums of the shares stay within 0.7 mV of the sigmas over fifty samples; the rest is the ramp's
 grain and the pairs' interaction.
 
@@ -200,16 +200,21 @@ The tie bench (signoff sim signoff/dinqa.toml tie) fires the comparator on input
 last microvolt and times DEC, the SR latch and the SAR latch output to a rail. With the N tail at
 0.84 um the tie at ss resolved too late at the even levels of counts 6 and 7: the SAR latch
 output reached its rail 0.10 ns and 0.23 ns after the latch closed. A wider latch PMOS (3 um)
-changed nothing and a wider latch NMOS (10 um) made it worse, in copies of the tie deck. A 1.2 um
+changed little and a wider latch NMOS (10 um) made it worse, in copies of the tie deck. A 1.2 um
 tail gives 0.18 ns and 0.53 ns of slack there and 3.1 ns or more at every other corner and
-level; 1.68 um gives 0.35 ns and 1.13 ns, but draws about 15 % more energy per decision, so
-1.2 um stands, at about 25 fJ more per decision. An exact tie resolves from the simulator's own
+level; 1.68 um gives 0.35 ns and 1.13 ns, but draws about 15 % more energy per decision at
+31/32 of VDD, so 1.2 um stands, at up to 33 fJ more per decision (signoff sim comparator at
+tt). An exact tie resolves from the simulator's own
 imbalance, so its time shifts by tenths of a nanosecond from one copy of the deck to another
-(0.17 ns against 0.23 ns at 0.84 um); the tie_slack row holds it at zero or more, as the
-architecture asks: the SAR latch output can only reach its rail before the latch closes if DEC
-arrived one latch delay earlier, 0.37 ns at ss, against a setup time of about 0.03 ns in the
-kit's slow Liberty file for the SAR latch cell. A sequence that keeps each SAR latch open until
-the next firing edge would give a tie the whole reset half as well; it was not needed.
+(0.17 ns against 0.23 ns at 0.84 um). The tie_slack row holds it at zero or more, as the
+architecture asks. That alone does not keep the SAR latch cell within its setup time: the
+kit's slow Liberty file (ss, 1.60 V, -40 C) gives sky130_fd_sc_hd__dlrtp_1 0.57 ns of setup for
+a rising D at its smallest slews, and the tie_setup row asks DEC and its complement to reach
+their rails that long before the latch closes. At ss, 3/8 of VDD, they do so 0.55 ns before
+(0.27 ns with the 0.84 um tail), so that row stays open. The 1.68 um tail would give 0.73 ns at
+15 % more energy per decision; the fix at the right depth is a sequence that keeps each SAR
+latch open until the next firing edge, so that a tie has the reset half as well. Neither is
+built yet.
 
 The open input switch leaked a full line at ff
 ----------------------------------------------
@@ -219,8 +224,9 @@ about 0.14 LSB: with CL near VDD and the comparator's input node held at VSS, th
 of the switch, 2/0.35 with its gate at VDD, leaked about 0.62 uA at 1.98 V and 125 C (an op
 deck at ff). At 3/0.7 it leaks 16 nA, and a standard-vt PMOS would leak picoamperes but no
 longer closes near 1 V at ss, 1.62 V, -40 C: 8.8 ns after CONN, the input node of a 2 pF line at
-1.0 V had moved only 7 % of a 10 mV step with a standard 2/0.35 PMOS, against 98 % or more
-with the lvt 3/0.7 one at every level from 0.1 V to 1.55 V. The column error at ff is now
+1.0 V had moved only 7 % of a 10 mV step with a standard 2/0.35 PMOS, against 98.3 % to
+102.1 % with the lvt 3/0.7 one at ten levels from 0.1 V to 1.55 V (a settling deck of the
+comparator netlist on two ideal 2 pF lines, kept in no bench). The column error at ff is now
 0.239 LSB (signoff sim signoff/column.toml column --corner ff).
 
 Comparator bench needs a tight tolerance

@@ -146,7 +146,10 @@ outside CI; their tables, with each run's command, are in the crossing runs docu
        resolves before the SAR latch closes (0.84 um missed by 0.10 ns and 0.23 ns).
      - Row tie_slack of the project's configuration, every corner, exact ties at 1/16, 3/8,
        7/16, 1/2 and 15/16 of VDD, with the SAR latch cells: at least 0.18 ns left (ss, 3/8),
-       3.1 ns or more at tt, ff, sf and fs (signoff sim tie, schematic).
+       3.1 ns or more at tt, ff, sf and fs (signoff sim tie, schematic). Row tie_setup, DEC
+       at its rail the SAR latch cell's 0.57 ns Liberty setup before the latch closes: 0.55 ns
+       at ss, 3/8, so it stays open; the sequence that keeps each SAR latch open until the
+       next firing edge is the fix, not built yet.
    * - 14
      - The decode margin was inferred, not measured.
      - serious
@@ -187,8 +190,8 @@ outside CI; their tables, with each run's command, are in the crossing runs docu
      - serious
      - MIM units as plain geometry, bottom plates on via2 in the gap, the dummies' top plates
        to VSS on their own met4.
-     - LVS of the column in signoff run signoff/column.toml: matched, 274 devices and 39
-       ports; the planted fault that leaves out one plate's via is caught by LVS.
+     - LVS of the column in signoff run signoff/column.toml: matched uniquely, 297 devices and 151
+       nets in netgen's count; the planted fault that leaves out one plate's via is caught by LVS.
    * - 19
      - MIM mismatch is 0.50 % a unit in the kit's model, not 0.08 %.
      - serious

@@ -267,6 +267,13 @@ def test_tie_timing_sees_dec_move_after_done():
     assert second["dec"] - second["done"] == pytest.approx(2e-9, abs=0.02e-9)
 
 
+def test_tie_margins_take_the_later_rail_in_either_order():
+    timing = {"done": 10e-9, "dec": 9.0e-9, "decb": 9.2e-9, "sar": 9.5e-9}
+    assert measure.tie_margins(timing) == pytest.approx((0.8e-9, 0.5e-9))
+    swapped = {"done": 10e-9, "dec": 9.2e-9, "decb": 9.0e-9, "sar": 8.0e-9}
+    assert measure.tie_margins(swapped) == pytest.approx((0.8e-9, 0.8e-9))
+
+
 def test_tie_timing_refuses_a_latch_left_in_the_middle():
     time = np.arange(0, 130e-9, STEP)
     with pytest.raises(MeasurementError):

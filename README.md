@@ -43,7 +43,7 @@ logic is simulated as the kit's standard cells on their transistors.
 
 The drawn column, `make column` (`signoff run signoff/column.toml`): 13.04 um x 127.95 um,
 1668.5 um2; zero errors in the kit's KLayout rules and in Magic's full rules; netgen LVS
-matched (274 devices, 39 ports); CL's extracted wiring 28.54 fF, of which 20.61 fF couples to
+matched uniquely (297 devices, 151 nets in netgen's count); CL's extracted wiring 28.54 fF, of which 20.61 fF couples to
 the sixteen rows' plates (1.29 fF a row) and 7.93 fF goes to static nets. The column bench
 (`signoff sim signoff/column.toml column --corner C`, extracted column, CL loaded by the
 comparator's open input switches):
@@ -89,11 +89,12 @@ Block rows (the comparator and the bitcell are schematics; the writes run the wh
 | comparator_offset: sigma of 50 samples at 1/32, 1/2, 31/32 of VDD, tt | 5 mV | 3.68, 2.74, 3.53 mV | `signoff sim signoff/dinqa.toml comparator --corner tt` |
 | resolution: slowest decision for 1/8 LSB over every level, ss 1.62 V -40 C | 8 ns | 7.32 ns | `signoff sim signoff/dinqa.toml resolution --corner ss` |
 | tie_slack: time left after an exact tie at 1/16, 3/8, 7/16, 1/2, 15/16 of VDD | 0 ns | 0.18 ns (ss, 3/8); 3.1 ns or more at tt, ff, sf, fs | `signoff sim signoff/dinqa.toml tie --corner C` |
+| tie_setup: DEC at its rail before the SAR latch closes, same ties | 0.57 ns, the latch cell's Liberty setup | 0.55 ns (ss, 3/8), open | `signoff sim signoff/dinqa.toml tie --corner C` |
 | hold_snm: hold margin with compute active, ss 1.62 V | 200 mV | 714 mV at -40 C, 659 mV at 125 C | `signoff sim signoff/dinqa.toml bitcell --corner ss` |
 | write_readback: rows read back wrongly after complementary writes, ff 1.98 V -40 C | 0 | 0 rows, extracted column | `signoff sim signoff/dinqa.toml writes --corner ff` |
 
 `signoff/pending` lists every row that is not met and every part that is not built yet: the
-energy row, the error and noise model, the logic's bench and flow, the DAC's layout, the
+energy and tie_setup rows, the error and noise model, the logic's bench and flow, the DAC's layout, the
 datasheet and two of the four planted faults. The design review's findings and the runs that
 cover them are in `doc/design_review.rst`; the runs at the crossings of process, supply,
 temperature and passives are in `doc/crossings.md`; failures met on the way are in
