@@ -95,6 +95,12 @@ def bit_intervals(bit):
     return intervals
 
 
+
+def complementary(pin, intervals):
+    """A signal high over intervals and its complement, each driven through the source resistance."""
+    return [f"v{pin} {pin}_in 0 {pwl(intervals)}", f"v{pin}b {pin}b_in 0 {pwl(intervals, idle_high=True)}",
+            f"r{pin} {pin}_in {pin} {{rsource}}", f"r{pin}b {pin}b_in {pin}b {{rsource}}"]
+
 def deck():
     evaluations = pairs()
     end_ns = evaluation_start(len(evaluations))
@@ -132,20 +138,14 @@ def deck():
     for row in reversed(range(ROWS)):
         lines += [f"vxb{row} xb{row}_in 0 {pwl(rows[row], idle_high=True)}", f"rxb{row} xb{row}_in xb{row} {{rsource}}"]
     lines += [
-        f"vpre pre_in 0 {pwl(precharge)}",
-        f"vpreb preb_in 0 {pwl(precharge, idle_high=True)}",
-        "rpre pre_in pre {rsource}",
-        "rpreb preb_in preb {rsource}",
+        *complementary("pre", precharge),
         "rrstd pre_in rstd {rsource}",
         "rrstdb preb_in rstdb {rsource}",
     ]
     for bit in reversed(range(BITS)):
         lines += [f"vd{bit} d{bit}_in 0 {pwl(bit_intervals(bit), end_ns=end_ns)}", f"rd{bit} d{bit}_in d{bit} {{rsource}}"]
     lines += [
-        f"vconn conn_in 0 {pwl(connected)}",
-        f"vconnb connb_in 0 {pwl(connected, idle_high=True)}",
-        "rconn conn_in conn {rsource}",
-        "rconnb connb_in connb {rsource}",
+        *complementary("conn", connected),
         f"vclkc clkc_in 0 {pwl(firing)}",
         "rclkc clkc_in clkc {rsource}",
         "",
