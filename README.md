@@ -109,10 +109,10 @@ sharing the machine it ran at 195 s per simulated microsecond, against 290 s wit
 crossing the 0.25 ns step let a closed latch flip, and that run decodes every count at 0.1 ns
 (design notes).
 
-CI time: `bash .ci/run` on a clean clone with an empty HOME took 21 min 5 s on eight cores
-(146 min of CPU): set-up, build, 181 unit tests, `signoff run signoff/column.toml` (DRC, LVS,
+CI time: `bash .ci/run` on a clean clone with an empty HOME took 21 min 36 s on eight cores
+(147 min of CPU): set-up, build, 182 unit tests, `signoff run signoff/column.toml` (DRC, LVS,
 extraction and the column bench at five corners, with its planted fault; SIGNOFF PASS) and
-`signoff run signoff/dinqa.toml`, whose spec check took 1204 s (SIGNOFF OPEN, every open item
+`signoff run signoff/dinqa.toml`, whose spec check took 1235 s (SIGNOFF OPEN, every open item
 in `signoff/pending`). The figures in the tables above are the same as that run's, which
 simulates the same decks with the same seeds.
 
