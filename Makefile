@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := dinqa_bitcell dinqa_precharge dinqa_rowdriver dinqa_cdac dinqa_comparator
+LEAVES := dinqa_bitcell dinqa_precharge dinqa_rowdriver dinqa_dacdriver dinqa_comparator
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 W ?= 0xA5C3

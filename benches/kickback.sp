@@ -7,6 +7,7 @@ dinqa comparator offset between the floating column and DAC lines
 .csparam vcm={level*vdd}
 .csparam vhigh={vdd/2}
 .include ../spice/dinqa_column.spice
+.include ../spice/dinqa_cdac.spice
 
 vsupply vdda 0 {vdd}
 
@@ -58,19 +59,25 @@ rpreb preb_in preb {rsource}
 rrstd pre_in rstd {rsource}
 rrstdb preb_in rstdb {rsource}
 
-* dac bits low
-vbits bits_in 0 0
-rd4 bits_in d4 {rsource}
-rd3 bits_in d3 {rsource}
-rd2 bits_in d2 {rsource}
-rd1 bits_in d1 {rsource}
-rd0 bits_in d0 {rsource}
+* dac plates low, bypass off
+vdrives drives_in 0 0
+rds3 drives_in ds3 {rsource}
+rds2 drives_in ds2 {rsource}
+rds1 drives_in ds1 {rsource}
+rds0 drives_in ds0 {rsource}
+rdsx drives_in dsx {rsource}
+rdm3 drives_in dm3 {rsource}
+rdm2 drives_in dm2 {rsource}
+rdm1 drives_in dm1 {rsource}
+rdm0 drives_in dm0 {rsource}
+vbypass bypass_in 0 {vdd}
+rbypass bypass_in bypass {rsource}
 
 * lines
 xcolumn bl blb wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
 + xb15 xb14 xb13 xb12 xb11 xb10 xb9 xb8 xb7 xb6 xb5 xb4 xb3 xb2 xb1 xb0 pre preb cl vdda 0 dinqa_column
 * VDAC's wiring comes with dinqa_cdac's loads, split from the column's extraction
-xcdac vdac d4 d3 d2 d1 d0 rstd rstdb vdda 0 dinqa_cdac
+xcdac vdac ds3 ds2 ds1 ds0 dsx dm3 dm2 dm1 dm0 bypass rstd rstdb vdda 0 dinqa_cdac
 
 * line drivers: 200 ohm sources through LVT transmission gates, closed from 22 ns to 56 ns
 * The control loop sets vsetp and vsetn to level x VDD plus and minus half the step.

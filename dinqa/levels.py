@@ -81,19 +81,27 @@ def pwl(intervals, idle_high=False, end_ns=None):
     return "\n".join(lines)
 
 
-def bit_intervals(bit):
-    """The SAR's path to each code, its trial bit last: a bit that the code holds stays up to the
-    next RESET edge, and a rejected one falls at the next trial's edge."""
-    intervals = []
+DRIVES = ("ds3", "ds2", "ds1", "ds0", "dsx", "dm3", "dm2", "dm1", "dm0")
+
+
+def drive_intervals():
+    """The SAR's path to each code, its trial bit last, on the split DAC: the split half (DS and
+    DSX) rises at BIT4, and the decision on bit k + 1 lowers split group k or raises main group k
+    at the trial of bit k. Whatever is up stays up to the next RESET edge."""
+    intervals = {name: [] for name in DRIVES}
     for index, (code, _) in enumerate(pairs()):
         start = evaluation_start(index)
-        if bit < lowest_bit(code):
-            continue
-        rise = start + trial_edge(bit)
-        fall = start + EVALUATION_NS if code >> bit & 1 else rise + CLOCK_NS
-        intervals.append((rise, fall))
+        end = start + EVALUATION_NS
+        first = start + trial_edge(BITS - 1)
+        intervals["dsx"].append((first, end))
+        for group in range(BITS - 1):
+            reached = group >= lowest_bit(code)
+            kept = code >> (group + 1) & 1
+            lowered = start + trial_edge(group) if reached and not kept else end
+            intervals[f"ds{group}"].append((first, lowered))
+            if reached and kept:
+                intervals[f"dm{group}"].append((start + trial_edge(group), end))
     return intervals
-
 
 
 def complementary(pin, intervals):
@@ -120,6 +128,7 @@ def deck():
         ".param vdd=1.8",
         ".param rsource=200",
         ".include ../spice/dinqa_column.spice",
+        ".include ../spice/dinqa_cdac.spice",
         "",
         "vsupply vdda 0 {vdd}",
         "",
@@ -131,7 +140,7 @@ def deck():
         f"vwl wl_in 0 {pwl([WRITE_NS])}",
         *(f"rwl{row} wl_in wl{row} {{rsource}}" for row in reversed(range(ROWS))),
         "",
-        f"* evaluations of eight cycles from {FIRST_NS} ns, as the sequencer plays them: DAC bits down at RESET,",
+        f"* evaluations of eight cycles from {FIRST_NS} ns, as the sequencer plays them: DAC plates down at RESET,",
         "* precharge in its low half, rows 0 to count - 1 active from the low half of COMPUTE,",
         "* CONN from BIT4 to DONE, CLKC in the low half of BIT4 to BIT0, the code's path through its trials",
     ]
@@ -142,8 +151,8 @@ def deck():
         "rrstd pre_in rstd {rsource}",
         "rrstdb preb_in rstdb {rsource}",
     ]
-    for bit in reversed(range(BITS)):
-        lines += [f"vd{bit} d{bit}_in 0 {pwl(bit_intervals(bit), end_ns=end_ns)}", f"rd{bit} d{bit}_in d{bit} {{rsource}}"]
+    for name, intervals in drive_intervals().items():
+        lines += [f"v{name} {name}_in 0 {pwl(intervals, end_ns=end_ns)}", f"r{name} {name}_in {name} {{rsource}}"]
     lines += [
         *complementary("conn", connected),
         f"vclkc clkc_in 0 {pwl(firing)}",
@@ -152,7 +161,7 @@ def deck():
         "* the converter as in dinqa_top; VDAC's wiring comes with dinqa_cdac's loads, split from the column's extraction",
         f"xcolumn bl blb {wl_names}",
         f"+ {xb_names} pre preb cl vdda 0 dinqa_column",
-        "xcdac vdac d4 d3 d2 d1 d0 rstd rstdb vdda 0 dinqa_cdac",
+        "xcdac vdac ds3 ds2 ds1 ds0 dsx dm3 dm2 dm1 dm0 connb rstd rstdb vdda 0 dinqa_cdac",
         "xcomparator cl vdac conn connb clkc dec vdda 0 dinqa_comparator",
         "",
         "* sar latches of dinqa_ctrl on DEC, the trial bit open while CLKC is high",

@@ -23,7 +23,7 @@ CORNERS = {
 }
 SUPPLY_RANGE = (1.62, 1.98)
 TEMPERATURE_RANGE = (-40, 125)
-LEAVES = ("dinqa_bitcell", "dinqa_precharge", "dinqa_rowdriver", "dinqa_cdac", "dinqa_comparator")
+LEAVES = ("dinqa_bitcell", "dinqa_precharge", "dinqa_rowdriver", "dinqa_dacdriver", "dinqa_comparator")
 
 # The kit's standard cells give sizes in units of its .option scale, which ngspice applies
 # in HSPICE compatibility mode; the sign-off runs start ngspice the same way.

@@ -173,7 +173,7 @@ def _pwl(levels, pin, moved=None):
 # names that the netlist lacks, and the measurement takes whichever set is complete.
 PLATES = [f"v(xtop.xcolumn.xrow{row}_u)" for row in range(ROWS)]
 SCHEMATIC_PLATES = [f"v(xtop.xcolumn.xrow{row}.u)" for row in range(ROWS)]
-DAC_PLATES = [f"v(xtop.xcdac.p{bit})" for bit in range(5)]
+DAC_PLATES = [f"v(xtop.xcdac.p_{group})" for group in ("ds3", "ds2", "ds1", "ds0", "dsx", "dm3", "dm2", "dm1", "dm0")]
 
 
 def probes():
@@ -182,7 +182,7 @@ def probes():
             *DAC_PLATES]
 
 
-LEVELS = ("../spice/dinqa_column.spice", "../spice/dinqa_top.spice")
+LEVELS = ("../spice/dinqa_column.spice", "../spice/dinqa_cdac.spice", "../spice/dinqa_top.spice")
 
 
 def deck(plan, title, raw_name, step="0.25n", includes=LEVELS):

@@ -15,7 +15,9 @@ module dinqa_ctrl (
   output logic        BLB,
   output logic        PRE,
   output logic        PREB,
-  output logic [4:0]  D,
+  output logic [3:0]  DS,
+  output logic        DSX,
+  output logic [3:0]  DM,
   output logic        RSTD,
   output logic        RSTDB,
   output logic        CONN,
@@ -43,6 +45,7 @@ module dinqa_ctrl (
   logic       in_done;
   logic [4:0] trial;
   logic [4:0] reached;
+  logic [3:0] early;
 
   // sequencer, the only register clocked in every cycle
   always_comb
@@ -80,6 +83,14 @@ module dinqa_ctrl (
   assign reached[2] = state[2];
   assign reached[1] = state[2] & (state[0] | !state[1]);
   assign reached[0] = state[2] & !state[1];
+
+  // bit k + 1 is still undecided from BIT4 through BITk+1
+  // Each decode has state[1] as a literal, which is low in DONE and RESET, so
+  // it cannot pulse at the edge that ends an evaluation.
+  assign early[3] = !state[2] & state[1] & state[0];
+  assign early[2] = !state[2] & state[1];
+  assign early[1] = state[1] & !(state[2] & state[0]);
+  assign early[0] = state[1];
 
   // activation
   // The latch holds through DONE, so a low activation in DONE means that no
@@ -122,10 +133,12 @@ module dinqa_ctrl (
   end
 
   dinqa_ctrl_dac dac (
+    .early   (early),
     .reached (reached),
-    .trial   (trial),
     .sar     (sar),
-    .level   (D)
+    .split   (DS),
+    .spare   (DSX),
+    .main    (DM)
   );
 
   assign CODE    = sar;
@@ -217,19 +230,27 @@ module dinqa_ctrl (
 
 endmodule
 
-// DAC bit drivers
-// Kept as its own module so that abc maps each bit to one AND-OR cell. Each
-// input term holds steady while one state bit moves, whereas abc's minimal
-// cover of the flattened logic glitches D at the step after a kept bit.
+// DAC drive
+// The trial of BIT4 raises the split half (DS and DSX, 16 units). A decision
+// of one on bit k + 1 then raises main unit group k (DM), a decision of zero
+// lowers split group k (DS), so each later trial moves one group only and
+// VDAC steps by exactly the next trial's weight either way.
+// Kept as its own module so that abc maps each bit to one AND-OR cell. The
+// kept term holds steady while a state bit moves, so DS does not pulse low
+// at the edge that follows a decision of one.
 (* keep_hierarchy *)
 module dinqa_ctrl_dac (
+  input  logic [3:0] early,
   input  logic [4:0] reached,
-  input  logic [4:0] trial,
   input  logic [4:0] sar,
-  output logic [4:0] level
+  output logic [3:0] split,
+  output logic       spare,
+  output logic [3:0] main
 );
 
-  assign level = reached & (trial | sar);
+  assign split = early | ({4{reached[4]}} & sar[4:1]);
+  assign spare = reached[4];
+  assign main  = reached[3:0] & sar[4:1];
 
 endmodule
 
