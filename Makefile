@@ -52,7 +52,7 @@ build/dinqa_cdac_loads.spice: build/extracted/dinqa_column.spice dinqa/loads.py
 
 # the sweep deck is generated and committed
 decks:
-	for plan in sweep writes; do $(PYTHON) -m dinqa.stimulus $$plan > benches/$$plan.sp; done
+	for plan in sweep writes breakdown; do $(PYTHON) -m dinqa.stimulus $$plan > benches/$$plan.sp; done
 	$(PYTHON) -m dinqa.levels deck > benches/dac_levels.sp
 
 unit:

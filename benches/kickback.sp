@@ -59,7 +59,7 @@ rpreb preb_in preb {rsource}
 rrstd pre_in rstd {rsource}
 rrstdb preb_in rstdb {rsource}
 
-* dac plates low, bypass off
+* dac plates low, slow release
 vdrives drives_in 0 0
 rds3 drives_in ds3 {rsource}
 rds2 drives_in ds2 {rsource}
@@ -70,14 +70,14 @@ rdm3 drives_in dm3 {rsource}
 rdm2 drives_in dm2 {rsource}
 rdm1 drives_in dm1 {rsource}
 rdm0 drives_in dm0 {rsource}
-vbypass bypass_in 0 {vdd}
-rbypass bypass_in bypass {rsource}
+vfastb fastb_in 0 {vdd}
+rfastb fastb_in fastb {rsource}
 
 * lines
 xcolumn bl blb wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
 + xb15 xb14 xb13 xb12 xb11 xb10 xb9 xb8 xb7 xb6 xb5 xb4 xb3 xb2 xb1 xb0 pre preb cl vdda 0 dinqa_column
 * VDAC's wiring comes with dinqa_cdac's loads, split from the column's extraction
-xcdac vdac ds3 ds2 ds1 ds0 dsx dm3 dm2 dm1 dm0 bypass rstd rstdb vdda 0 dinqa_cdac
+xcdac vdac ds3 ds2 ds1 ds0 dsx dm3 dm2 dm1 dm0 fastb rstd rstdb vdda 0 dinqa_cdac
 
 * line drivers: 200 ohm sources through LVT transmission gates, closed from 22 ns to 56 ns
 * The control loop sets vsetp and vsetn to level x VDD plus and minus half the step.

@@ -32,15 +32,16 @@ cwiren inn 0 20f
 
 xcomparator inp inn conn connb clkc dec vdda 0 dinqa_comparator
 
-* SAR latches: one open in each tie's trial, three more closed as the other bits, all cleared by RST_N first
+* SAR latches: one open for each tie's whole trial until the state's flops move, three more closed
+* as the other bits, all cleared by RST_N first
 vreset resetdrive 0 pwl(0 0 5n 0 5.2n {vdd})
 rreset resetdrive rst_n 1k
 vselecta selectadrive 0 pwl(0 {vdd} 40.5n {vdd} 40.7n 0 60.5n 0 60.7n {vdd})
 vselectb selectbdrive 0 pwl(0 {vdd} 80.5n {vdd} 80.7n 0 100.5n 0 100.7n {vdd})
 rselecta selectadrive selecta 1k
 rselectb selectbdrive selectb 1k
-xgatea selecta clk 0 0 0 vddd vddd gatea sky130_fd_sc_hd__nor3_1
-xgateb selectb clk 0 0 0 vddd vddd gateb sky130_fd_sc_hd__nor3_1
+xgatea selecta 0 0 vddd vddd gatea sky130_fd_sc_hd__inv_1
+xgateb selectb 0 0 vddd vddd gateb sky130_fd_sc_hd__inv_1
 xsara dec gatea rst_n 0 0 vddd vddd codea sky130_fd_sc_hd__dlrtp_1
 xsarb dec gateb rst_n 0 0 vddd vddd codeb sky130_fd_sc_hd__dlrtp_1
 xsar2 dec 0 rst_n 0 0 vddd vddd code2 sky130_fd_sc_hd__dlrtp_1

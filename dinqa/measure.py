@@ -18,6 +18,8 @@ LSB_PER_VDD = 32
 CODE_BITS = 5
 # every level from 1/32 to 31/32 takes two decisions of opposite sign
 RESOLUTION_EDGES = 2 * (LSB_PER_VDD - 1)
+# VDAC has settled once it stays within this of its level at the firing edge
+SETTLING_BAND_LSB = 1 / 8
 
 
 class MeasurementError(Exception):
@@ -101,6 +103,23 @@ def value_at(time, wave, moment):
     return float(np.interp(moment, time, wave))
 
 
+def settling_time(time, wave, start, stop, band):
+    """Time from start until wave last enters, and then stays within, band of its value at stop."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    final = value_at(time, wave, stop)
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside]))
+    values = np.concatenate(([value_at(time, wave, start)], wave[inside]))
+    outside = np.flatnonzero(np.abs(values - final) > band)
+    if not len(outside):
+        return 0.0
+    last = outside[-1]
+    if last + 1 == len(points):
+        return stop - start
+    return float(points[last + 1] - start)
+
+
 def energy(time, power, start, stop):
     """Integral of power from start to stop, by the trapezoid rule on the simulator's own points."""
     if not time[0] <= start < stop <= time[-1]:
@@ -145,6 +164,7 @@ def sweep_figures(vectors, plan):
 
     falls = crossings(time, vectors["v(clk)"], vdd / 2, rising=False)
     rows, trials, errors, columns, margins, vdda_energy, vddd_energy = [], [], 0, [], [], [], []
+    settling = []
     for evaluation in plan.evaluations:
         start = edges[evaluation.edge]
         if evaluation.aborted:
@@ -164,6 +184,8 @@ def sweep_figures(vectors, plan):
                 raise MeasurementError(f"{len(fire)} falling clock edges in cycle {cycle} of the evaluation at edge {evaluation.edge}")
             difference = value_at(time, vectors["v(xtop.cl)"], fire[0]) - value_at(time, vectors["v(xtop.vdac)"], fire[0])
             taken.append((level, difference / (vdd / LSB_PER_VDD)))
+            launch = edges[evaluation.edge + cycle]
+            settling.append(settling_time(time, vectors["v(xtop.vdac)"], launch, fire[0], SETTLING_BAND_LSB * vdd / LSB_PER_VDD))
         margins.append(decode_margin_lsb(taken, evaluation.count))
         trials.append((evaluation.count, taken))
         sample = edges[evaluation.edge + 2] - 0.02 * period
@@ -182,6 +204,7 @@ def sweep_figures(vectors, plan):
         "energy_vdda_pj": np.mean(vdda_energy) * 1e12,
         "energy_vddd_pj": np.mean(vddd_energy) * 1e12,
         "lowest_plate_v": lowest(edges[plan.evaluations[0].edge], time[-1]),
+        "vdac_settling_ns": max(settling) * 1e9,
     }
     resets = crossings(time, vectors["v(rst_n)"], vdd / 2, rising=False)
     aborted = [evaluation for evaluation in plan.evaluations if evaluation.aborted]
@@ -191,6 +214,33 @@ def sweep_figures(vectors, plan):
             raise MeasurementError("RST_N never falls during the evaluation that it should cut")
         figures["lowest_plate_rst_n_v"] = lowest(after[0], after[0] + 2 * period)
     return figures, rows, trials
+
+
+def breakdown_figures(vectors, plan):
+    """Energy of each supply branch averaged over a plan's evaluations, pJ."""
+    branches = {name: f"i(v.xtop.v{name})" for name in stimulus.BREAKDOWN_BRANCHES}
+    need = ["time", "v(clk)", "v(vdda)", "v(vdda_in)", "v(vddd_in)", "i(vvdda)", "i(vvddd)", *branches.values()]
+    missing = [name for name in need if name not in vectors]
+    if missing:
+        raise MeasurementError(f"the run lacks {', '.join(missing)}")
+    time = vectors["time"]
+    vdd = float(np.median(vectors["v(vdda_in)"]))
+    edges = crossings(time, vectors["v(clk)"], vdd / 2)
+    if len(edges) != plan.length:
+        raise MeasurementError(f"{len(edges)} rising clock edges, the plan has {plan.length}")
+    powers = {name: vectors["v(vdda)"] * vectors[vector] for name, vector in branches.items()}
+    powers["vdda"] = -vectors["v(vdda_in)"] * vectors["i(vvdda)"]
+    powers["logic"] = -vectors["v(vddd_in)"] * vectors["i(vvddd)"]
+    windows = [(edges[evaluation.edge], edges[evaluation.edge + stimulus.CYCLES_PER_EVALUATION])
+               for evaluation in plan.evaluations if not evaluation.aborted]
+    if not windows:
+        raise MeasurementError("the plan has no complete evaluation")
+    mean = {name: np.mean([energy(time, power, start, stop) for start, stop in windows]) * 1e12
+            for name, power in powers.items()}
+    figures = {f"{name}_pj": mean[name] for name in (*stimulus.BREAKDOWN_BRANCHES, "logic")}
+    figures["rest_of_vdda_pj"] = mean["vdda"] - sum(mean[name] for name in stimulus.BREAKDOWN_BRANCHES)
+    figures["total_pj"] = mean["vdda"] + mean["logic"]
+    return figures
 
 
 def trial_table(trials):
@@ -319,25 +369,25 @@ def rail_time(time, wave, start, stop, vdd, band=0.1):
     return float(points[last] + fraction * (points[last + 1] - points[last]))
 
 
-def tie_timing(time, clk, vinp, vinn, clkc, waves, outputs, tie_volts=1e-4):
+def tie_timing(time, gates, vinp, vinn, clkc, waves, outputs, tie_volts=1e-4):
     """For each firing on equal inputs: when each wave and that tie's output reach their last rail, from the firing edge.
 
-    waves are the comparator's nodes that must settle before the next firing; outputs holds one
-    SAR latch output for each tie, in order, which must settle before the end of the run. DONE is
-    the first rising edge of CLK after the firing, where the latch closes. Each result is
-    {name: seconds after the firing, "done": seconds from firing to DONE}.
+    waves are the comparator's nodes that must settle before the next firing; gates and outputs
+    hold the gate and the output of one SAR latch for each tie, in order. The output must settle
+    before the end of the run. "done" is where the gate next falls after the firing, closing the
+    latch. Each result is {name: seconds after the firing, "done": seconds from firing to close}.
     """
     high, pairs = firings(time, clkc)
     fires = [fire for fire, _ in pairs]
-    edges = crossings(time, clk, high / 2)
     ties = [fire for fire in fires if abs(value_at(time, vinp, fire) - value_at(time, vinn, fire)) < tie_volts]
-    if len(ties) != len(outputs):
-        raise MeasurementError(f"{len(ties)} firings on equal inputs, and {len(outputs)} latch outputs to read them")
+    if len(ties) != len(outputs) or len(ties) != len(gates):
+        raise MeasurementError(f"{len(ties)} firings on equal inputs, {len(gates)} latch gates and {len(outputs)} latch outputs to read them")
     results = []
-    for fire, output in zip(ties, outputs):
-        done = edges[edges > fire]
+    for fire, gate, output in zip(ties, gates, outputs):
+        closes = crossings(time, gate, high / 2, rising=False)
+        done = closes[closes > fire]
         if not len(done):
-            raise MeasurementError(f"no rising CLK edge closes the tie at {fire * 1e9:.1f} ns")
+            raise MeasurementError(f"no latch gate closes after the tie at {fire * 1e9:.1f} ns")
         later = [other for other in fires if other > fire]
         horizon = later[0] if later else float(time[-1])
         timing = {"done": float(done[0] - fire)}
@@ -354,8 +404,8 @@ def tie_timing(time, clk, vinp, vinn, clkc, waves, outputs, tie_volts=1e-4):
 def tie_margins(timing):
     """(DEC's lead, slack) of one tie in seconds, from a tie_timing result.
 
-    The lead runs from the later of DEC and its complement reaching a rail to DONE, where the SAR
-    latch closes; the slack from the later of DEC and the SAR latch's output reaching a rail to DONE.
+    The lead runs from the later of DEC and its complement reaching a rail to where the SAR latch
+    closes; the slack from the later of DEC and the SAR latch's output reaching a rail to the same.
     """
     return timing["done"] - max(timing["dec"], timing["decb"]), timing["done"] - max(timing["dec"], timing["sar"])
 
@@ -396,7 +446,7 @@ def _folder(argument):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dinqa.measure")
-    parser.add_argument("bench", choices=["sweep", "writes", "column", "comparator", "bitcell", "resolution", "tie"])
+    parser.add_argument("bench", choices=["sweep", "writes", "breakdown", "column", "comparator", "bitcell", "resolution", "tie"])
     parser.add_argument("folder", nargs="?")
     arguments = parser.parse_args(argv)
     try:
@@ -408,6 +458,8 @@ def main(argv=None):
             counts, rows, _ = sweep_figures(read_raw(folder / "writes.raw"), stimulus.writes_plan())
             print("\n".join(sweep_table(rows)))
             figures = {"readback_errors": counts["count_errors"]}
+        elif arguments.bench == "breakdown":
+            figures = breakdown_figures(read_raw(folder / "breakdown.raw"), stimulus.sweep_plan())
         elif arguments.bench == "column":
             figures, rows = column_figures(read_raw(folder / "column.raw"), stimulus.column_plan())
             print("\n".join(column_table(rows)))
@@ -422,11 +474,12 @@ def main(argv=None):
                 raise MeasurementError(f"{len(times)} decisions moved DEC, the bench makes {RESOLUTION_EDGES}")
             figures = {"resolution_ns": max(times) * 1e9}
         elif arguments.bench == "tie":
-            names = ["time", "v(clk)", "v(inp)", "v(inn)", "v(clkc)", "v(dec)", "v(xcomparator.decb)", "v(codea)", "v(codeb)"]
+            names = ["time", "v(inp)", "v(inn)", "v(clkc)", "v(dec)", "v(xcomparator.decb)", "v(codea)", "v(codeb)",
+                     "v(gatea)", "v(gateb)"]
             table = read_table(folder / "tie.dat", names)
             waves = {"dec": table["v(dec)"], "decb": table["v(xcomparator.decb)"]}
-            results = tie_timing(table["time"], table["v(clk)"], table["v(inp)"], table["v(inn)"], table["v(clkc)"],
-                                 waves, [table["v(codea)"], table["v(codeb)"]])
+            results = tie_timing(table["time"], [table["v(gatea)"], table["v(gateb)"]], table["v(inp)"], table["v(inn)"],
+                                 table["v(clkc)"], waves, [table["v(codea)"], table["v(codeb)"]])
             for timing in results:
                 for name in ("dec", "decb", "sar"):
                     print(f"{name}_rail_ns = {timing[name] * 1e9:.6g}")

@@ -173,7 +173,7 @@ def _pwl(levels, pin, moved=None):
 # names that the netlist lacks, and the measurement takes whichever set is complete.
 PLATES = [f"v(xtop.xcolumn.xrow{row}_u)" for row in range(ROWS)]
 SCHEMATIC_PLATES = [f"v(xtop.xcolumn.xrow{row}.u)" for row in range(ROWS)]
-DAC_PLATES = [f"v(xtop.xcdac.p_{group})" for group in ("ds3", "ds2", "ds1", "ds0", "dsx", "dm3", "dm2", "dm1", "dm0")]
+DAC_PLATES = [f"v(xtop.xcdac.p{half}{group})" for half in "sm" for group in ("3", "2", "1", "0", "x")]
 
 
 def probes():
@@ -185,7 +185,13 @@ def probes():
 LEVELS = ("../spice/dinqa_column.spice", "../spice/dinqa_cdac.spice", "../spice/dinqa_top.spice")
 
 
-def deck(plan, title, raw_name, step="0.25n", includes=LEVELS):
+# the energy breakdown's dinqa_top puts each analog block on a zero-volt source of its own
+# KLU stopped its first run at 71 ps with a timestep too small on CLK, so it uses the default solver.
+BREAKDOWN_LEVELS = ("../spice/dinqa_cdac.spice", "../benches/breakdown_top.spice")
+BREAKDOWN_BRANCHES = ("column", "drivers", "dac", "comparator")
+
+
+def deck(plan, title, raw_name, step="0.25n", includes=LEVELS, saves=(), klu=True):
     levels = {pin: [cycle[pin] for cycle in plan.cycles] for pin in INPUT_PINS}
     lines = [
         title,
@@ -220,11 +226,12 @@ def deck(plan, title, raw_name, step="0.25n", includes=LEVELS):
         "",
         ".save " + " ".join(probes()[:12]),
         *(".save " + " ".join(probes()[start:start + 8]) for start in range(12, len(probes()), 8)),
+        *([".save " + " ".join(saves)] if saves else []),
         "* KLU halves the time of this mostly digital netlist. Gear integration: with the",
         "* trapezoidal rule, coarse steps through a comparator decision rang and flipped closed latches.",
         "* Steps of at most 0.25 ns: with 0.5 ns a closed SAR latch flipped within one step while the",
         "* comparator hung on equal inputs. Tighter reltol, trtol or chgtol at 0.5 ns held it too, at a higher cost.",
-        ".options klu method=gear",
+        ".options klu method=gear" if klu else ".options method=gear",
         f".tran {step} {{{plan.length}*tclk}}",
         ".control",
         "set num_threads=1",
@@ -364,13 +371,17 @@ PLANS = {
 def bench_deck(name):
     if name == "column":
         return column_deck(column_plan())
+    if name == "breakdown":
+        return deck(sweep_plan(), "Dinqa energy breakdown: the sweep's counts with each block on a supply branch of its own",
+                    "breakdown.raw", includes=BREAKDOWN_LEVELS,
+                    saves=[f"i(v.xtop.v{branch})" for branch in BREAKDOWN_BRANCHES], klu=False)
     plan, title = PLANS[name]
     return deck(plan(), title, f"{name}.raw")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dinqa.stimulus")
-    parser.add_argument("plan", choices=sorted([*PLANS, "column"]))
+    parser.add_argument("plan", choices=sorted([*PLANS, "column", "breakdown"]))
     sys.stdout.write(bench_deck(parser.parse_args(argv).plan))
 
 

@@ -18,6 +18,7 @@ module dinqa_ctrl (
   output logic [3:0]  DS,
   output logic        DSX,
   output logic [3:0]  DM,
+  output logic        FASTB,
   output logic        RSTD,
   output logic        RSTDB,
   output logic        CONN,
@@ -121,9 +122,13 @@ module dinqa_ctrl (
   logic [4:0] sar;
   logic [5:0] rounded;
 
+  // Each SAR latch is open for its whole trial and closes as the state leaves
+  // it, a flop delay after the rising edge, so DEC gets that much longer to
+  // settle after a tie. In the trial's high phase it takes the previous bit's
+  // decision, which nothing reads until the next state.
   for (genvar k = 0; k < 5; k++) begin : bits
     logic open;
-    assign open = !CLK && trial[k];
+    assign open = trial[k];
 
     always_latch
       if (!RST_N)
@@ -149,6 +154,12 @@ module dinqa_ctrl (
   // comparator
   assign CONN  = state[1] | (state[2] & state[0]);
   assign CONNB = !CONN;
+
+  // DAC release
+  // A split group lowered in a conversion falls fast while FASTB is low. RST_N
+  // raises FASTB through one gate, ahead of the SAR latches' reset path to DS,
+  // so the plates then fall slowly as at RESET.
+  assign FASTB = !(CONN && RST_N);
   assign CLKC  = CONN && !CLK;
 
   // clock gate for the write port and the parked flag

@@ -145,7 +145,34 @@ def test_deck_activates_count_rows_and_plays_the_path_to_each_code():
     starts = [levels.evaluation_start(index) + levels.EDGE_NS for index in range(len(plan))]
     assert pulses("vxb0") == pytest.approx([start + 30 for start, (_, count) in zip(starts, plan) if count])
     assert pulses("vxb15") == pytest.approx([starts[-1] + 30])
-    # bit 4 is tried in every evaluation, and bit 0 only for odd codes
-    assert pulses("vd4") == pytest.approx([start + 40 for start in starts])
-    assert pulses("vd0") == pytest.approx([start + 120 for start, (code, _) in zip(starts, plan) if code % 2])
+    # the split half rises at BIT4 in every evaluation, main group 0 only where bits 0 and 1 are both kept
+    assert pulses("vdsx") == pytest.approx([start + 40 for start in starts])
+    assert pulses("vdm0") == pytest.approx([start + 120 for start, (code, _) in zip(starts, plan) if code & 3 == 3])
     assert len(pulses("vclkc")) == levels.BITS * len(plan)
+
+
+UNITS = {"ds3": 8, "ds2": 4, "ds1": 2, "ds0": 1, "dsx": 1, "dm3": 8, "dm2": 4, "dm1": 2, "dm0": 1}
+
+
+def units_up(intervals, moment):
+    return sum(UNITS[name] for name, spans in intervals.items() if any(rise <= moment < fall for rise, fall in spans))
+
+
+def test_split_drive_reaches_every_trial_level_of_the_path():
+    intervals = levels.drive_intervals()
+    for index, (code, _) in enumerate(levels.pairs()):
+        start = levels.evaluation_start(index)
+        for bit in range(levels.lowest_bit(code), levels.BITS):
+            trial = code >> (bit + 1) << (bit + 1) | 1 << bit
+            assert units_up(intervals, start + levels.trial_edge(bit) + 10) == trial, (code, bit)
+        assert units_up(intervals, start + 30) == 0
+
+
+def test_split_drive_moves_one_group_at_each_later_trial():
+    intervals = levels.drive_intervals()
+    for index, (code, _) in enumerate(levels.pairs()):
+        start = levels.evaluation_start(index)
+        for bit in range(levels.lowest_bit(code), levels.BITS - 1):
+            edge = start + levels.trial_edge(bit)
+            moved = [name for name, spans in intervals.items() for span in spans if edge in span]
+            assert len(moved) == 1, (code, bit, moved)

@@ -80,6 +80,34 @@ def test_energy_window_outside_the_run_fails():
         measure.energy(time, np.ones_like(time), 5e-9, 30e-9)
 
 
+# settling
+
+def test_settling_of_an_exponential():
+    time = np.linspace(0, 10e-9, 10001)
+    wave = 0.5 - 0.4 * np.exp(-time / 1e-9)
+    # 0.4 exp(-t / tau) falls to 0.01 at tau ln 40
+    assert measure.settling_time(time, wave, 0, 10e-9, 0.01) == pytest.approx(np.log(40) * 1e-9, rel=0.01)
+
+
+def test_settling_counts_from_the_last_excursion():
+    time = np.linspace(0, 10e-9, 1001)
+    wave = np.where((time > 1e-9) & (time < 3e-9), 0.2, 0.0)
+    wave = wave + np.where((time > 5e-9) & (time < 6e-9), -0.2, 0.0)
+    assert measure.settling_time(time, wave, 0, 10e-9, 0.05) == pytest.approx(6e-9, abs=0.02e-9)
+    assert measure.settling_time(time, wave[::-1], 0, 10e-9, 0.05) == pytest.approx(9e-9, abs=0.02e-9)
+
+
+def test_settled_wave_takes_no_time():
+    time = np.linspace(0, 10e-9, 101)
+    assert measure.settling_time(time, np.full_like(time, 0.3), 1e-9, 9e-9, 0.01) == 0
+
+
+def test_settling_window_outside_the_run_fails():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasurementError):
+        measure.settling_time(time, np.zeros_like(time), 5e-9, 12e-9, 0.01)
+
+
 def test_value_outside_the_run_fails():
     with pytest.raises(MeasurementError):
         measure.value_at(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 2.0)
@@ -231,6 +259,7 @@ def tie_waves(settle_b, sar_b=None):
     """Decisions +, tie, -, tie at 50 MHz, firing at 30, 50, 70 and 90 ns.
 
     The first tie keeps DEC high. The second takes DEC from low to high settle_b after its firing.
+    Each tie's latch closes 0.6 ns after the next rising edge of CLK, as the state's flops move.
     """
     time = np.arange(0, 130e-9, STEP)
     clk = np.where((time % 20e-9) < 10e-9, VDD, 0.0)
@@ -249,12 +278,13 @@ def tie_waves(settle_b, sar_b=None):
     decb = VDD - dec
     code_a = steps([(51e-9, VDD)])
     code_b = sar_b if sar_b is not None else steps([(91e-9 + settle_b, VDD)])
-    return time, clk, vinp, vinn, clkc, {"dec": dec, "decb": decb}, [code_a, code_b]
+    gates = [np.where((time > 40.6e-9) & (time < 60.6e-9), VDD, 0.0), np.where((time > 80.6e-9) & (time < 100.6e-9), VDD, 0.0)]
+    return time, gates, vinp, vinn, clkc, {"dec": dec, "decb": decb}, [code_a, code_b]
 
 
 def test_tie_timing_of_settled_ties():
     first, second = measure.tie_timing(*tie_waves(3e-9))
-    assert first["done"] == pytest.approx(10e-9, abs=0.02e-9)
+    assert first["done"] == pytest.approx(10.6e-9, abs=0.02e-9)
     assert first["dec"] == pytest.approx(0.0, abs=0.02e-9)
     assert first["sar"] == pytest.approx(1e-9, abs=0.02e-9)
     assert second["dec"] == pytest.approx(3e-9, abs=0.02e-9)
@@ -264,7 +294,7 @@ def test_tie_timing_of_settled_ties():
 
 def test_tie_timing_sees_dec_move_after_done():
     _, second = measure.tie_timing(*tie_waves(12e-9))
-    assert second["dec"] - second["done"] == pytest.approx(2e-9, abs=0.02e-9)
+    assert second["dec"] - second["done"] == pytest.approx(1.4e-9, abs=0.02e-9)
 
 
 def test_tie_margins_take_the_later_rail_in_either_order():
@@ -281,9 +311,18 @@ def test_tie_timing_refuses_a_latch_left_in_the_middle():
 
 
 def test_tie_timing_needs_one_output_for_each_tie():
-    time, clk, vinp, vinn, clkc, waves, outputs = tie_waves(3e-9)
+    time, gates, vinp, vinn, clkc, waves, outputs = tie_waves(3e-9)
     with pytest.raises(MeasurementError):
-        measure.tie_timing(time, clk, vinp, vinn, clkc, waves, outputs[:1])
+        measure.tie_timing(time, gates, vinp, vinn, clkc, waves, outputs[:1])
+    with pytest.raises(MeasurementError):
+        measure.tie_timing(time, gates[:1], vinp, vinn, clkc, waves, outputs)
+
+
+def test_tie_timing_needs_a_closing_gate():
+    time, gates, vinp, vinn, clkc, waves, outputs = tie_waves(3e-9)
+    gates[1] = np.where(time > 80.6e-9, VDD, 0.0)
+    with pytest.raises(MeasurementError):
+        measure.tie_timing(time, gates, vinp, vinn, clkc, waves, outputs)
 
 
 # bitcell noise margin
@@ -369,8 +408,8 @@ def sweep_vectors(plan, code_of, column_of, vdda_amps=1e-3, vddd_amps=0.5e-3):
         vectors[f"v(count{bit})"] = np.zeros_like(time)
     for row in range(16):
         vectors[f"v(xtop.xcolumn.xrow{row}_u)"] = np.zeros_like(time)
-    for bit in range(5):
-        vectors[f"v(xtop.xcdac.p{bit})"] = np.zeros_like(time)
+    for name in stimulus.DAC_PLATES:
+        vectors[name] = np.zeros_like(time)
     vectors["v(xtop.vdac)"] = np.zeros_like(time)
     for evaluation in plan.evaluations:
         start = (evaluation.edge + 0.5) * period
@@ -486,7 +525,21 @@ def test_sweep_decode_margin_of_a_low_column():
     assert figures["decode_margin_lsb"] == pytest.approx(0.6, abs=1e-6)
 
 
-@pytest.mark.parametrize("name", ["v(xtop.vdac)", "v(xtop.xcolumn.xrow15_u)", "v(xtop.xcdac.p0)"])
+def test_sweep_settling_of_a_late_trial():
+    plan = stimulus.mac_plan(0xFFFF, 0x00FF)
+    vectors = sweep_vectors(plan, lambda n: 2 * n - 1, lambda n: n * VDD / 16 - 0.4 * VDD / 32)
+    figures, _, _ = measure.sweep_figures(vectors, plan)
+    assert figures["vdac_settling_ns"] < 0.2
+    # the BIT3 trial of the first evaluation keeps the BIT4 level for 3 ns
+    period, time = 20e-9, vectors["time"]
+    trial = (plan.evaluations[0].edge + 0.5 + 3) * period
+    late = (time >= trial) & (time < trial + 3e-9)
+    vectors["v(xtop.vdac)"][late] = 16 * VDD / 32
+    figures, _, _ = measure.sweep_figures(vectors, plan)
+    assert figures["vdac_settling_ns"] == pytest.approx(3, abs=0.15)
+
+
+@pytest.mark.parametrize("name", ["v(xtop.vdac)", "v(xtop.xcolumn.xrow15_u)", stimulus.DAC_PLATES[0]])
 def test_sweep_fails_without_a_line_or_plate(name):
     plan = stimulus.mac_plan(0xFFFF, 0x00FF)
     vectors = sweep_vectors(plan, lambda n: 2 * n, lambda n: n * VDD / 16)
@@ -608,3 +661,31 @@ def test_sweep_finds_the_lowest_plate_and_the_reset_dip():
     assert figures["lowest_plate_v"] == pytest.approx(-0.21)
     assert figures["lowest_plate_rst_n_v"] == pytest.approx(-0.12)
     assert figures["count_errors"] == 0
+
+
+# energy breakdown
+
+def breakdown_vectors(plan):
+    vectors = sweep_vectors(plan, lambda n: 2 * n, lambda n: n * VDD / 16)
+    for name, amps in (("column", 0.1e-3), ("drivers", 0.05e-3), ("dac", 0.2e-3), ("comparator", 0.1e-3)):
+        vectors[f"i(v.xtop.v{name})"] = np.full_like(vectors["time"], amps)
+    return vectors
+
+
+def test_breakdown_of_known_branch_currents():
+    plan = stimulus.mac_plan(0xFFFF, 0x00FF)
+    figures = measure.breakdown_figures(breakdown_vectors(plan), plan)
+    # eight cycles of 20 ns at 1.8 V
+    assert figures["column_pj"] == pytest.approx(28.8, rel=1e-3)
+    assert figures["dac_pj"] == pytest.approx(57.6, rel=1e-3)
+    assert figures["logic_pj"] == pytest.approx(144, rel=1e-3)
+    assert figures["rest_of_vdda_pj"] == pytest.approx(288 - 129.6, rel=1e-3)
+    assert figures["total_pj"] == pytest.approx(432, rel=1e-3)
+
+
+def test_breakdown_without_a_branch_fails():
+    plan = stimulus.mac_plan(0xFFFF, 0x00FF)
+    vectors = breakdown_vectors(plan)
+    del vectors["i(v.xtop.vdac)"]
+    with pytest.raises(MeasurementError):
+        measure.breakdown_figures(vectors, plan)
