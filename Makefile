@@ -22,11 +22,11 @@ build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.xschem.spice > $@
 
 # control logic
-build/dinqa_ctrl.v: rtl/dinqa_ctrl.sv $(wildcard synth/*)
+build/dinqa_ctrl.v build/dinqa_ctrl.json &: rtl/dinqa_ctrl.sv $(wildcard synth/*)
 	@mkdir -p build
 	TMPDIR=/tmp yosys -q -s synth/dinqa_ctrl.ys
 
-build/dinqa_ctrl.spice: build/dinqa_ctrl.v dinqa/gates.py
+build/dinqa_ctrl.spice: build/dinqa_ctrl.json dinqa/gates.py
 	$(PYTHON) -m dinqa.gates $< -o $@
 
 # drawn column, its LVS schematic and its extraction

@@ -35,23 +35,29 @@ def subckt_ports(text):
     return words
 
 
+MODULE = '{"modules": {"m": {"ports": {%s}, "cells": {%s}, "netnames": {}}}}'
+NAND = ('"u": {"type": "sky130_fd_sc_hd__nand2_1", '
+        '"port_directions": {"A": "input", "B": "input", "Y": "output"}, "connections": {%s}}')
+PORTS = '"A": {"direction": "input", "bits": [2]}, "Y": {"direction": "output", "bits": [3]}'
+
+
 # known answers
 
 def test_flop_pins_follow_the_kit_order(kit):
-    text = spice(kit, "gates_dfrtp.v")
+    text = spice(kit, "gates_dfrtp.json")
     assert cell_lines(text) == ["X0 CLK D RST_N VSS VSS VDDD VDDD Q sky130_fd_sc_hd__dfrtp_1"]
     assert subckt_ports(text) == ["CLK", "RST_N", "D", "Q", "VDDD", "VSS"]
+    assert text.splitlines()[1].startswith(".subckt one_flop ")
     assert text.rstrip().endswith(".ends")
 
 
 def test_kit_order_is_read_from_the_kit(kit):
-    assert kit.pins["sky130_fd_sc_hd__dfrtp_1"] == ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
-    assert kit.directions["sky130_fd_sc_hd__dfrtp_1"]["Q"] == "output"
-    assert kit.directions["sky130_fd_sc_hd__dfrtp_1"]["RESET_B"] == "input"
+    assert kit["sky130_fd_sc_hd__dfrtp_1"] == ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
+    assert kit["sky130_fd_sc_hd__conb_1"] == ["VGND", "VNB", "VPB", "VPWR", "HI", "LO"]
 
 
 def test_buses_expand_most_significant_first(kit):
-    text = spice(kit, "gates_bus.v")
+    text = spice(kit, "gates_bus.json")
     assert subckt_ports(text) == ["A1", "A0", "EN", "Y3", "Y2", "Y1", "Y0", "VDDD", "VSS"]
     lines = cell_lines(text)
     assert "X0 A0 VSS VSS VDDD VDDD low_bar_0 sky130_fd_sc_hd__inv_1" in lines
@@ -59,31 +65,48 @@ def test_buses_expand_most_significant_first(kit):
 
 
 def test_escaped_names_become_plain(kit):
-    text = spice(kit, "gates_bus.v")
+    text = spice(kit, "gates_bus.json")
     assert "\\" not in text and "$" not in text and "[" not in text
 
 
-def test_assign_merges_internal_nets(kit):
-    lines = cell_lines(spice(kit, "gates_assign.v"))
-    assert "X2 A B VSS VSS VDDD VDDD PAIR1 sky130_fd_sc_hd__nand2_1" in lines
-    assert "X3 PAIR1 VSS VSS VDDD VDDD Y sky130_fd_sc_hd__inv_1" in lines
+def test_offsets_and_ascending_ranges(kit):
+    text = spice(kit, "gates_internal.json")
+    assert subckt_ports(text) == ["A", "B", "S1", "S2", "VDDD", "VSS"]
+    assert cell_lines(text) == [
+        "Xfirst A B VSS VSS VDDD VDDD state_5 sky130_fd_sc_hd__nor2_1",
+        "X1 state_5 VSS VSS VDDD VDDD n000 sky130_fd_sc_hd__inv_1",
+        "X2 n000 state_5 VSS VSS VDDD VDDD S2 sky130_fd_sc_hd__nand2_1",
+        "X3 n000 A VSS VSS VDDD VDDD S1 sky130_fd_sc_hd__dlxtn_1",
+    ]
 
 
-def test_ports_joined_by_assign_get_buffers(kit):
-    lines = cell_lines(spice(kit, "gates_assign.v"))
+def test_shared_bits_merge_internal_nets(kit):
+    lines = cell_lines(spice(kit, "gates_assign.json"))
+    assert "X0 A B VSS VSS VDDD VDDD PAIR1 sky130_fd_sc_hd__nand2_1" in lines
+    assert "X1 PAIR1 VSS VSS VDDD VDDD Y sky130_fd_sc_hd__inv_1" in lines
+
+
+def test_ports_on_one_net_get_buffers(kit):
+    lines = cell_lines(spice(kit, "gates_assign.json"))
     assert "Xbuffer_Z Y VSS VSS VDDD VDDD Z sky130_fd_sc_hd__buf_1" in lines
     assert "Xbuffer_ECHO A VSS VSS VDDD VDDD ECHO sky130_fd_sc_hd__buf_1" in lines
     assert "Xbuffer_PAIR0 A VSS VSS VDDD VDDD PAIR0 sky130_fd_sc_hd__buf_1" in lines
 
 
 def test_constant_output_comes_from_a_tie_cell(kit):
-    lines = cell_lines(spice(kit, "gates_assign.v"))
+    lines = cell_lines(spice(kit, "gates_assign.json"))
     assert "Xtie VSS VSS VDDD VDDD tie_high tie_low sky130_fd_sc_hd__conb_1" in lines
     assert "Xbuffer_ZERO tie_low VSS VSS VDDD VDDD ZERO sky130_fd_sc_hd__buf_1" in lines
 
 
+def test_constant_input_pin_comes_from_a_tie_cell(kit):
+    lines = cell_lines(gates.convert(MODULE % (PORTS, NAND % '"A": [2], "B": ["1"], "Y": [3]'), kit))
+    assert lines == ["Xtie VSS VSS VDDD VDDD tie_high tie_low sky130_fd_sc_hd__conb_1",
+                     "Xu A tie_high VSS VSS VDDD VDDD Y sky130_fd_sc_hd__nand2_1"]
+
+
 def test_no_node_is_left_hanging(kit):
-    text = spice(kit, "gates_assign.v")
+    text = spice(kit, "gates_assign.json")
     ports = set(subckt_ports(text))
     uses = {}
     for line in cell_lines(text):
@@ -96,12 +119,13 @@ def test_no_node_is_left_hanging(kit):
 # refusals
 
 @pytest.mark.parametrize("case, message", [
-    ("gates_missing_cell.v", "not in the kit"),
-    ("gates_unknown_pin.v", "no pin Z"),
-    ("gates_open_input.v", "input B"),
-    ("gates_two_drivers.v", "more than one driver"),
-    ("gates_garbled.v", "unexpected"),
-    ("gates_truncated.v", "end of file"),
+    ("gates_missing_cell.json", "not in the kit"),
+    ("gates_unknown_pin.json", "no pin Z"),
+    ("gates_open_input.json", "input B"),
+    ("gates_two_drivers.json", "more than one driver"),
+    ("gates_no_directions.json", "no port_directions"),
+    ("gates_garbled.json", "garbled JSON"),
+    ("gates_truncated.json", "garbled JSON"),
 ])
 def test_bad_netlists_fail(kit, case, message):
     with pytest.raises(NetlistError, match=message):
@@ -109,17 +133,32 @@ def test_bad_netlists_fail(kit, case, message):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("module m(Y); output Y; wire Y; endmodule", "not driven"),
-    ("module m(A, Y); input A; output Y; assign Y = 1'bx; endmodule", "not a defined level"),
-    ("module m(A, Y); input [1:0] A; output Y; assign Y = A; endmodule", "assign of 2 bits to 1"),
-    ("module m(A, Y); input A; output Y; assign Y = B; endmodule", "not declared"),
-    ("module m(A, Y); input A; output Y; sky130_fd_sc_hd__inv_1 u (.A(A), .Y(Y), .VPWR(A)); endmodule",
-     "supply pin"),
-    ("", "no module"),
+    (MODULE % ('"Y": {"direction": "output", "bits": [3]}', ""), "not driven"),
+    (MODULE % (PORTS, NAND % '"A": [2], "B": [4], "Y": [3]'), "not driven"),
+    (MODULE % (PORTS, NAND % '"A": [2], "B": ["x"], "Y": [3]'), "not a defined level"),
+    (MODULE % (PORTS, NAND % '"A": [2], "B": [2, 2], "Y": [3]'), "not one bit"),
+    (MODULE % (PORTS, NAND % '"A": [2], "B": [2], "Y": [3], "VPWR": [2]'), "supply pin"),
+    (MODULE % ('"A": {"direction": "input", "bits": [2]}', NAND % '"A": [2], "B": [2], "Y": ["0"]'),
+     "more than one driver"),
+    (MODULE % ('"A": {"direction": "inout", "bits": [2]}', ""), "inout"),
+    (MODULE % ('"A": {"direction": "input", "bits": "2"}', ""), "port A has no bits"),
+    (MODULE % ('"A": {"direction": "input", "bits": [2], "offset": "1"}', ""), "garbled offset"),
+    ('{"modules": {"m": {"cells": {}}}}', "the module has no ports"),
+    ('{"modules": {}}', "holds 0 modules"),
+    ('{"modules": {"a": {}, "b": {}}}', "holds 2 modules"),
+    ('[]', "the netlist has no modules"),
+    ("", "garbled JSON"),
 ])
 def test_inconsistent_netlists_fail(kit, text, message):
     with pytest.raises(NetlistError, match=message):
         gates.convert(text, kit)
+
+
+def test_top_is_chosen_by_name(kit):
+    text = (CASES / "gates_bus.json").read_text()
+    with pytest.raises(NetlistError, match="no module other"):
+        gates.convert(text, kit, top="other")
+    assert ".subckt decode " in gates.convert(text, kit, top="decode")
 
 
 def run_command(*arguments):
@@ -129,12 +168,12 @@ def run_command(*arguments):
 
 def test_command_writes_the_subcircuit(tmp_path):
     output = tmp_path / "flop.spice"
-    result = run_command(CASES / "gates_dfrtp.v", "-o", output)
+    result = run_command(CASES / "gates_dfrtp.json", "-o", output)
     assert result.returncode == 0, result.stderr
     assert "X0 CLK D RST_N VSS VSS VDDD VDDD Q sky130_fd_sc_hd__dfrtp_1" in output.read_text()
 
 
-@pytest.mark.parametrize("case", ["gates_missing_cell.v", "gates_garbled.v", "gates_open_input.v"])
+@pytest.mark.parametrize("case", ["gates_missing_cell.json", "gates_garbled.json", "gates_open_input.json"])
 def test_command_fails_with_a_message(tmp_path, case):
     output = tmp_path / "bad.spice"
     result = run_command(CASES / case, "-o", output)
@@ -144,6 +183,6 @@ def test_command_fails_with_a_message(tmp_path, case):
 
 
 def test_command_fails_on_a_missing_file(tmp_path):
-    result = run_command(tmp_path / "absent.v", "-o", tmp_path / "out.spice")
+    result = run_command(tmp_path / "absent.json", "-o", tmp_path / "out.spice")
     assert result.returncode != 0
     assert "dinqa.gates:" in result.stderr
