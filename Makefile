@@ -11,7 +11,7 @@ CORNER ?= tt
 VDD ?=
 T ?=
 
-.PHONY: all test unit signoff mac sweep decks budget model column datasheet review crossings clean
+.PHONY: all test unit signoff mac sweep decks budget model column datasheet review crossings flow clean
 
 all: $(NETLISTS) build/dinqa_ctrl.spice build/dinqa_cdac_loads.spice
 
@@ -28,6 +28,10 @@ build/dinqa_ctrl.v build/dinqa_ctrl.json &: rtl/dinqa_ctrl.sv $(wildcard synth/*
 
 build/dinqa_ctrl.spice: build/dinqa_ctrl.json dinqa/gates.py
 	$(PYTHON) -m dinqa.gates $< -o $@
+
+# the logic through the kit's stock OpenROAD flow, in build/flow
+flow: build/dinqa_ctrl.v build/dinqa_ctrl.spice
+	$(PYTHON) -m dinqa.flow --out build/flow
 
 # drawn column, its LVS schematic and its extraction
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -1,0 +1,5 @@
+# port budgets again, now against the built tree
+set ::clock_tree_built 1
+source $::env(DINQA_SDC)
+repair_timing_helper
+detailed_placement

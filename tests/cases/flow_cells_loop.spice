@@ -1,0 +1,2 @@
+* includes itself
+.include "flow_cells_loop.spice"

@@ -1,0 +1,152 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from dinqa import flow
+from dinqa.flow import ReportError
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# known answers
+
+def test_corner_report_is_read_line_by_line():
+    slacks = flow.corner_slacks(case("flow_corners.rpt"))
+    assert slacks == {("slow", "setup"): 0.0, ("slow", "hold"): 0.4592,
+                      ("fast", "setup"): 1.25, ("fast", "hold"): 0.112}
+
+
+def test_worst_is_taken_over_both_corners(tmp_path):
+    values = figures(tmp_path, "flow_corners.rpt", "flow_route_clean.log", "")
+    assert values == {"setup_slack_ns": 0.0, "hold_slack_ns": 0.112, "route_violations": 0}
+    values = figures(tmp_path, "flow_corners_swapped.rpt", "flow_route_clean.log", "")
+    assert values == {"setup_slack_ns": -0.3125, "hold_slack_ns": 0.1, "route_violations": 0}
+
+
+def test_router_count_is_its_last_before_the_end():
+    assert flow.route_violations(case("flow_route_clean.log"), "") == (0, 0)
+
+
+def test_router_violations_and_antenna_nets_add_up(tmp_path):
+    assert flow.route_violations(case("flow_route_left.log"), case("flow_route_drc.rpt")) == (2, 1)
+    values = figures(tmp_path, "flow_corners.rpt", "flow_route_left.log", case("flow_route_drc.rpt"))
+    assert values["route_violations"] == 3
+
+
+def test_simulated_cells_are_counted_inside_dinqa_ctrl():
+    counts = flow.spice_cells(flow.spice_lines(CASES / "flow_cells.spice"), "dinqa_ctrl")
+    assert counts == {"sky130_fd_sc_hd__nand2_1": 1, "sky130_fd_sc_hd__inv_1": 1}
+    assert flow.verilog_cells(case("flow_cells.v")) == counts
+    flow.check_same_cells(CASES / "flow_cells.spice", CASES / "flow_cells.v")
+
+
+def figures(folder, corners, log, drc):
+    reports = folder / "reports" / flow.STAGES
+    logs = folder / "logs" / flow.STAGES
+    reports.mkdir(parents=True, exist_ok=True)
+    logs.mkdir(parents=True, exist_ok=True)
+    (reports / "6_corners.rpt").write_text(case(corners))
+    (logs / "5_2_route.log").write_text(case(log))
+    (reports / "5_route_drc.rpt").write_text(drc)
+    return flow.figures(folder)[0]
+
+
+# refusals
+
+@pytest.mark.parametrize("text, message", [
+    (case("flow_corners_missing.rpt"), "no fast hold"),
+    (case("flow_corners_garbled.rpt"), "line 2"),
+    ("", "no slow setup, slow hold, fast setup, fast hold"),
+    (case("flow_corners.rpt") + "fast hold 0.2000\n", "fast hold twice"),
+    (case("flow_corners.rpt").replace("fast", "typical"), "line 3"),
+    (case("flow_corners.rpt").replace("1.2500", "1000000000000000019884624838656.0000"), "no path is timed"),
+])
+def test_bad_corner_reports_fail(text, message):
+    with pytest.raises(ReportError, match=message):
+        flow.corner_slacks(text)
+
+
+@pytest.mark.parametrize("log, drc, message", [
+    ("flow_route_cut.log", "", "does not reach the end"),
+    ("flow_route_clean.log", case("flow_route_drc.rpt"), "counts 0 violations and its DRC report lists 2"),
+    ("flow_route_left.log", "", "counts 2 violations and its DRC report lists 0"),
+    ("flow_route_clean.log", "routing aborted\n", "in a form that can be read"),
+])
+def test_bad_router_reports_fail(log, drc, message):
+    with pytest.raises(ReportError, match=message):
+        flow.route_violations(case(log), drc)
+
+
+def test_other_cells_in_the_flow_fail(tmp_path):
+    verilog = tmp_path / "more.v"
+    verilog.write_text(case("flow_cells.v").replace("endmodule", "  sky130_fd_sc_hd__inv_1 _3_ (.A(Y), .Y());\nendmodule"))
+    with pytest.raises(ReportError, match="sky130_fd_sc_hd__inv_1 1 against 2"):
+        flow.check_same_cells(CASES / "flow_cells.spice", verilog)
+
+
+@pytest.mark.parametrize("spice, message", [
+    ("flow_cells_loop.spice", "includes itself"),
+    ("flow_cells.v", "no .subckt dinqa_ctrl"),
+    ("absent.spice", "cannot read"),
+])
+def test_bad_simulated_netlists_fail(spice, message):
+    with pytest.raises(ReportError, match=message):
+        flow.check_same_cells(CASES / spice, CASES / "flow_cells.v")
+
+
+def test_verilog_without_kit_cells_fails():
+    with pytest.raises(ReportError, match="no kit cell"):
+        flow.verilog_cells("module dinqa_ctrl(A);\n  input A;\nendmodule\n")
+
+
+def test_router_log_without_antenna_check_fails():
+    text = case("flow_route_clean.log").replace("ANT-0002", "ANT-9999")
+    with pytest.raises(ReportError, match="antenna"):
+        flow.route_violations(text, "")
+
+
+def run_command(*arguments, **environment):
+    return subprocess.run([sys.executable, "-m", "dinqa.flow", *map(str, arguments)], cwd=ROOT,
+                          capture_output=True, text=True, env=dict(os.environ, **environment))
+
+
+def test_command_prints_the_three_figures(tmp_path):
+    figures(tmp_path, "flow_corners_swapped.rpt", "flow_route_left.log", case("flow_route_drc.rpt"))
+    result = run_command("--out", tmp_path, "--reports-only")
+    assert result.returncode == 0, result.stderr
+    lines = [line for line in result.stdout.splitlines() if " = " in line]
+    assert lines == ["setup_slack_ns = -0.312", "hold_slack_ns = 0.100", "route_violations = 3"]
+
+
+def test_command_fails_on_a_missing_report(tmp_path):
+    figures(tmp_path, "flow_corners.rpt", "flow_route_clean.log", "")
+    (tmp_path / "reports" / flow.STAGES / "6_corners.rpt").unlink()
+    result = run_command("--out", tmp_path, "--reports-only")
+    assert result.returncode == 1
+    assert result.stderr.startswith("dinqa.flow:") and "6_corners.rpt" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_command_fails_without_the_flow(tmp_path):
+    result = run_command("--out", tmp_path, FLOW_HOME=str(tmp_path / "absent"))
+    assert result.returncode == 1
+    assert result.stderr.startswith("dinqa.flow:")
+
+
+@pytest.mark.parametrize("arguments, environment", [
+    (["--cores", "0"], {}),
+    (["--cores", "two"], {}),
+    ([], {"NUM_CORES": "many"}),
+    (["--unknown"], {}),
+])
+def test_bad_arguments_exit_with_status_2(tmp_path, arguments, environment):
+    result = run_command("--out", tmp_path, "--reports-only", *arguments, **environment)
+    assert result.returncode == 2
