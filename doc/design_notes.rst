@@ -312,3 +312,67 @@ DAC-levels run at ff put code 31 0.140 LSB below the midpoint of counts 15 and 1
 0.137 LSB below count 15 (0.110 and 0.107 LSB at ss), over the 1/8 LSB share of the lines'
 mismatch. The wire is gone from both decks; the figures in the review table come from the
 reruns.
+
+The logic in the OpenROAD flow
+------------------------------
+``make flow``, and the sign-off's command bench flow, run ``python3 -m dinqa.flow``. It takes
+``build/dinqa_ctrl.v`` through the kit's stock ORFS flow on sky130hd with ``flow/config.mk``
+and ``flow/dinqa_ctrl.sdc``, and first checks that this netlist holds the same cells as the
+SPICE netlist that the transistor benches simulate. Yosys's own synthesis in the flow is
+skipped, so the DAC drivers and the word-line decoder keep the cover of the project's script.
+The flow times two Liberty corners, slow (ss, 1.60 V, -40 C) with the kit's max RC rules and
+fast (ff, 1.95 V, 100 C) with its min RC rules, with a 5 % derate early and late on cells and
+nets. Port budgets count from the mean clock arrival at the registers.
+
+============================================= ==================================================
+ports                                         constraint
+============================================= ==================================================
+START, X, WE, WADDR, WD, RST_N                arrive 0 ns to 4 ns after the clock edge
+CODE, COUNT, DONE, BUSY                       leave 4 ns of the cycle to the user's logic; CODE
+                                              and COUNT have two cycles, since they are read
+                                              with DONE
+DEC                                           0 ns to 8 ns after CLKC rises (the resolution
+                                              row), at the SAR latches before they close
+DAC drives (outputs that the SAR latches      settle within 5 ns of the rising edge, before the
+reach, other than CODE and COUNT)             comparator fires
+the other column controls                     settle within 5 ns of either edge, no hold check
+============================================= ==================================================
+
+The latches are timed with borrowing. DEC arrives while its SAR latch is open, so each SAR latch
+borrows, and OpenSTA gives a latch that borrows within its limit zero slack. The setup figure
+therefore reads 0 while DEC meets the latches and turns negative when it does not. At slow a
+rising DEC borrows 8.78 ns of the 9.31 ns that the latch allows, so the SAR latch closes
+0.53 ns after the latest DEC that the resolution row permits, its 0.60 ns Liberty setup
+included. OpenSTA infers a clock-gating check at the and2 of the clock gate and at each NOR
+that opens a latch with CLK. The clock gate's own latch feeds its and2 with the smallest hold
+margin of the design, 0.11 ns at fast. The clock tree is built through the gate and the NORs,
+with a subtree behind the and2 for its seven registers and one behind the NOR that opens the
+sixteen X latches.
+
+Two stock settings had to change. With the stock tree, the nets behind the gate and the NORs
+were balanced against the registers with chains of clkbuf_16 (107 clock buffers, 2135 um2,
+against 1130 um2 of logic). That made CLKC late against the SAR latches, and the DEC check
+failed by 0.91 ns at slow. The resizer also buffered every port with the delay cell
+clkdlybuf4s15_1, which put 0.57 ns at slow on CLKC. These figures come from a run of
+``python3 -m dinqa.flow`` with those stock settings, which the project does not keep. The tree is
+now one unbalanced tree of clkbuf_4 without dummy loads, and the ports are buffered with
+buf_2.
+
+====================================================== ============= ============= ==========
+figure                                                 slow          fast          limit
+====================================================== ============= ============= ==========
+worst setup slack                                      0.000 ns      0.000 ns      0 ns
+worst hold slack                                       0.459 ns      0.112 ns      0 ns
+violations left by the router (DRC and antenna nets)   0                           0
+====================================================== ============= ============= ==========
+
+These come from the routed layout, extracted with OpenRCX, in ``signoff sim signoff/dinqa.toml
+flow --corner tt``. The block is 77.16 um square with 2117 um2 of cells after the flow's port
+buffers, clock tree and hold buffers. The flow took 2 min 56 s of one core on a quiet machine.
+The bench runs on NUM_CORES threads, or on one where that is unset, because in CI it shares
+the cores with the simulations and its budget is 10 min of one core.
+
+LVS of the routed logic is not run. The flow's own ``make lvs`` fails as installed on sky130hd,
+because its KLayout deck cannot read a resistor of the cells' CDL. The routed netlist
+(``6_final.v``) differs from the simulated one by the port buffers, the clock tree, hold buffers
+and resized cells, and no check proves the two equal yet.

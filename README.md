@@ -93,8 +93,20 @@ Block rows (the comparator and the bitcell are schematics; the writes run the wh
 | hold_snm: hold margin with compute active, ss 1.62 V | 200 mV | 714 mV at -40 C, 659 mV at 125 C | `signoff sim signoff/dinqa.toml bitcell --corner ss` |
 | write_readback: rows read back wrongly after complementary writes, ff 1.98 V -40 C | 0 | 0 rows, extracted column | `signoff sim signoff/dinqa.toml writes --corner ff` |
 
+Logic rows, from dinqa_ctrl routed by the kit's stock OpenROAD flow and extracted with OpenRCX,
+worst over the slow (ss 1.60 V -40 C) and fast (ff 1.95 V 100 C) Liberty corners with a 5 %
+derate (`signoff sim signoff/dinqa.toml flow --corner tt`, 2 min 56 s of one core):
+
+| row | limit | figure |
+|---|---|---|
+| logic_setup_slack | 0 ns | 0.000 ns, the SAR latches borrowing within their limit (design notes) |
+| logic_hold_slack | 0 ns | 0.112 ns, at fast |
+| logic_route_violations | 0 | 0 |
+
+LVS of the routed logic is not run, because the flow's own `make lvs` fails as installed.
+
 `signoff/pending` lists every row that is not met and every part that is not built yet: the
-energy and tie_setup rows, the error and noise model, the logic's bench and flow, the DAC's layout, the
+energy and tie_setup rows, the error and noise model, the logic's bench, the DAC's layout, the
 datasheet and two of the four planted faults. The design review's findings and the runs that
 cover them are in `doc/design_review.rst`; the runs at the crossings of process, supply,
 temperature and passives are in `doc/crossings.md`; failures met on the way are in
@@ -126,7 +138,8 @@ On a fresh machine, from a clone of this repository:
 | tests: install, build, unit tests and the whole sign-off | `bash .ci/run` |
 
 `.ci/setup` installs make from Debian and numpy and pytest from PyPI, and checks for the tools
-that come with the machine image: ngspice 45, xschem, Yosys, Magic, netgen, KLayout, the SKY130
+that come with the machine image: ngspice 45, xschem, Yosys, Magic, netgen, KLayout, OpenROAD
+with the ORFS flow under `$FLOW_HOME`, the SKY130
 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
@@ -138,6 +151,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `sig
 | `make mac W=0xA5C3 X=0x0FF0 CORNER=tt VDD=1.8 T=27` | writes the weights through the bit lines, runs one evaluation in ngspice, and prints the true count, the code, the decoded count and the column voltage |
 | `make sweep CORNER=ff` | runs counts 0 to 16 once each and prints a table with the column error and energy |
 | `make test` | builds everything, runs the unit tests, `signoff run signoff/column.toml` and `signoff run signoff/dinqa.toml`, and prints `signoff/pending` |
+| `make flow` | takes dinqa_ctrl through the kit's stock OpenROAD flow on sky130hd in `build/flow/` and prints the worst setup and hold slack over the slow and fast corners and the violations left by the router |
 | `make column` | draws dinqa_column with Magic into `build/layout/`, runs `signoff run signoff/column.toml` (KLayout and Magic DRC, netgen LVS, capacitance extraction, the column bench at every corner) and prints the column's area and CL's wiring capacitance |
 | `make -j 2 review`, `make -j 2 crossings` | the design review's runs at ss and ff and the crossing runs, outside CI, one log a run under `build/review/` and `build/crossings/` (or REVIEW_OUT, CROSSINGS_OUT), then their tables |
 | `make decks` | writes the generated benches `benches/sweep.sp`, `benches/writes.sp` and `benches/dac_levels.sp` from `dinqa/stimulus.py` and `dinqa/levels.py` |
@@ -156,7 +170,8 @@ out-of-range VDD or T stops with exit status 2 before anything is simulated.
 | `layout/` | the Magic Tcl script that draws dinqa_column |
 | `rtl/` | dinqa_ctrl in SystemVerilog and its self-checking testbench |
 | `synth/` | the Yosys script |
+| `flow/` | the ORFS configuration, the SDC and the two Tcl steps that the flow runs for dinqa_ctrl |
 | `benches/` | ngspice decks run by signoff: sweep, writes, column and dac_levels (generated), comparator, resolution, tie, kickback, bitcell; `crossings.toml`, the configuration of the review and crossing runs |
-| `dinqa/` | Python: stimulus plans and deck writers, measurements, the DAC's loads from the column's extraction, the comparator's offset shares, the review tables, the SPICE writer for the logic, and `make mac` |
+| `dinqa/` | Python: stimulus plans and deck writers, measurements, the DAC's loads from the column's extraction, the comparator's offset shares, the review tables, the SPICE writer for the logic, the OpenROAD flow's runner, and `make mac` |
 | `signoff/` | the two sign-off configurations (the whole circuit and the drawn column), the locked limits and the pending list |
 | `doc/` | the design review table, the crossing runs, the design notes, and the layout's picture with the script that draws it |
