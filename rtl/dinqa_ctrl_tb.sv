@@ -2,11 +2,12 @@
 
 module dinqa_ctrl_tb;
 
-  localparam real PERIOD = 20.0;
-  localparam real SAMPLE = 4.0;
-  localparam real SKEW   = 4.0;
-  localparam real GLITCH = 3.0;
-  localparam int  OUTPUTS = 48;
+  localparam real PERIOD  = 20.0;
+  localparam real SAMPLE  = 4.0;
+  localparam real SKEW    = 4.0;
+  localparam real GLITCH  = 3.0;
+  localparam int  OUTPUTS = 52;
+  localparam int  ROUNDS  = 400;
 
   logic        CLK   = 1'b0;
   logic        RST_N = 1'b1;
@@ -23,7 +24,9 @@ module dinqa_ctrl_tb;
   wire        BLB;
   wire        PRE;
   wire        PREB;
-  wire [4:0]  D;
+  wire [3:0]  DS;
+  wire        DSX;
+  wire [3:0]  DM;
   wire        RSTD;
   wire        RSTDB;
   wire        CONN;
@@ -49,7 +52,9 @@ module dinqa_ctrl_tb;
     .BLB   (BLB),
     .PRE   (PRE),
     .PREB  (PREB),
-    .D     (D),
+    .DS    (DS),
+    .DSX   (DSX),
+    .DM    (DM),
     .RSTD  (RSTD),
     .RSTDB (RSTDB),
     .CONN  (CONN),
@@ -76,15 +81,17 @@ module dinqa_ctrl_tb;
     end
   endtask
 
-  wire [OUTPUTS-1:0] watched = {WL, XB, D, BL, BLB, PRE, PREB, RSTD, RSTDB,
+  wire [OUTPUTS-1:0] watched = {WL, XB, DS, DSX, DM, BL, BLB, PRE, PREB, RSTD, RSTDB,
                                 CONN, CONNB, CLKC, DONE, BUSY};
 
   function automatic string output_name(input int index);
     string names [11] = '{"BUSY", "DONE", "CLKC", "CONNB", "CONN", "RSTDB",
                           "RSTD", "PREB", "PRE", "BLB", "BL"};
-    if (index >= 32) return $sformatf("WL[%0d]", index - 32);
-    if (index >= 16) return $sformatf("XB[%0d]", index - 16);
-    if (index >= 11) return $sformatf("D[%0d]", index - 11);
+    if (index >= 36) return $sformatf("WL[%0d]", index - 36);
+    if (index >= 20) return $sformatf("XB[%0d]", index - 20);
+    if (index >= 16) return $sformatf("DS[%0d]", index - 16);
+    if (index == 15) return "DSX";
+    if (index >= 11) return $sformatf("DM[%0d]", index - 11);
     return names[index];
   endfunction
 
@@ -97,13 +104,57 @@ module dinqa_ctrl_tb;
     return total;
   endfunction
 
+  // Only Icarus can see an unknown output: Verilator has two states.
   task automatic check_known(input string where);
+`ifndef VERILATOR
     check((^{watched, CODE, COUNT}) !== 1'bx, {"outputs known ", where});
+`endif
   endtask
 
-  // clock edges
+  // DAC drive and level
+  wire [8:0] drive = {DS, DSX, DM};
+
+  localparam logic [8:0] SPLIT_HALF = 9'b1111_1_0000;
+  localparam logic [8:0] SPARE      = 9'b0000_1_0000;
+  localparam logic [8:0] SPLIT_BITS = 9'b1111_0_0000;
+  localparam logic [8:0] MAIN_BITS  = 9'b0000_0_1111;
+
+  function automatic logic [8:0] split_group(input int k);
+    return 9'b1 << (k + 5);
+  endfunction
+
+  function automatic logic [8:0] main_group(input int k);
+    return 9'b1 << k;
+  endfunction
+
+  function automatic int units(input logic [8:0] groups);
+    int total = 0;
+    for (int k = 0; k < 4; k++) begin
+      if (groups[k + 5] === 1'b1) total += 1 << k;
+      if (groups[k] === 1'b1) total += 1 << k;
+    end
+    if (groups[4] === 1'b1) total += 1;
+    return total;
+  endfunction
+
+  // Level of the trial of bit k with the bits above it decided. In DONE
+  // (k = -1) bit 0 has no group, so the level is the upper bits and the spare.
+  function automatic int trial_level(input logic [4:0] decided, input int k);
+    int level = k >= 0 ? 1 << k : 1;
+    for (int upper = 4; upper > k && upper > 0; upper--)
+      if (decided[upper] === 1'b1) level += 1 << upper;
+    return level;
+  endfunction
+
+  // DONE and idle hold the drive of the last trial
+  function automatic logic [8:0] done_drive(input logic [4:0] code);
+    return {code[4:1], 1'b1, code[4:1]};
+  endfunction
+
+  // clock and reset edges
   realtime last_rise = -100.0;
   realtime last_fall = -100.0;
+  realtime last_reset = -100.0;
 
   always @(posedge CLK) last_rise = $realtime;
   always @(negedge CLK) last_fall = $realtime;
@@ -121,9 +172,9 @@ module dinqa_ctrl_tb;
   end
 
   // comparator model
-  // DEC starts each decision at the wrong level and settles 3 ns later, and
-  // takes a random level in the high phase, so a SAR latch that opens outside
-  // its window is caught.
+  // The line sits at 2n units for a count of n. DEC starts each decision at
+  // the wrong level and settles 1 ns to 7 ns later, and takes a random level
+  // in the high phase, so a SAR latch that opens outside its window is caught.
   logic [4:0] decision;
   int         bit_index = 4;
   logic       tie_random = 1'b0;
@@ -132,19 +183,23 @@ module dinqa_ctrl_tb;
   integer     seed = 1234;
 
   always @(posedge CLKC) begin : comparator
-    int   count;
+    int   line;
+    int   level;
     logic keep;
-    count = ones(weight & ~XB);
-    if (2 * count > D)
+    real  settle;
+    line   = 2 * ones(weight & ~XB);
+    level  = units(drive);
+    settle = 1.0 + ({$random(seed)} % 61) / 10.0;
+    if (line > level)
       keep = 1'b1;
-    else if (2 * count == D && tie_random) begin
+    else if (line == level && tie_random) begin
       keep = $random(seed);
       if (keep) ties_kept++;
       else ties_dropped++;
     end else
-      keep = 2 * count == D;
+      keep = line == level;
     DEC = !keep;
-    #3 DEC = keep;
+    #(settle) DEC = keep;
     decision[bit_index] = keep;
   end
 
@@ -155,6 +210,7 @@ module dinqa_ctrl_tb;
   // glitch watch
   // In the kit's gate-level models only flops and latches carry a unit delay,
   // so a combinational hazard shows here only where it passes through one.
+  // A pulse cut short by RST_N is not a glitch.
   realtime changed_at [OUTPUTS];
 
   initial
@@ -165,12 +221,41 @@ module dinqa_ctrl_tb;
 
   for (genvar index = 0; index < OUTPUTS; index++) begin : watch
     always @(watched[index]) begin
-      if (watching && $realtime - changed_at[index] > 0.0 && $realtime - changed_at[index] < GLITCH) begin
+      if (watching && RST_N && last_reset < changed_at[index]
+          && $realtime - changed_at[index] > 0.0 && $realtime - changed_at[index] < GLITCH) begin
         failed++;
         $display("%8.1f ns  FAIL  pulse of %.1f ns on %s", $realtime,
                  $realtime - changed_at[index], output_name(index));
       end
       changed_at[index] = $realtime;
+    end
+  end
+
+  // DAC watch
+  // A group moves only just after a rising edge. RESET lowers them all and
+  // BIT4 raises the split half; any other step lowers one split group or
+  // raises one main group. A change undone within 0.1 ns is a pulse.
+  logic [8:0] drive_before = '0;
+
+  always @(drive) begin : dac_watch
+    logic [8:0] previous;
+    logic [8:0] rising;
+    logic [8:0] falling;
+    logic       one_step;
+    #0.1;
+    previous     = drive_before;
+    drive_before = drive;
+    rising       = drive & ~previous;
+    falling      = ~drive & previous;
+    one_step     = (falling == '0 && ones(rising) == 1 && (rising & MAIN_BITS) != '0)
+                || (rising == '0 && ones(falling) == 1 && (falling & SPLIT_BITS) != '0);
+    if (watching && RST_N && drive == previous)
+      check(1'b0, $sformatf("DAC %b pulses for an instant", drive));
+    else if (watching && RST_N) begin
+      check(CLK && $realtime - last_rise < SKEW,
+            $sformatf("DAC %b to %b just after a rising edge", previous, drive));
+      check(drive == '0 || (previous == '0 && drive == SPLIT_HALF) || one_step,
+            $sformatf("DAC %b to %b lowers a split group or raises a main group", previous, drive));
     end
   end
 
@@ -182,10 +267,10 @@ module dinqa_ctrl_tb;
   always @(WL) begin : word_line_watch
     logic [15:0] rising;
     logic [15:0] falling;
+    #0.1;
     rising  = WL & ~word_lines_before;
     falling = ~WL & word_lines_before;
     word_lines_before = WL;
-    #0.1;
     if (RST_N && (^WL) !== 1'bx) begin
       check(ones(WL) <= 1, "at most one word line high");
       if (rising != 0) begin
@@ -206,6 +291,20 @@ module dinqa_ctrl_tb;
             "BL and BLB change only at the falling edge of a write cycle");
   end
 
+  // state sequence, seen from inside
+`ifndef GATE_LEVEL
+  logic [2:0] state_before;
+  always @(posedge CLK) begin : state_watch
+    realtime edge_at;
+    edge_at      = $realtime;
+    state_before = dut.state;
+    #1;
+    if (RST_N && last_reset < edge_at)
+      check(ones(dut.state ^ state_before) <= 1,
+            $sformatf("state %b to %b moves one bit", state_before, dut.state));
+  end
+`endif
+
   // stimulus helpers
   task automatic after_rise(input real delay);
     @(posedge CLK);
@@ -215,6 +314,52 @@ module dinqa_ctrl_tb;
   task automatic after_fall(input real delay);
     @(negedge CLK);
     #(delay);
+  endtask
+
+  // what the user has seen since RST_N
+  logic       result_valid = 1'b0;
+  logic [4:0] result_code = '0;
+  int         seen [17];
+  int         resets = 0;
+
+  initial
+    for (int count = 0; count <= 16; count++)
+      seen[count] = 0;
+
+  task automatic assert_reset();
+    last_reset   = $realtime;
+    RST_N        = 1'b0;
+    evaluating   = 1'b0;
+    write_cycle  = 1'b0;
+    result_valid = 1'b0;
+    resets++;
+  endtask
+
+  // Idle, DONE or not. Before the first result since RST_N the precharge is
+  // parked and only the spare DAC unit is high.
+  task automatic check_idle(input string where);
+    check(!BUSY && DONE == result_valid, {where, ": idle, DONE only with a result"});
+    check(XB == 16'hffff && WL == 16'h0000, {where, ": plates released, word lines low"});
+    check(!CONN && CONNB && !CLKC, {where, ": comparator off"});
+    check(PRE == !result_valid && RSTD == PRE && PREB == !PRE && RSTDB == !PRE,
+          {where, ": precharge parked only before the first result"});
+    if (result_valid) begin
+      check(CODE == result_code, $sformatf("%s: CODE %0d holds %0d", where, CODE, result_code));
+      check(drive == done_drive(result_code),
+            $sformatf("%s: DAC %b holds the last trial of CODE %0d", where, drive, result_code));
+      check(units(drive) == (result_code | 5'd1),
+            $sformatf("%s: DAC level %0d units for CODE %0d", where, units(drive), result_code));
+    end else
+      check(CODE == 5'd0 && COUNT == 5'd0 && drive == SPARE,
+            $sformatf("%s: CODE %0d and DAC %b cleared but for the spare", where, CODE, drive));
+    check_known(where);
+  endtask
+
+  task automatic idle(input int cycles);
+    repeat (cycles) begin
+      after_rise(SAMPLE);
+      check_idle("idle");
+    end
   endtask
 
   // Writes one row per cycle, back to back. Called and left SAMPLE after a
@@ -256,19 +401,28 @@ module dinqa_ctrl_tb;
     return word;
   endfunction
 
-  // One evaluation, started SAMPLE after a rising edge while idle. Also drives
-  // START and WE during the evaluation when asked, which must be ignored.
-  task automatic evaluate(input logic [15:0] x_word, input logic parked, input logic busy_inputs);
+  // One evaluation, started SAMPLE after a rising edge while idle, and left
+  // SAMPLE after the rising edge of DONE, so that a following call runs back
+  // to back. Also drives START and WE during the evaluation when asked, which
+  // must be ignored.
+  task automatic evaluate(input logic [15:0] x_word, input logic busy_inputs);
     int          count;
+    int          level;
+    logic        parked;
     logic [4:0]  expected_trial;
     logic [15:0] activation_bars;
     logic [15:0] weight_before;
     logic [4:0]  code_before;
     logic [4:0]  lower;
+    logic [8:0]  held;
+    logic [8:0]  trial_drive;
+    logic [8:0]  moved;
     count           = ones(weight_written & x_word);
     code_before     = CODE;
     activation_bars = ~x_word;
     weight_before   = weight;
+    parked          = !result_valid;
+    seen[count]++;
 
     check(!BUSY, "idle before START");
     START = 1'b1;
@@ -288,7 +442,8 @@ module dinqa_ctrl_tb;
     check(BUSY && !DONE, "RESET busy");
     check(XB == 16'hffff, "RESET releases every plate at the rising edge");
     check(PRE == parked && RSTD == parked, "RESET high phase precharge");
-    check(!CONN && CONNB && !CLKC && D == 5'b0, "RESET comparator off, DAC low");
+    check(!CONN && CONNB && !CLKC, "RESET comparator off");
+    check(drive == '0, $sformatf("RESET lowers every DAC group (%b)", drive));
     after_fall(SAMPLE);
     check(PRE && RSTD && !PREB && !RSTDB, "RESET low phase precharge");
     check(XB == 16'hffff, "RESET plates released");
@@ -297,28 +452,42 @@ module dinqa_ctrl_tb;
     after_rise(SAMPLE);
     check(BUSY && !PRE && !RSTD && PREB && RSTDB, "COMPUTE precharge open");
     check(XB == 16'hffff, "COMPUTE high phase plates still low");
-    check(!CONN && D == 5'b0, "COMPUTE comparator off");
+    check(!CONN && drive == '0, "COMPUTE comparator off, DAC low");
     after_fall(SAMPLE);
     check(XB == activation_bars, "COMPUTE drives the captured X");
+    held = drive;
 
     // BIT4 to BIT0
     for (int k = 4; k >= 0; k--) begin
       after_rise(SAMPLE);
-      bit_index = k;
+      bit_index   = k;
+      trial_drive = drive;
+      moved       = drive ^ held;
+      level       = trial_level(decision, k);
+      check(BUSY && CONN && !CONNB && !CLKC, $sformatf("BIT%0d comparator on", k));
+      check(units(drive) == level,
+            $sformatf("BIT%0d DAC level %0d units, trial %0d", k, units(drive), level));
+      if (k == 4)
+        check(held == '0 && drive == SPLIT_HALF, $sformatf("BIT4 raises the split half alone (%b)", drive));
+      else if (decision[k + 1])
+        check(moved == main_group(k) && drive[k],
+              $sformatf("BIT%0d raises DM[%0d] alone after a kept bit (%b to %b)", k, k, held, drive));
+      else
+        check(moved == split_group(k) && !drive[k + 5],
+              $sformatf("BIT%0d lowers DS[%0d] alone after a rejected bit (%b to %b)", k, k, held, drive));
+      check(XB == activation_bars && !PRE, $sformatf("BIT%0d plates hold", k));
+      #2;
       expected_trial = 5'b0;
       for (int upper = 4; upper > k; upper--)
         expected_trial[upper] = decision[upper];
       expected_trial[k] = 1'b1;
-      check(BUSY && CONN && !CONNB && !CLKC, $sformatf("BIT%0d comparator on", k));
-      check(D == expected_trial, $sformatf("BIT%0d trial %b, D %b", k, expected_trial, D));
-      check(XB == activation_bars && !PRE, $sformatf("BIT%0d plates hold", k));
-      #2;
       lower = 5'((1 << (k + 1)) - 1);
       check((CODE & lower) == (code_before & lower) && (CODE & ~lower) == (expected_trial & ~lower),
             $sformatf("BIT%0d SAR latch closed in the high phase", k));
       after_fall(SAMPLE);
       check(CLKC, $sformatf("BIT%0d comparator clocked", k));
-      check(D == expected_trial, $sformatf("BIT%0d trial held in the low phase", k));
+      check(drive == trial_drive, $sformatf("BIT%0d trial held in the low phase", k));
+      held = drive;
     end
 
     // DONE
@@ -326,8 +495,9 @@ module dinqa_ctrl_tb;
     START = 1'b0;
     WE    = 1'b0;
     evaluating = 1'b0;
-    check(!BUSY && DONE, "DONE after seven busy cycles");
-    check(!CONN && CONNB && !CLKC, "DONE comparator off");
+    check(drive == held, $sformatf("DONE moves no DAC group (%b to %b)", held, drive));
+    check(units(drive) == trial_level(decision, -1),
+          $sformatf("DONE DAC level %0d units, CODE %0d", units(drive), decision));
     check(CODE == decision, $sformatf("CODE %0d from decisions %0d", CODE, decision));
     check(COUNT == count, $sformatf("COUNT %0d for count %0d (CODE %0d)", COUNT, count, CODE));
     if (!tie_random)
@@ -335,70 +505,131 @@ module dinqa_ctrl_tb;
     else
       check(CODE == (count == 16 ? 31 : 2 * count) || CODE == 2 * count - 1,
             $sformatf("CODE %0d for count %0d with random ties", CODE, count));
-    check(D == CODE && XB == 16'hffff && !PRE, "DONE holds the DAC and releases the plates");
     check(weight === weight_before, "column unchanged by WE while busy");
-    check_known("in DONE");
-
-    // idle hold
-    after_rise(SAMPLE);
-    check(!BUSY && DONE && CODE == decision && D == CODE && XB == 16'hffff,
-          "idle holds the result with the plates released");
+    result_valid = 1'b1;
+    result_code  = decision;
+    check_idle("DONE");
   endtask
 
-  // Asserts RST_N for a given time, starting delay after a rising edge of a
-  // running evaluation, and checks what must happen at once.
+  task automatic check_reset_at_once();
+    check(XB == 16'hffff, "RST_N releases the plates at once");
+    check(!BUSY && !DONE && !CONN && !CLKC && CODE == 5'b0 && COUNT == 5'b0,
+          "RST_N stops the conversion at once");
+    check(drive == SPARE, $sformatf("RST_N leaves the spare DAC unit alone high (%b)", drive));
+    check(!PRE && !RSTD && PREB && RSTDB, "RST_N leaves the precharge open");
+    check(WL == 16'h0000 && !BL && !BLB, "RST_N closes the write port");
+    check_known("during RST_N");
+  endtask
+
+  // Releases RST_N and comes back SAMPLE after a rising edge. PRE parks only
+  // at the first rising edge after the release.
+  task automatic release_reset();
+    realtime since_rise;
+    RST_N = 1'b1;
+    since_rise = $realtime - last_rise;
+    check(!PRE && !RSTD, "precharge waits for the rising edge after RST_N");
+    if (CLK && since_rise < SAMPLE) begin
+      #(SAMPLE - since_rise);
+      check(!PRE && !BUSY && !DONE && XB == 16'hffff && drive == SPARE, "reset levels after RST_N");
+    end else begin
+      after_rise(SAMPLE);
+      check_idle("after RST_N");
+    end
+  endtask
+
+  // RST_N from assert_at after the rising edge just passed to release_at
+  // after the rising edge hold cycles later
+  task automatic pulse_reset(input real assert_at, input int hold, input real release_at);
+    #(assert_at);
+    assert_reset();
+    #2;
+    check_reset_at_once();
+    if (hold == 0)
+      #(release_at - assert_at - 2.0);
+    else begin
+      repeat (hold) @(posedge CLK);
+      #(release_at);
+    end
+    release_reset();
+  endtask
+
+  // RST_N in cycle cycles_in of an evaluation (0 is RESET, 7 is DONE)
   task automatic reset_in_evaluation(input logic [15:0] x_word, input int cycles_in,
-                                     input real delay, input real width);
+                                     input real assert_at, input int hold, input real release_at);
+    check(!BUSY, "idle before START");
     START = 1'b1;
     X     = x_word;
     @(posedge CLK);
     evaluating = 1'b1;
-    #(SAMPLE);
-    START = 1'b0;
+    START <= 1'b0;
+    X     <= $random(seed);
     repeat (cycles_in) @(posedge CLK);
-    #(delay);
-    RST_N = 1'b0;
-    evaluating = 1'b0;
-    #2;
-    check(XB == 16'hffff, "RST_N releases the plates at once");
-    check(!BUSY && !DONE && !CONN && !CLKC && D == 5'b0 && CODE == 5'b0,
-          "RST_N stops the conversion at once");
-    check(!PRE && !RSTD && PREB && RSTDB, "RST_N leaves the precharge open");
-    check_known("during RST_N");
-    #(width - 2);
-    RST_N = 1'b1;
+    pulse_reset(assert_at, hold, release_at);
   endtask
 
-  // state sequence, seen from inside
-`ifndef GATE_LEVEL
-  logic [2:0] state_before;
-  always @(posedge CLK) begin
-    state_before = dut.state;
-    #1;
-    if (RST_N)
-      check(ones(dut.state ^ state_before) <= 1,
-            $sformatf("state %b to %b moves one bit", state_before, dut.state));
-  end
-`endif
+  // RST_N in the low phase of a write: the word line falls at once, and only
+  // the row being written may lose its weight, which is then written again.
+  task automatic reset_in_write(input int row, input logic value, input real assert_at,
+                                input int hold, input real release_at);
+    logic [15:0] others;
+    others = ~(16'h0001 << row);
+    WE    = 1'b1;
+    WADDR = row;
+    WD    = value;
+    after_rise(SAMPLE);
+    WE    = 1'b0;
+    write_cycle = 1'b1;
+    after_fall(assert_at);
+    check(WL == 16'h0001 << row, "word line high before RST_N");
+    assert_reset();
+    #2;
+    check_reset_at_once();
+    check((weight & others) === (weight_written & others), "RST_N in a write disturbs no other row");
+    weight_written[row] = weight[row];
+    repeat (hold) @(posedge CLK);
+    #(release_at);
+    release_reset();
+    write_rows(16'h0001 << row, {16{value}});
+  endtask
+
+  // Random times of RST_N, a quarter off the nanosecond grid so that no
+  // edge of RST_N meets a clock edge, and never within a nanosecond of a
+  // rising edge. In a write it falls in the low phase (assert_at counts from
+  // the falling edge there).
+  task automatic random_reset_timing(input logic in_write, output real assert_at,
+                                     output int hold, output real release_at);
+    assert_at  = in_write ? 0.75 + ({$random(seed)} % 16) / 2.0 : 1.25 + ({$random(seed)} % 34) / 2.0;
+    hold       = {$random(seed)} % 4;
+    release_at = 1.25 + ({$random(seed)} % 36) / 2.0;
+    if (hold == 0 && (in_write || assert_at > 16.0))
+      hold = 1;
+    if (hold == 0 && release_at < assert_at + 2.5)
+      release_at = assert_at + 2.5;
+  endtask
 
   // test sequence
   logic [15:0] word;
+  real         assert_at;
+  real         release_at;
+  int          hold;
 
   initial begin
+    void'($value$plusargs("seed=%d", seed));
+
     // power-up reset
-    #0.5 RST_N = 1'b0;
+    #0.5;
+    assert_reset();
     #1.5;
     check_known("at RST_N before any clock edge");
+    check_reset_at_once();
     after_rise(SAMPLE);
-    check_known("during RST_N");
-    check(!PRE && !BUSY && !DONE && XB == 16'hffff && WL == 16'h0000, "reset levels");
+    check_reset_at_once();
     after_fall(SAMPLE);
     RST_N = 1'b1;
     watching = 1'b1;
     after_rise(SAMPLE);
     check(PRE && RSTD, "precharge parked after RST_N");
-    check(!DONE && !BUSY, "no DONE before the first evaluation");
-    check_known("after RST_N");
+    check_idle("after RST_N");
 
     // writes
     write_rows(16'hffff, 16'hffff);
@@ -406,45 +637,37 @@ module dinqa_ctrl_tb;
 
     // counts 0 to 16
     for (int count = 0; count <= 16; count++) begin
-      evaluate(random_word(count), count == 0, 1'b0);
+      evaluate(random_word(count), 1'b0);
+      idle(1);
     end
 
     // complementary back-to-back writes on adjacent rows
     write_rows(16'hffff, 16'h5555);
     write_rows(16'hffff, 16'haaaa);
     write_rows(16'hffff, 16'ha5c3);
-    evaluate(16'h0ff0, 1'b0, 1'b0);
-    evaluate(16'hffff, 1'b0, 1'b0);
-    evaluate(16'h0000, 1'b0, 1'b0);
+    evaluate(16'h0ff0, 1'b0);
+    evaluate(16'hffff, 1'b0);
+    evaluate(16'h0000, 1'b0);
     for (int trial = 0; trial < 4; trial++)
-      evaluate($random(seed), 1'b0, 1'b0);
+      evaluate($random(seed), 1'b0);
 
     // START and WE while busy
-    evaluate(16'h00ff, 1'b0, 1'b1);
+    evaluate(16'h00ff, 1'b1);
     check(!BUSY && DONE, "no restart from START held while busy");
-    after_rise(SAMPLE);
-    check(!BUSY, "still idle");
+    idle(1);
 
     // random decision at an equal level
     write_rows(16'hffff, 16'hffff);
     tie_random = 1'b1;
     for (int round = 0; round < 3; round++)
       for (int count = 0; count <= 16; count++)
-        evaluate(random_word(count), 1'b0, 1'b0);
-    tie_random = 1'b0;
-    check(ties_kept > 0 && ties_dropped > 0, $sformatf("both tie outcomes seen (%0d kept, %0d dropped)",
-                                                        ties_kept, ties_dropped));
+        evaluate(random_word(count), 1'b0);
+    idle(1);
 
     // short RST_N in the high phase of BIT2
-    reset_in_evaluation(16'h0f0f, 4, 8.0, 3.0);
-    check(!PRE && !RSTD, "precharge waits for the rising edge");
-    @(posedge CLK);
-    #(SAMPLE);
-    check(PRE && RSTD && !PREB && !RSTDB, "precharge parked at the next rising edge");
-    check(!DONE && !BUSY, "no DONE after RST_N");
-    after_rise(SAMPLE);
-    check(PRE && !DONE && XB == 16'hffff, "parked in idle");
-    evaluate(random_word(9), 1'b1, 1'b0);
+    reset_in_evaluation(16'h0f0f, 4, 8.0, 0, 11.0);
+    evaluate(random_word(9), 1'b0);
+    idle(1);
 
     // long RST_N from the low phase of BIT3
     after_rise(SAMPLE);
@@ -458,11 +681,10 @@ module dinqa_ctrl_tb;
     @(negedge CLK);
     #5;
     check(CLKC, "BIT3 comparator clocked");
-    RST_N = 1'b0;
-    evaluating = 1'b0;
+    assert_reset();
     #2;
     check(!CLKC && !CONN && XB == 16'hffff && !BUSY, "RST_N in the low phase acts at once");
-    check(!PRE, "precharge open while RST_N is low");
+    check_reset_at_once();
     repeat (2) @(posedge CLK);
     #(SAMPLE);
     check(!PRE && !DONE, "precharge stays open while RST_N is held");
@@ -472,15 +694,58 @@ module dinqa_ctrl_tb;
     after_rise(SAMPLE);
     check(PRE && RSTD, "precharge parked after a long RST_N");
     check(weight === weight_written, "weights survive RST_N");
-    evaluate(random_word(16), 1'b1, 1'b0);
-    evaluate(random_word(1), 1'b0, 1'b0);
+    check_idle("after a long RST_N");
+    evaluate(random_word(16), 1'b0);
+    evaluate(random_word(1), 1'b0);
+
+    // START at the first rising edge after RST_N
+    reset_in_evaluation(16'hffff, 2, 3.0, 1, 2.0);
+    evaluate(random_word(5), 1'b0);
+
+    // random weights, activations, writes and RST_N
+    write_rows(16'hffff, $random(seed));
+    for (int round = 0; round < ROUNDS; round++) begin
+      case ({$random(seed)} % 16)
+        0:
+          evaluate(random_word({$random(seed)} % 17), 1'b1);
+        1, 2, 3, 4, 5, 6, 7:
+          evaluate(random_word({$random(seed)} % 17), 1'b0);
+        8, 9:
+          idle(1 + {$random(seed)} % 2);
+        10:
+          write_rows($random(seed), $random(seed));
+        11:
+          write_rows(16'hffff, {$random(seed)} % 2 ? 16'hffff : $random(seed) | $random(seed));
+        12, 13: begin
+          random_reset_timing(1'b0, assert_at, hold, release_at);
+          reset_in_evaluation($random(seed), {$random(seed)} % 9, assert_at, hold, release_at);
+        end
+        14: begin
+          random_reset_timing(1'b1, assert_at, hold, release_at);
+          reset_in_write({$random(seed)} % 16, $random(seed), assert_at, hold, release_at);
+        end
+        default: begin
+          random_reset_timing(1'b0, assert_at, hold, release_at);
+          @(posedge CLK);
+          pulse_reset(assert_at, hold, release_at);
+        end
+      endcase
+    end
+    idle(1);
+
+    // coverage
+    for (int count = 0; count <= 16; count++)
+      check(seen[count] > 1, $sformatf("count %0d evaluated more than once (%0d)", count, seen[count]));
+    check(ties_kept > 0 && ties_dropped > 0, $sformatf("both tie outcomes seen (%0d kept, %0d dropped)",
+                                                        ties_kept, ties_dropped));
+    check(resets > 20, $sformatf("RST_N asserted more than 20 times (%0d)", resets));
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end
 
   initial begin
-    #200000;
+    #1000000;
     $display("timeout");
     $display("%0d passed, %0d failed", passed, failed + 1);
     $finish;
