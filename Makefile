@@ -11,7 +11,7 @@ CORNER ?= tt
 VDD ?=
 T ?=
 
-.PHONY: all test unit signoff mac sweep decks budget model column datasheet review crossings clean
+.PHONY: all test unit signoff mac sweep logic decks budget model column datasheet review crossings clean
 
 all: $(NETLISTS) build/dinqa_ctrl.spice build/dinqa_cdac_loads.spice
 
@@ -73,6 +73,9 @@ mac: all
 
 sweep: all
 	$(PYTHON) -m dinqa.run sweep --corner '$(CORNER)' --vdd '$(VDD)' --temp '$(T)'
+
+logic:
+	$(PYTHON) -m dinqa.logic --out build/logic
 
 column: all
 	signoff run signoff/column.toml

@@ -137,6 +137,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `sig
 | `make` | netlists the xschem leaves into `build/xschem/`, synthesises `dinqa_ctrl` with Yosys to sky130_fd_sc_hd and writes its SPICE netlist of kit cells to `build/dinqa_ctrl.spice` |
 | `make mac W=0xA5C3 X=0x0FF0 CORNER=tt VDD=1.8 T=27` | writes the weights through the bit lines, runs one evaluation in ngspice, and prints the true count, the code, the decoded count and the column voltage |
 | `make sweep CORNER=ff` | runs counts 0 to 16 once each and prints a table with the column error and energy |
+| `make logic` | runs the logic's self-checking testbench in Icarus and Verilator and its reset test in Icarus, with the run folders in `build/logic/`, and prints the failed checks and the unknown outputs |
 | `make test` | builds everything, runs the unit tests, `signoff run signoff/column.toml` and `signoff run signoff/dinqa.toml`, and prints `signoff/pending` |
 | `make column` | draws dinqa_column with Magic into `build/layout/`, runs `signoff run signoff/column.toml` (KLayout and Magic DRC, netgen LVS, capacitance extraction, the column bench at every corner) and prints the column's area and CL's wiring capacitance |
 | `make -j 2 review`, `make -j 2 crossings` | the design review's runs at ss and ff and the crossing runs, outside CI, one log a run under `build/review/` and `build/crossings/` (or REVIEW_OUT, CROSSINGS_OUT), then their tables |
@@ -154,7 +155,7 @@ out-of-range VDD or T stops with exit status 2 before anything is simulated.
 | `cells/` | xschem leaf schematics: dinqa_bitcell, dinqa_precharge, dinqa_rowdriver, dinqa_cdac, dinqa_comparator |
 | `spice/` | hand-written levels above them: dinqa_column and dinqa_top |
 | `layout/` | the Magic Tcl script that draws dinqa_column |
-| `rtl/` | dinqa_ctrl in SystemVerilog and its self-checking testbench |
+| `rtl/` | dinqa_ctrl in SystemVerilog, its self-checking testbench and its reset test |
 | `synth/` | the Yosys script |
 | `benches/` | ngspice decks run by signoff: sweep, writes, column and dac_levels (generated), comparator, resolution, tie, kickback, bitcell; `crossings.toml`, the configuration of the review and crossing runs |
 | `dinqa/` | Python: stimulus plans and deck writers, measurements, the DAC's loads from the column's extraction, the comparator's offset shares, the review tables, the SPICE writer for the logic, and `make mac` |
