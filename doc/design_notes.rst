@@ -312,3 +312,64 @@ DAC-levels run at ff put code 31 0.140 LSB below the midpoint of counts 15 and 1
 0.137 LSB below count 15 (0.110 and 0.107 LSB at ss), over the 1/8 LSB share of the lines'
 mismatch. The wire is gone from both decks; the figures in the review table come from the
 reruns.
+
+Logic bench
+-----------
+The command bench logic (``python3 -m dinqa.logic``, or ``make logic``) runs the self-checking
+testbench ``rtl/dinqa_ctrl_tb.sv`` on the RTL of dinqa_ctrl in Icarus Verilog 13.0 and in
+Verilator 5.046 (``--binary --timing``), and the reset test ``rtl/dinqa_ctrl_reset_tb.sv`` in
+Icarus. Its figure failures is the sum of the failed checks of both simulators, and
+reset_unknowns is the reset test's count. A simulator that cannot be built or run, or a run
+whose output lacks its final count, makes the command fail, and no count is printed for it.
+
+The testbench models the column and the comparator around the logic. A row takes BL while its
+word line is high and BL differs from BLB. At each rising edge of CLKC the line stands at 2n
+units for a count of n, against the DAC level of 8 DS[3] + 4 DS[2] + 2 DS[1] + DS[0] + DSX +
+8 DM[3] + 4 DM[2] + 2 DM[1] + DM[0] units. DEC starts at the wrong level and settles 1 ns to
+7 ns after the firing edge, and it takes a random level in every high phase, so a SAR latch
+open outside its window is caught. An exact tie is kept in the first part of the run and
+decided at random after that.
+
+================ =============================================================================
+where            checks
+================ =============================================================================
+each trial       DAC level equal to the decided bits plus the trial bit; at BIT4 the split half
+                 (DS and DSX) rises alone; after a kept bit only DM[k] rises, after a rejected
+                 bit only DS[k] falls; the drive holds through the low phase; the SAR latches
+                 are closed in the high phase
+DONE and idle    CODE from the decisions and COUNT equal to n (CODE 2n, 31 at n = 16, or 2n - 1
+                 with a random tie); nothing moves at the DONE edge; the DAC holds the last
+                 trial, whose level is CODE with bit 0 set; plates released; PRE and RSTD high
+                 only before the first result after RST_N
+all the time     a DAC group moves only within 4 ns after a rising edge, and only one split
+                 group down or one main group up, except at RESET (all down) and BIT4; no pulse
+                 shorter than 3 ns on any output; one state bit moves per edge; word lines and
+                 bit lines change only at their edges, one word line at most, none while busy
+RST_N            at once: plates released, conversion stopped, DSX alone high in the DAC,
+                 precharge open, write port closed; PRE parks at the first rising edge after
+                 the release; every weight survives, except the row being written
+================ =============================================================================
+
+The run writes all rows and evaluates counts 0 to 16 with exact ties kept, then complementary
+writes, START and WE held while busy, three rounds of counts 0 to 16 with random ties, RST_N in
+the high phase of BIT2 and from the low phase of BIT3, and START at the first rising edge after
+RST_N. 400 random operations follow: evaluations with random weights and activations, back to
+back or with idle cycles between them, writes, and RST_N at random times in an evaluation, a
+write or idle. Every edge of RST_N stays at least 1 ns from a rising edge of CLK, since recovery
+and removal are timing checks of the flow. The seed is fixed (``+seed=N`` changes it).
+Verilator has two states, so the check that every output is known runs in Icarus only.
+
+The reset test powers up two copies of dinqa_ctrl with X, WADDR, WD and DEC unknown and START
+and WE low. RST_N falls at 1 ns with CLK low in one copy and high in the other, and rises at
+8 ns, before any clock edge. The outputs of both copies are sampled while RST_N is low, after
+its release, and 4 ns after each of the first four clock edges. That takes each copy through
+two rising edges, past the first edge of the gated clock, which sets the parked flag, and past
+the low phases in which the latches open. reset_unknowns counts the output bits that are X or Z,
+summed over the six samples and both copies.
+
+``signoff sim signoff/dinqa.toml logic --corner tt`` on the RTL gave failures = 0 (35634 checks
+passed in Icarus, 34544 in Verilator) and reset_unknowns = 0, in 24 s of wall time and 44 s of
+CPU, nearly all of it Verilator's build on two jobs. The same command on a copy with the planted
+fault ``tests/faults/logic_main_group_index.patch`` gave failures = 13655. The bench simulates
+the RTL only, so a hazard of the mapped gates, such as DS falling for an instant at the edge
+after a kept bit, is outside it.

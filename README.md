@@ -94,8 +94,8 @@ Block rows (the comparator and the bitcell are schematics; the writes run the wh
 | write_readback: rows read back wrongly after complementary writes, ff 1.98 V -40 C | 0 | 0 rows, extracted column | `signoff sim signoff/dinqa.toml writes --corner ff` |
 
 `signoff/pending` lists every row that is not met and every part that is not built yet: the
-energy and tie_setup rows, the error and noise model, the logic's bench and flow, the DAC's layout, the
-datasheet and two of the four planted faults. The design review's findings and the runs that
+energy and tie_setup rows, the error and noise model, the logic's flow, the DAC's layout, the
+datasheet and one of the four planted faults. The design review's findings and the runs that
 cover them are in `doc/design_review.rst`; the runs at the crossings of process, supply,
 temperature and passives are in `doc/crossings.md`; failures met on the way are in
 `doc/design_notes.rst`.
