@@ -11,7 +11,7 @@ CORNER ?= tt
 VDD ?=
 T ?=
 
-.PHONY: all test unit signoff mac sweep decks budget model column datasheet review crossings flow clean
+.PHONY: all test unit signoff mac sweep logic decks budget model column datasheet review crossings flow clean
 
 all: $(NETLISTS) build/dinqa_ctrl.spice build/dinqa_cdac_loads.spice
 
@@ -77,6 +77,9 @@ mac: all
 
 sweep: all
 	$(PYTHON) -m dinqa.run sweep --corner '$(CORNER)' --vdd '$(VDD)' --temp '$(T)'
+
+logic:
+	$(PYTHON) -m dinqa.logic --out build/logic
 
 column: all
 	signoff run signoff/column.toml

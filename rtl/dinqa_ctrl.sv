@@ -200,15 +200,18 @@ module dinqa_ctrl (
   logic       bit_line;
 
   always_ff @(posedge gated_clock or negedge RST_N)
-    if (!RST_N) begin
-      write_q   <= 1'b0;
-      address_q <= '0;
-      data_q    <= 1'b0;
-    end else begin
-      write_q   <= WE && !BUSY;
-      address_q <= WADDR;
-      data_q    <= WD;
-    end
+    if (!RST_N)
+      write_q <= 1'b0;
+    else
+      write_q <= WE && !BUSY;
+
+  // The address and data registers have no reset. Cleared by RST_N during a
+  // write, the address would pass through other rows while the word line is
+  // still enabled. Nothing reads them while write_q is low.
+  always_ff @(posedge gated_clock) begin
+    address_q <= WADDR;
+    data_q    <= WD;
+  end
 
   assign word_enable = write_q && !CLK;
 

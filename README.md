@@ -106,8 +106,8 @@ derate (`signoff sim signoff/dinqa.toml flow --corner tt`, 2 min 56 s of one cor
 LVS of the routed logic is not run, because the flow's own `make lvs` fails as installed.
 
 `signoff/pending` lists every row that is not met and every part that is not built yet: the
-energy and tie_setup rows, the error and noise model, the logic's bench, the DAC's layout, the
-datasheet and two of the four planted faults. The design review's findings and the runs that
+energy row, the error and noise model, the DAC's layout, the datasheet and one of the four
+planted faults. The design review's findings and the runs that
 cover them are in `doc/design_review.rst`; the runs at the crossings of process, supply,
 temperature and passives are in `doc/crossings.md`; failures met on the way are in
 `doc/design_notes.rst`.
@@ -150,6 +150,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `sig
 | `make` | netlists the xschem leaves into `build/xschem/`, synthesises `dinqa_ctrl` with Yosys to sky130_fd_sc_hd and writes its SPICE netlist of kit cells to `build/dinqa_ctrl.spice` |
 | `make mac W=0xA5C3 X=0x0FF0 CORNER=tt VDD=1.8 T=27` | writes the weights through the bit lines, runs one evaluation in ngspice, and prints the true count, the code, the decoded count and the column voltage |
 | `make sweep CORNER=ff` | runs counts 0 to 16 once each and prints a table with the column error and energy |
+| `make logic` | runs the logic's self-checking testbench in Icarus and Verilator and its reset test in Icarus, with the run folders in `build/logic/`, and prints the failed checks and the unknown outputs |
 | `make test` | builds everything, runs the unit tests, `signoff run signoff/column.toml` and `signoff run signoff/dinqa.toml`, and prints `signoff/pending` |
 | `make flow` | takes dinqa_ctrl through the kit's stock OpenROAD flow on sky130hd in `build/flow/` and prints the worst setup and hold slack over the slow and fast corners and the violations left by the router |
 | `make column` | draws dinqa_column with Magic into `build/layout/`, runs `signoff run signoff/column.toml` (KLayout and Magic DRC, netgen LVS, capacitance extraction, the column bench at every corner) and prints the column's area and CL's wiring capacitance |
@@ -168,7 +169,7 @@ out-of-range VDD or T stops with exit status 2 before anything is simulated.
 | `cells/` | xschem leaf schematics: dinqa_bitcell, dinqa_precharge, dinqa_rowdriver, dinqa_cdac, dinqa_comparator |
 | `spice/` | hand-written levels above them: dinqa_column and dinqa_top |
 | `layout/` | the Magic Tcl script that draws dinqa_column |
-| `rtl/` | dinqa_ctrl in SystemVerilog and its self-checking testbench |
+| `rtl/` | dinqa_ctrl in SystemVerilog, its self-checking testbench and its reset test |
 | `synth/` | the Yosys script |
 | `flow/` | the ORFS configuration, the SDC and the two Tcl steps that the flow runs for dinqa_ctrl |
 | `benches/` | ngspice decks run by signoff: sweep, writes, column and dac_levels (generated), comparator, resolution, tie, kickback, bitcell; `crossings.toml`, the configuration of the review and crossing runs |
