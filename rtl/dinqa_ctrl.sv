@@ -105,7 +105,7 @@ module dinqa_ctrl (
   always_latch
     if (!RST_N)
       activation_latch = 1'b0;
-    else if (!CLK && !in_done)
+    else if (!CLK && (in_reset || state == STATE_COMPUTE))
       activation_latch = !in_reset;
 
   assign activation = activation_latch && !in_reset && !in_done;
@@ -137,10 +137,27 @@ module dinqa_ctrl (
         sar[k] = DEC;
   end
 
+  // DAC release
+  // The DAC keeps its last trial through the high half of DONE and lets go in
+  // the low half, when FASTB is already high, so its plates fall slowly and
+  // VDAC floats near 0 V however long DONE lasts. RESET has nothing left to
+  // release, and the release has a cycle and a half before RSTD closes.
+  logic converting;
+  logic holding;
+
+  always_latch
+    if (!RST_N)
+      converting = 1'b0;
+    else if (!CLK && (state == STATE_COMPUTE || in_done))
+      converting = !in_done;
+
+  assign holding = reached[4] && converting;
+
   dinqa_ctrl_dac dac (
     .early   (early),
-    .reached (reached),
-    .sar     (sar),
+    .reached (reached[3:0]),
+    .holding (holding),
+    .sar     (sar[4:1]),
     .split   (DS),
     .spare   (DSX),
     .main    (DM)
@@ -255,16 +272,17 @@ endmodule
 (* keep_hierarchy *)
 module dinqa_ctrl_dac (
   input  logic [3:0] early,
-  input  logic [4:0] reached,
-  input  logic [4:0] sar,
+  input  logic [3:0] reached,
+  input  logic       holding,
+  input  logic [4:1] sar,
   output logic [3:0] split,
   output logic       spare,
   output logic [3:0] main
 );
 
-  assign split = early | ({4{reached[4]}} & sar[4:1]);
-  assign spare = reached[4];
-  assign main  = reached[3:0] & sar[4:1];
+  assign split = early | ({4{holding}} & sar);
+  assign spare = holding;
+  assign main  = reached & {4{holding}} & sar;
 
 endmodule
 

@@ -117,7 +117,6 @@ module dinqa_ctrl_tb;
   wire [8:0] drive = {DS, DSX, DM};
 
   localparam logic [8:0] SPLIT_HALF = 9'b1111_1_0000;
-  localparam logic [8:0] SPARE      = 9'b0000_1_0000;
   localparam logic [8:0] SPLIT_BITS = 9'b1111_0_0000;
   localparam logic [8:0] MAIN_BITS  = 9'b0000_0_1111;
 
@@ -234,9 +233,10 @@ module dinqa_ctrl_tb;
   end
 
   // DAC watch
-  // A group moves only just after a rising edge. RESET lowers them all and
-  // BIT4 raises the split half; any other step lowers one split group or
-  // raises one main group. A change undone within 0.1 ns is a pulse.
+  // A group moves only just after a rising edge, but for the release of every
+  // group just after the falling edge that starts the low half of DONE. BIT4
+  // raises the split half; any other step lowers one split group or raises one
+  // main group. A change undone within 0.1 ns is a pulse.
   logic [8:0] drive_before = '0;
 
   always @(drive) begin : dac_watch
@@ -254,8 +254,12 @@ module dinqa_ctrl_tb;
     if (watching && RST_N && drive == previous)
       check(1'b0, $sformatf("DAC %b pulses for an instant", drive));
     else if (watching && RST_N) begin
-      check(CLK && $realtime - last_rise < SKEW,
-            $sformatf("DAC %b to %b just after a rising edge", previous, drive));
+      if (drive == '0)
+        check(!CLK && !BUSY && $realtime - last_fall < SKEW,
+              $sformatf("DAC %b released just after the falling edge in DONE", previous));
+      else
+        check(CLK && $realtime - last_rise < SKEW,
+              $sformatf("DAC %b to %b just after a rising edge", previous, drive));
       check(drive == '0 || (previous == '0 && drive == SPLIT_HALF) || one_step,
             $sformatf("DAC %b to %b lowers a split group or raises a main group", previous, drive));
     end
@@ -337,9 +341,16 @@ module dinqa_ctrl_tb;
     resets++;
   endtask
 
+  // In the low half of every idle cycle, DONE included, the DAC is released
+  always @(negedge CLK) begin
+    #SAMPLE;
+    if (!BUSY)
+      check(drive == '0, $sformatf("idle low half: DAC %b released", drive));
+  end
+
   // Idle, DONE or not. Before the first result since RST_N the precharge is
-  // parked and only the spare DAC unit is high.
-  task automatic check_idle(input string where);
+  // parked. The DAC keeps the last trial only in the high half of DONE.
+  task automatic check_idle(input string where, input logic holding = 1'b0);
     check(!BUSY && DONE == result_valid, {where, ": idle, DONE only with a result"});
     check(XB == 16'hffff && WL == 16'h0000, {where, ": plates released, word lines low"});
     check(!CONN && CONNB && !CLKC, {where, ": comparator off"});
@@ -347,13 +358,16 @@ module dinqa_ctrl_tb;
           {where, ": precharge parked only before the first result"});
     if (result_valid) begin
       check(CODE == result_code, $sformatf("%s: CODE %0d holds %0d", where, CODE, result_code));
-      check(drive == done_drive(result_code),
-            $sformatf("%s: DAC %b holds the last trial of CODE %0d", where, drive, result_code));
-      check(units(drive) == (result_code | 5'd1),
-            $sformatf("%s: DAC level %0d units for CODE %0d", where, units(drive), result_code));
+      if (holding) begin
+        check(drive == done_drive(result_code),
+              $sformatf("%s: DAC %b holds the last trial of CODE %0d", where, drive, result_code));
+        check(units(drive) == (result_code | 5'd1),
+              $sformatf("%s: DAC level %0d units for CODE %0d", where, units(drive), result_code));
+      end else
+        check(drive == '0, $sformatf("%s: DAC %b released", where, drive));
     end else
-      check(CODE == 5'd0 && COUNT == 5'd0 && drive == SPARE,
-            $sformatf("%s: CODE %0d and DAC %b cleared but for the spare", where, CODE, drive));
+      check(CODE == 5'd0 && COUNT == 5'd0 && drive == '0,
+            $sformatf("%s: CODE %0d and DAC %b cleared", where, CODE, drive));
     check_known(where);
   endtask
 
@@ -512,14 +526,14 @@ module dinqa_ctrl_tb;
     check(weight === weight_before, "column unchanged by WE while busy");
     result_valid = 1'b1;
     result_code  = decision;
-    check_idle("DONE");
+    check_idle("DONE", 1'b1);
   endtask
 
   task automatic check_reset_at_once();
     check(XB == 16'hffff, "RST_N releases the plates at once");
     check(!BUSY && !DONE && !CONN && !CLKC && CODE == 5'b0 && COUNT == 5'b0,
           "RST_N stops the conversion at once");
-    check(drive == SPARE, $sformatf("RST_N leaves the spare DAC unit alone high (%b)", drive));
+    check(drive == '0, $sformatf("RST_N releases every DAC group (%b)", drive));
     check(!PRE && !RSTD && PREB && RSTDB, "RST_N leaves the precharge open");
     check(WL == 16'h0000 && !BL && !BLB, "RST_N closes the write port");
     check_known("during RST_N");
@@ -534,7 +548,7 @@ module dinqa_ctrl_tb;
     check(!PRE && !RSTD, "precharge waits for the rising edge after RST_N");
     if (CLK && since_rise < SAMPLE) begin
       #(SAMPLE - since_rise);
-      check(!PRE && !BUSY && !DONE && XB == 16'hffff && drive == SPARE, "reset levels after RST_N");
+      check(!PRE && !BUSY && !DONE && XB == 16'hffff && drive == '0, "reset levels after RST_N");
     end else begin
       after_rise(SAMPLE);
       check_idle("after RST_N");
