@@ -4,7 +4,7 @@ python3 cells/dinqa_dacdriver.py > cells/dinqa_dacdriver.sch
 """
 
 # group: units, limiter length
-GROUPS = (("3", 8, 3.0), ("2", 4, 4.0), ("1", 2, 5.6), ("0", 1, 8.0), ("X", 1, 8.0))
+GROUPS = (("3", 8, 3.0), ("2", 4, 4.0), ("1", 2, 4.0), ("0", 1, 4.0), ("X", 1, 4.0))
 PINS = [("ipin", f"IN{name}") for name, _, _ in GROUPS] + [("ipin", "FASTB")] + \
        [("opin", f"P{name}") for name, _, _ in GROUPS] + [("iopin", "VDDA"), ("iopin", "VSS")]
 
@@ -28,13 +28,13 @@ def main():
     lines += [
         "T {one driver per unit group, units 8, 4, 2, 1 and 1} 0 -200 0 0 0.2 0.2 {}",
         "T {PGATE and NGATE are driven apart, so the plate stage never conducts through while NGATE rises slowly.} 0 -160 0 0 0.2 0.2 {}",
-        "T {The limiter, gate on VSS, sets the slow NGATE rise at RESET and RST_N, and its length scales as one over the units.} 0 -120 0 0 0.2 0.2 {}",
+        "T {The limiter, gate on VSS, sets the slow NGATE rise at the release in DONE and at RST_N; the 8-unit and 4-unit groups, which move VDAC most, have the slowest.} 0 -120 0 0 0.2 0.2 {}",
         "T {FASTB low bypasses it, so a split group lowered in a conversion falls as fast as a main group rises.} 0 -80 0 0 0.2 0.2 {}",
     ]
     number = 0
     for column, (name, units, limiter) in enumerate(GROUPS):
         x = 1000 * column
-        small = 0.42 * max(1, units // 2)
+        small = 0.42 * max(1, units // 4)
         pin, plate, pgate, ngate, pull = f"IN{name}", f"P{name}", f"PGATE{name}", f"NGATE{name}", f"PULL{name}"
         lines.append(f"T {{{units} unit{'s' if units > 1 else ''}}} {x} 0 0 0 0.3 0.3 {{}}")
         rows = [
@@ -44,7 +44,7 @@ def main():
             ("p", 0.42, limiter, "VSS", ngate, pull, "VDDA", "limiter, slow release"),
             ("p", small, 0.15, "FASTB", ngate, pull, "VDDA", "bypass in a conversion"),
             ("n", small, 0.15, pin, ngate, "VSS", "VSS", "plate nmos off at once"),
-            ("p", 1.2 * units, 0.15, pgate, plate, "VDDA", "VDDA", "1.2 per unit, rise within 1.5 ns"),
+            ("p", 1.0 * units, 0.15, pgate, plate, "VDDA", "VDDA", "1.0 per unit, rise within 2 ns"),
             ("n", 0.85 * units, 0.15, ngate, plate, "VSS", "VSS", "0.85 per unit, holds an idle plate"),
         ]
         for row, (kind, width, length, gate, drain, source, body, note) in enumerate(rows):

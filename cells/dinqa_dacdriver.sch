@@ -22,19 +22,19 @@ T {PGATE and NGATE are driven apart, so the plate stage never conducts through w
 T {The limiter, gate on VSS, sets the slow NGATE rise at RESET and RST_N, and its length scales as one over the units.} 0 -120 0 0 0.2 0.2 {}
 T {FASTB low bypasses it, so a split group lowered in a conversion falls as fast as a main group rises.} 0 -80 0 0 0.2 0.2 {}
 T {8 units} 0 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=M1 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 100 0 0 {name=lM1g sig_type=std_logic lab=IN3}
 C {lab_pin.sym} 20 70 0 1 {name=lM1d sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 130 0 1 {name=lM1s sig_type=std_logic lab=PGATE3}
 C {lab_pin.sym} 20 100 0 1 {name=lM1b sig_type=std_logic lab=VDDA}
 T {plate pmos off at once} 90 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M2 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=lM2g sig_type=std_logic lab=IN3}
 C {lab_pin.sym} 20 270 0 1 {name=lM2d sig_type=std_logic lab=PGATE3}
 C {lab_pin.sym} 20 330 0 1 {name=lM2s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 300 0 1 {name=lM2b sig_type=std_logic lab=VSS}
 T {plate pmos on} 90 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=M3 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 500 0 0 {name=lM3g sig_type=std_logic lab=IN3}
 C {lab_pin.sym} 20 470 0 1 {name=lM3d sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 530 0 1 {name=lM3s sig_type=std_logic lab=PULL3}
@@ -46,24 +46,24 @@ C {lab_pin.sym} 20 670 0 1 {name=lM4d sig_type=std_logic lab=PULL3}
 C {lab_pin.sym} 20 730 0 1 {name=lM4s sig_type=std_logic lab=NGATE3}
 C {lab_pin.sym} 20 700 0 1 {name=lM4b sig_type=std_logic lab=VDDA}
 T {limiter, slow release} 90 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M5 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 900 0 0 {name=lM5g sig_type=std_logic lab=FASTB}
 C {lab_pin.sym} 20 870 0 1 {name=lM5d sig_type=std_logic lab=PULL3}
 C {lab_pin.sym} 20 930 0 1 {name=lM5s sig_type=std_logic lab=NGATE3}
 C {lab_pin.sym} 20 900 0 1 {name=lM5b sig_type=std_logic lab=VDDA}
 T {bypass in a conversion} 90 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=M6 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=M6 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1100 0 0 {name=lM6g sig_type=std_logic lab=IN3}
 C {lab_pin.sym} 20 1070 0 1 {name=lM6d sig_type=std_logic lab=NGATE3}
 C {lab_pin.sym} 20 1130 0 1 {name=lM6s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1100 0 1 {name=lM6b sig_type=std_logic lab=VSS}
 T {plate nmos off at once} 90 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=M7 L=0.15 W=9.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=M7 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1300 0 0 {name=lM7g sig_type=std_logic lab=PGATE3}
 C {lab_pin.sym} 20 1270 0 1 {name=lM7d sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 1330 0 1 {name=lM7s sig_type=std_logic lab=P3}
 C {lab_pin.sym} 20 1300 0 1 {name=lM7b sig_type=std_logic lab=VDDA}
-T {1.2 per unit, rise within 1.5 ns} 90 1290 0 0 0.2 0.2 {}
+T {1.0 per unit, rise within 2 ns} 90 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=M8 L=0.15 W=6.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1500 0 0 {name=lM8g sig_type=std_logic lab=NGATE3}
 C {lab_pin.sym} 20 1470 0 1 {name=lM8d sig_type=std_logic lab=P3}
@@ -71,19 +71,19 @@ C {lab_pin.sym} 20 1530 0 1 {name=lM8s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1500 0 1 {name=lM8b sig_type=std_logic lab=VSS}
 T {0.85 per unit, holds an idle plate} 90 1490 0 0 0.2 0.2 {}
 T {4 units} 1000 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 100 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 100 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 100 0 0 {name=lM9g sig_type=std_logic lab=IN2}
 C {lab_pin.sym} 1020 70 0 1 {name=lM9d sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1020 130 0 1 {name=lM9s sig_type=std_logic lab=PGATE2}
 C {lab_pin.sym} 1020 100 0 1 {name=lM9b sig_type=std_logic lab=VDDA}
 T {plate pmos off at once} 1090 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=M10 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 300 0 0 {name=lM10g sig_type=std_logic lab=IN2}
 C {lab_pin.sym} 1020 270 0 1 {name=lM10d sig_type=std_logic lab=PGATE2}
 C {lab_pin.sym} 1020 330 0 1 {name=lM10s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 300 0 1 {name=lM10b sig_type=std_logic lab=VSS}
 T {plate pmos on} 1090 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=M11 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 500 0 0 {name=lM11g sig_type=std_logic lab=IN2}
 C {lab_pin.sym} 1020 470 0 1 {name=lM11d sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1020 530 0 1 {name=lM11s sig_type=std_logic lab=PULL2}
@@ -95,24 +95,24 @@ C {lab_pin.sym} 1020 670 0 1 {name=lM12d sig_type=std_logic lab=PULL2}
 C {lab_pin.sym} 1020 730 0 1 {name=lM12s sig_type=std_logic lab=NGATE2}
 C {lab_pin.sym} 1020 700 0 1 {name=lM12b sig_type=std_logic lab=VDDA}
 T {limiter, slow release} 1090 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 900 0 0 {name=M13 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 900 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 900 0 0 {name=lM13g sig_type=std_logic lab=FASTB}
 C {lab_pin.sym} 1020 870 0 1 {name=lM13d sig_type=std_logic lab=PULL2}
 C {lab_pin.sym} 1020 930 0 1 {name=lM13s sig_type=std_logic lab=NGATE2}
 C {lab_pin.sym} 1020 900 0 1 {name=lM13b sig_type=std_logic lab=VDDA}
 T {bypass in a conversion} 1090 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1100 0 0 {name=M14 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1100 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1100 0 0 {name=lM14g sig_type=std_logic lab=IN2}
 C {lab_pin.sym} 1020 1070 0 1 {name=lM14d sig_type=std_logic lab=NGATE2}
 C {lab_pin.sym} 1020 1130 0 1 {name=lM14s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 1100 0 1 {name=lM14b sig_type=std_logic lab=VSS}
 T {plate nmos off at once} 1090 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1300 0 0 {name=M15 L=0.15 W=4.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1300 0 0 {name=M15 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1300 0 0 {name=lM15g sig_type=std_logic lab=PGATE2}
 C {lab_pin.sym} 1020 1270 0 1 {name=lM15d sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1020 1330 0 1 {name=lM15s sig_type=std_logic lab=P2}
 C {lab_pin.sym} 1020 1300 0 1 {name=lM15b sig_type=std_logic lab=VDDA}
-T {1.2 per unit, rise within 1.5 ns} 1090 1290 0 0 0.2 0.2 {}
+T {1.0 per unit, rise within 2 ns} 1090 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=M16 L=0.15 W=3.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1500 0 0 {name=lM16g sig_type=std_logic lab=NGATE2}
 C {lab_pin.sym} 1020 1470 0 1 {name=lM16d sig_type=std_logic lab=P2}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 2020 470 0 1 {name=lM19d sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2020 530 0 1 {name=lM19s sig_type=std_logic lab=PULL1}
 C {lab_pin.sym} 2020 500 0 1 {name=lM19b sig_type=std_logic lab=VDDA}
 T {switch at the supply end} 2090 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 700 0 0 {name=M20 L=5.6 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 700 0 0 {name=M20 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 700 0 0 {name=lM20g sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 670 0 1 {name=lM20d sig_type=std_logic lab=PULL1}
 C {lab_pin.sym} 2020 730 0 1 {name=lM20s sig_type=std_logic lab=NGATE1}
@@ -156,12 +156,12 @@ C {lab_pin.sym} 2020 1070 0 1 {name=lM22d sig_type=std_logic lab=NGATE1}
 C {lab_pin.sym} 2020 1130 0 1 {name=lM22s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 1100 0 1 {name=lM22b sig_type=std_logic lab=VSS}
 T {plate nmos off at once} 2090 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1300 0 0 {name=M23 L=0.15 W=2.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1300 0 0 {name=M23 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 1300 0 0 {name=lM23g sig_type=std_logic lab=PGATE1}
 C {lab_pin.sym} 2020 1270 0 1 {name=lM23d sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2020 1330 0 1 {name=lM23s sig_type=std_logic lab=P1}
 C {lab_pin.sym} 2020 1300 0 1 {name=lM23b sig_type=std_logic lab=VDDA}
-T {1.2 per unit, rise within 1.5 ns} 2090 1290 0 0 0.2 0.2 {}
+T {1.0 per unit, rise within 2 ns} 2090 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=M24 L=0.15 W=1.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 1500 0 0 {name=lM24g sig_type=std_logic lab=NGATE1}
 C {lab_pin.sym} 2020 1470 0 1 {name=lM24d sig_type=std_logic lab=P1}
@@ -187,7 +187,7 @@ C {lab_pin.sym} 3020 470 0 1 {name=lM27d sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 3020 530 0 1 {name=lM27s sig_type=std_logic lab=PULL0}
 C {lab_pin.sym} 3020 500 0 1 {name=lM27b sig_type=std_logic lab=VDDA}
 T {switch at the supply end} 3090 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 700 0 0 {name=M28 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 700 0 0 {name=M28 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2980 700 0 0 {name=lM28g sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3020 670 0 1 {name=lM28d sig_type=std_logic lab=PULL0}
 C {lab_pin.sym} 3020 730 0 1 {name=lM28s sig_type=std_logic lab=NGATE0}
@@ -205,12 +205,12 @@ C {lab_pin.sym} 3020 1070 0 1 {name=lM30d sig_type=std_logic lab=NGATE0}
 C {lab_pin.sym} 3020 1130 0 1 {name=lM30s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3020 1100 0 1 {name=lM30b sig_type=std_logic lab=VSS}
 T {plate nmos off at once} 3090 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 1300 0 0 {name=M31 L=0.15 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1300 0 0 {name=M31 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2980 1300 0 0 {name=lM31g sig_type=std_logic lab=PGATE0}
 C {lab_pin.sym} 3020 1270 0 1 {name=lM31d sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 3020 1330 0 1 {name=lM31s sig_type=std_logic lab=P0}
 C {lab_pin.sym} 3020 1300 0 1 {name=lM31b sig_type=std_logic lab=VDDA}
-T {1.2 per unit, rise within 1.5 ns} 3090 1290 0 0 0.2 0.2 {}
+T {1.0 per unit, rise within 2 ns} 3090 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 1500 0 0 {name=M32 L=0.15 W=0.85 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2980 1500 0 0 {name=lM32g sig_type=std_logic lab=NGATE0}
 C {lab_pin.sym} 3020 1470 0 1 {name=lM32d sig_type=std_logic lab=P0}
@@ -236,7 +236,7 @@ C {lab_pin.sym} 4020 470 0 1 {name=lM35d sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 4020 530 0 1 {name=lM35s sig_type=std_logic lab=PULLX}
 C {lab_pin.sym} 4020 500 0 1 {name=lM35b sig_type=std_logic lab=VDDA}
 T {switch at the supply end} 4090 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 700 0 0 {name=M36 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 700 0 0 {name=M36 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3980 700 0 0 {name=lM36g sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4020 670 0 1 {name=lM36d sig_type=std_logic lab=PULLX}
 C {lab_pin.sym} 4020 730 0 1 {name=lM36s sig_type=std_logic lab=NGATEX}
@@ -254,12 +254,12 @@ C {lab_pin.sym} 4020 1070 0 1 {name=lM38d sig_type=std_logic lab=NGATEX}
 C {lab_pin.sym} 4020 1130 0 1 {name=lM38s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4020 1100 0 1 {name=lM38b sig_type=std_logic lab=VSS}
 T {plate nmos off at once} 4090 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 1300 0 0 {name=M39 L=0.15 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 1300 0 0 {name=M39 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3980 1300 0 0 {name=lM39g sig_type=std_logic lab=PGATEX}
 C {lab_pin.sym} 4020 1270 0 1 {name=lM39d sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 4020 1330 0 1 {name=lM39s sig_type=std_logic lab=PX}
 C {lab_pin.sym} 4020 1300 0 1 {name=lM39b sig_type=std_logic lab=VDDA}
-T {1.2 per unit, rise within 1.5 ns} 4090 1290 0 0 0.2 0.2 {}
+T {1.0 per unit, rise within 2 ns} 4090 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 1500 0 0 {name=M40 L=0.15 W=0.85 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3980 1500 0 0 {name=lM40g sig_type=std_logic lab=NGATEX}
 C {lab_pin.sym} 4020 1470 0 1 {name=lM40d sig_type=std_logic lab=PX}

@@ -86,13 +86,13 @@ DRIVES = ("ds3", "ds2", "ds1", "ds0", "dsx", "dm3", "dm2", "dm1", "dm0")
 
 def drive_intervals():
     """The SAR's path to each code, its trial bit last, on the split DAC: the split half (DS and
-    DSX) rises at BIT4, and the decision on bit k + 1 lowers split group k or raises main group k
-    at the trial of bit k. Whatever is up stays up to the next RESET edge."""
+    DSX) rises in the low half of COMPUTE, and the decision on bit k + 1 lowers split group k or
+    raises main group k at the trial of bit k. Whatever is up falls in the low half of DONE."""
     intervals = {name: [] for name in DRIVES}
     for index, (code, _) in enumerate(pairs()):
         start = evaluation_start(index)
-        end = start + EVALUATION_NS
-        first = start + trial_edge(BITS - 1)
+        end = start + EVALUATION_NS - CLOCK_NS // 2
+        first = start + CLOCK_NS + CLOCK_NS // 2
         intervals["dsx"].append((first, end))
         for group in range(BITS - 1):
             reached = group >= lowest_bit(code)
@@ -140,7 +140,7 @@ def deck():
         f"vwl wl_in 0 {pwl([WRITE_NS])}",
         *(f"rwl{row} wl_in wl{row} {{rsource}}" for row in reversed(range(ROWS))),
         "",
-        f"* evaluations of eight cycles from {FIRST_NS} ns, as the sequencer plays them: DAC plates down at RESET,",
+        f"* evaluations of eight cycles from {FIRST_NS} ns, as the sequencer plays them: DAC plates down in the low half of DONE,",
         "* precharge in its low half, rows 0 to count - 1 active from the low half of COMPUTE,",
         "* CONN from BIT4 to DONE, CLKC in the low half of BIT4 to BIT0, the code's path through its trials",
     ]

@@ -46,7 +46,6 @@ module dinqa_ctrl (
   logic       in_done;
   logic [4:0] trial;
   logic [4:0] reached;
-  logic [3:0] early;
 
   // sequencer, the only register clocked in every cycle
   always_comb
@@ -84,14 +83,6 @@ module dinqa_ctrl (
   assign reached[2] = state[2];
   assign reached[1] = state[2] & (state[0] | !state[1]);
   assign reached[0] = state[2] & !state[1];
-
-  // bit k + 1 is still undecided from BIT4 through BITk+1
-  // Each decode has state[1] as a literal, which is low in DONE and RESET, so
-  // it cannot pulse at the edge that ends an evaluation.
-  assign early[3] = !state[2] & state[1] & state[0];
-  assign early[2] = !state[2] & state[1];
-  assign early[1] = state[1] & !(state[2] & state[0]);
-  assign early[0] = state[1];
 
   // activation
   // The latch holds through DONE, so a low activation in DONE means that no
@@ -137,13 +128,15 @@ module dinqa_ctrl (
         sar[k] = DEC;
   end
 
-  // DAC release
-  // The DAC keeps its last trial through the high half of DONE and lets go in
-  // the low half, when FASTB is already high, so its plates fall slowly and
-  // VDAC floats near 0 V however long DONE lasts. RESET has nothing left to
-  // release, and the release has a cycle and a half before RSTD closes.
+  // DAC charge and release
+  // The split half rises in the low half of COMPUTE, while the comparator is
+  // still off both lines, so its charge goes onto VDAC alone and is shared
+  // with the comparator's input only when CONN closes at BIT4; that takes
+  // about 0.2 pJ less from VDDA than raising it with CONN closed. The DAC
+  // keeps its last trial through the high half of DONE and lets go in the low
+  // half, when FASTB is already high, so its plates fall slowly and VDAC floats
+  // near 0 V however long DONE lasts.
   logic converting;
-  logic holding;
 
   always_latch
     if (!RST_N)
@@ -151,12 +144,9 @@ module dinqa_ctrl (
     else if (!CLK && (state == STATE_COMPUTE || in_done))
       converting = !in_done;
 
-  assign holding = reached[4] && converting;
-
   dinqa_ctrl_dac dac (
-    .early   (early),
     .reached (reached[3:0]),
-    .holding (holding),
+    .holding (converting),
     .sar     (sar[4:1]),
     .split   (DS),
     .spare   (DSX),
@@ -262,16 +252,16 @@ module dinqa_ctrl (
 endmodule
 
 // DAC drive
-// The trial of BIT4 raises the split half (DS and DSX, 16 units). A decision
-// of one on bit k + 1 then raises main unit group k (DM), a decision of zero
+// The split half (DS and DSX, 16 units) is the trial of BIT4. A decision of
+// one on bit k + 1 then raises main unit group k (DM), a decision of zero
 // lowers split group k (DS), so each later trial moves one group only and
 // VDAC steps by exactly the next trial's weight either way.
-// Kept as its own module so that abc maps each bit to one AND-OR cell. The
+// Kept as its own module so that abc maps each bit to one OR-AND cell. The
 // kept term holds steady while a state bit moves, so DS does not pulse low
-// at the edge that follows a decision of one.
+// at the edge that follows a decision of one, and holding moves only in a
+// low half, when the state is steady.
 (* keep_hierarchy *)
 module dinqa_ctrl_dac (
-  input  logic [3:0] early,
   input  logic [3:0] reached,
   input  logic       holding,
   input  logic [4:1] sar,
@@ -280,7 +270,7 @@ module dinqa_ctrl_dac (
   output logic [3:0] main
 );
 
-  assign split = early | ({4{holding}} & sar);
+  assign split = {4{holding}} & (~reached | sar);
   assign spare = holding;
   assign main  = reached & {4{holding}} & sar;
 

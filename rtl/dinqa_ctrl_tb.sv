@@ -233,10 +233,10 @@ module dinqa_ctrl_tb;
   end
 
   // DAC watch
-  // A group moves only just after a rising edge, but for the release of every
-  // group just after the falling edge that starts the low half of DONE. BIT4
-  // raises the split half; any other step lowers one split group or raises one
-  // main group. A change undone within 0.1 ns is a pulse.
+  // A group moves only just after a rising edge, but for the split half, which
+  // rises just after the falling edge in COMPUTE, and the release of every
+  // group just after the falling edge in DONE. Any other step lowers one split
+  // group or raises one main group. A change undone within 0.1 ns is a pulse.
   logic [8:0] drive_before = '0;
 
   always @(drive) begin : dac_watch
@@ -257,6 +257,9 @@ module dinqa_ctrl_tb;
       if (drive == '0)
         check(!CLK && !BUSY && $realtime - last_fall < SKEW,
               $sformatf("DAC %b released just after the falling edge in DONE", previous));
+      else if (previous == '0)
+        check(!CLK && BUSY && !CONN && $realtime - last_fall < SKEW,
+              $sformatf("DAC %b raised just after the falling edge in COMPUTE", drive));
       else
         check(CLK && $realtime - last_rise < SKEW,
               $sformatf("DAC %b to %b just after a rising edge", previous, drive));
@@ -471,6 +474,7 @@ module dinqa_ctrl_tb;
     check(!CONN && drive == '0, "COMPUTE comparator off, DAC low");
     after_fall(SAMPLE);
     check(XB == activation_bars, "COMPUTE drives the captured X");
+    check(!CONN && drive == SPLIT_HALF, $sformatf("COMPUTE low half raises the split half alone (%b)", drive));
     held = drive;
 
     // BIT4 to BIT0
@@ -484,7 +488,7 @@ module dinqa_ctrl_tb;
       check(units(drive) == level,
             $sformatf("BIT%0d DAC level %0d units, trial %0d", k, units(drive), level));
       if (k == 4)
-        check(held == '0 && drive == SPLIT_HALF, $sformatf("BIT4 raises the split half alone (%b)", drive));
+        check(held == SPLIT_HALF && drive == SPLIT_HALF, $sformatf("BIT4 moves no DAC group (%b)", drive));
       else if (decision[k + 1])
         check(moved == main_group(k) && drive[k],
               $sformatf("BIT%0d raises DM[%0d] alone after a kept bit (%b to %b)", k, k, held, drive));

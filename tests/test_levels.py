@@ -145,8 +145,8 @@ def test_deck_activates_count_rows_and_plays_the_path_to_each_code():
     starts = [levels.evaluation_start(index) + levels.EDGE_NS for index in range(len(plan))]
     assert pulses("vxb0") == pytest.approx([start + 30 for start, (_, count) in zip(starts, plan) if count])
     assert pulses("vxb15") == pytest.approx([starts[-1] + 30])
-    # the split half rises at BIT4 in every evaluation, main group 0 only where bits 0 and 1 are both kept
-    assert pulses("vdsx") == pytest.approx([start + 40 for start in starts])
+    # the split half rises in COMPUTE in every evaluation, main group 0 only where bits 0 and 1 are both kept
+    assert pulses("vdsx") == pytest.approx([start + 30 for start in starts])
     assert pulses("vdm0") == pytest.approx([start + 120 for start, (code, _) in zip(starts, plan) if code & 3 == 3])
     assert len(pulses("vclkc")) == levels.BITS * len(plan)
 
@@ -165,7 +165,8 @@ def test_split_drive_reaches_every_trial_level_of_the_path():
         for bit in range(levels.lowest_bit(code), levels.BITS):
             trial = code >> (bit + 1) << (bit + 1) | 1 << bit
             assert units_up(intervals, start + levels.trial_edge(bit) + 10) == trial, (code, bit)
-        assert units_up(intervals, start + 30) == 0
+        assert units_up(intervals, start + 25) == 0
+        assert units_up(intervals, start + 155) == 0
 
 
 def test_split_drive_moves_one_group_at_each_later_trial():
