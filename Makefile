@@ -137,7 +137,31 @@ review: all $(REVIEW_LOGS)
 crossings: all $(CROSSING_LOGS)
 	@$(PYTHON) -m dinqa.review crossings $(CROSSING_LOGS)
 
-budget model datasheet:
+# error and noise model, and the error budget
+# make model runs the model bench at CORNER (two threads) and prints the comparison and the yield.
+# make budget keeps one run for each corner and redoes only stale ones; make -j 5 budget runs
+# them side by side on one thread each. The energy table reads the breakdown bench's output.
+MODEL_OUT ?= build/model
+BREAKDOWN ?= build/breakdown/tt
+MODEL_CORNERS := tt ss ff sf fs
+MODEL_INPUTS := benches/sweep.sp benches/column.sp benches/comparator.sp dinqa/model.py dinqa/measure.py dinqa/shares.py $(WHOLE)
+
+model: all
+	@$(PYTHON) -m dinqa.model check --corner '$(CORNER)'
+	rm -rf $(MODEL_OUT)/$(CORNER)
+	signoff sim signoff/dinqa.toml model --corner $(CORNER) --samples 0 -j 1 --out $(MODEL_OUT)/$(CORNER)
+	$(PYTHON) -m dinqa.model report $(MODEL_OUT)/$(CORNER)
+
+$(MODEL_OUT)/%/model.done: $(MODEL_INPUTS)
+	rm -rf $(MODEL_OUT)/$*
+	DINQA_MODEL_JOBS=1 signoff sim signoff/dinqa.toml model --corner $* --samples 0 -j 1 --out $(MODEL_OUT)/$*
+	@test -s $(MODEL_OUT)/$*/spec/model/$*/model.json
+	touch $@
+
+budget: all $(MODEL_CORNERS:%=$(MODEL_OUT)/%/model.done)
+	$(PYTHON) -m dinqa.model budget $(MODEL_CORNERS:%=$(MODEL_OUT)/%) --breakdown $(BREAKDOWN)
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 2
 
 clean:
