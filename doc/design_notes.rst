@@ -312,3 +312,215 @@ DAC-levels run at ff put code 31 0.140 LSB below the midpoint of counts 15 and 1
 0.137 LSB below count 15 (0.110 and 0.107 LSB at ss), over the 1/8 LSB share of the lines'
 mismatch. The wire is gone from both decks; the figures in the review table come from the
 reruns.
+
+Error and noise model
+---------------------
+The model (dinqa/model.py) follows one conversion on both lines as charge. Before CONN
+closes, CL and the DAC line sit at
+
+.. code-block:: text
+
+   V_CL(n)      = n x 2 Cu x VDD / (32 Cu + Cp) + V_inj
+   VDAC(level)  = level x Cu' x VDD / (32 Cu' + Cp_dac) + V_inj,dac
+
+where Cu is the kit's MIM unit with its half of CL's extracted coupling to the row's plate
+(the plate drives that coupling, so it is signal), and Cu' the DAC's unit with the coupling
+that its loads copy from the extraction. When CONN closes, each line of total capacitance C
+shares its charge Q with the comparator's input node, C V + Q_in(V) = Q, and each firing adds
+a charge to each line that depends on the decision. Both are measured on the joined DAC line
+over the same intervals as in a conversion, so they hold its leakage too. The
+comparator keeps a bit when V_CL - VDAC - V_os(V_cm) > 0, with V_os linear in the common mode
+between 1/32, 1/2 and 31/32 of VDD. The SAR tries the decided bits plus the trial bit in steps
+of VDD/32, and the count is (code + 1) >> 1. With ideal lines the model gives code 2n or
+2n - 1 for every count, the last trial being a tie. For the yield, each MIM unit of both lines,
+each matched pair's threshold of the comparator, the kT/C charge of each line and the
+comparator's noise at each trial are drawn with fixed seeds.
+
+Every parameter comes from a block run of the command bench at the same corner (signoff sim
+signoff/dinqa.toml model --corner C --samples 0), or from the kit's files:
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - source
+     - tt
+     - ss
+   * - Cu
+     - AC of one unit in the column bench (benches/column.sp)
+     - 63.85 fF
+     - 73.60 fF
+   * - CL's coupling to a row's plate
+     - capacitors of the extracted column in the netlist
+     - 1.29 fF
+     - 1.29 fF
+   * - Cp, V_inj
+     - slope and intercept of CL over the column bench's seventeen counts
+     - 13.3 fF, -0.002 LSB
+     - 13.7 fF, -0.002 LSB
+   * - Cp_dac, V_inj,dac
+     - slope and intercept of VDAC over levels 0 to 31 in the DAC block
+     - 12.7 fF, -0.002 LSB
+     - 13.0 fF, -0.002 LSB
+   * - Q_in(V), kickback
+     - the DAC block: VDAC before and after CONN closes, and across a firing of each decision
+     - table
+     - table
+   * - CL's leakage (budget only)
+     - droop of CL in the column bench while the plates are held and the switches are open
+     - 0.0001 LSB in 120 ns
+     - 0.00004 LSB in 120 ns
+   * - V_os
+     - the comparator bench's ramp at three levels (BIT3 to BIT0); single decisions from reset
+       (BIT4, under 0.01 mV at both corners)
+     - -0.10 mV
+     - -0.10 to -0.12 mV
+   * - sigma of V_os
+     - offset search on single decisions with one device of each of the 13 matched pairs raised
+       by the pair's sigma, times the kit's matching constants (as the shares bench)
+     - 3.25, 2.86, 3.90 mV
+     - 2.69, 3.89, 4.51 mV
+   * - MIM unit sigma
+     - the kit's sw_mm_cmim (0.47 % um) over the square root of the unit's area
+     - 0.085 %
+     - 0.085 %
+   * - noise at 1/2 of VDD
+     - estimate from kT/C of each line's total capacitance and from .noise of the comparator's
+       input pairs at the start of an evaluation, weighted by the integration window that the
+       ramp shows (the N pair's drains falling to half the supply)
+     - 251 uV
+     - 195 uV
+
+The bench also runs the committed sweep (benches/sweep.sp, dinqa_top with the extracted
+column) and compares codes count by count. A tie is the one place where the model gives two
+codes: a trial whose residual lies within 1/8 LSB of zero, the budget's share for the lines'
+mismatch, may go either way, and the model's codes are those of both branches. At a count's own
+even level that allows exactly 2n and 2n - 1. A model that misplaced either line by more than
+1/8 LSB would keep a single code and show 1 LSB wherever the transistors decided the other way,
+and any other code would differ by more. code_diff_lsb is the worst difference from the
+nearest allowed code over counts 0 to 16. The bench also prints residual_error_lsb, the worst
+difference between the model's CL - VDAC and the sweep's at every firing along the transistors'
+own path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+   * - code_diff_lsb (model_agreement, limit 1 LSB)
+     - 0
+     - 0
+   * - residual_error_lsb
+     - 0.023 LSB
+     - 0.021 LSB
+   * - decode margin, model and transistors
+     - 0.945, 0.935 LSB
+     - 0.944, 0.940 LSB
+   * - attenuation at count 16
+     - 0.205 LSB
+     - 0.183 LSB
+   * - 4 sigma offset at 31/32 of VDD
+     - 0.28 LSB
+     - 0.36 LSB
+   * - noise at 6 sigma, at worst
+     - 0.027 LSB
+     - 0.023 LSB
+   * - yield over 10,000 draws, every count
+     - 100 %
+     - 100 %
+   * - ngspice CPU, one thread (the sweep)
+     - 14.2 min (9.2 min)
+     - 14.8 min (9.9 min)
+
+Figures come from the tt and ss runs of make -j 2 budget on this version (column extracted,
+DAC and comparator schematic, noise an estimate). The largest residual errors, about 0.02 LSB,
+are at BIT4, where VDAC depends by about 0.01 LSB on CL through the comparator's input pairs
+when CONN closes; the model takes Q_in from the DAC line alone.
+
+The same bench at the five corners gives the error budget (make -j 2 budget, which ran the
+five model runs two at a time in 42.5 min on two cores, 70.5 min of CPU). Figures are in LSB
+of VDD/32; the column's come from the extracted column, the offset and kickback from the
+schematic comparator and DAC, the MIM part from the kit's matching through the model, and the
+noise is an estimate from .noise and kT/C. code_diff_lsb is 0 at all five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - contributor
+     - share
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - parasitic attenuation at count 16
+     - 0.375
+     - 0.205
+     - 0.183
+     - 0.235
+     - 0.202
+     - 0.210
+   * - injection and feedthrough at precharge release
+     - 0.0625
+     - 0.002
+     - 0.002
+     - 0.002
+     - 0.002
+     - 0.003
+   * - leakage of CL over 120 ns, switches open
+     - 0.0625
+     - 0.000
+     - 0.000
+     - 0.069
+     - 0.003
+     - 0.000
+   * - column total
+     - 0.5
+     - 0.206
+     - 0.184
+     - 0.239
+     - 0.202
+     - 0.211
+   * - comparator offset, 4 sigma (BIT3 to BIT0)
+     - 0.25
+     - 0.278
+     - 0.356
+     - 0.352
+     - 0.306
+     - 0.375
+   * - the lines' mismatch and MIM mismatch, 4 sigma
+     - 0.125
+     - 0.024
+     - 0.023
+     - 0.024
+     - 0.019
+     - 0.026
+   * - kickback and noise at 6 sigma
+     - 0.125
+     - 0.041
+     - 0.035
+     - 0.047
+     - 0.056
+     - 0.044
+
+Two rows exceed their shares. The comparator's 4 sigma offset is 0.28 to 0.38 LSB against
+1/4 LSB at every corner, while the decode margin on the transistors stays 0.922 LSB or more,
+so the column's unused share covers it. CL's droop at ff, 125 C, with the comparator's
+switches open, is 0.069 LSB over 120 ns at count 16 (4.3 mV) and 0.007 LSB at count 15. The
+likely path is the open switch's lvt PMOS, whose gate sits only about 17 mV above CL at count
+16; no device-by-device run checked it. In a conversion CONN closes 20 ns into the float, so
+this row overstates what a conversion sees.
+
+Two figures differ from the plan. The kit's model draws a MIM capacitance sigma of 0.47 % /
+sqrt(area in um2), 0.085 % for a unit (sw_mm_cmim in models_global.spice; a deck of 200 units
+with the kit's mismatch switched on gave 0.084 % at ss, kept in no bench), not 2.8 % /
+sqrt(area). With 0.50 % a unit the yield at ss is still 100 % over 10,000 draws (python3 -m
+dinqa.model report build/model/ss --mim-sigma 0.5). The first decision of a conversion
+follows a long reset, and the offset search shows it drawing on the input switch's NMOS far
+more than later decisions do: at ss, 1/2 of VDD, a one-sigma threshold step (19.9 mV) on that
+device moves the offset of a single decision by 14.4 mV, against 3.0 mV for the second of two
+decisions and in the ramp. With CONN closing 10 ns before the decision, as in a conversion, the
+step moved it by 12.6 mV (a copy of the search deck, kept in no bench). BIT4's offset sigma at
+ss, 1/2 of VDD, is therefore 14.9 mV. BIT4's only close call is count 8's tie, and
+its nearest trial that is no tie lies 1.9 LSB away, so its 4 sigma of 1.18 LSB decodes.

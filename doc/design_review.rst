@@ -198,7 +198,10 @@ outside CI; their tables, with each run's command, are in the crossing runs docu
      - The error budget takes the model's figure (with the error and noise model).
      - count_mismatch and decode_margin_mismatch over five samples at tt on the extracted
        column: no count wrong in any of the five samples, decode margin 0.933 LSB at
-       the least (signoff sim sweep at tt). The budget itself is not built yet.
+       the least (signoff sim sweep at tt). The model bench reads the kit's sw_mm_cmim,
+       0.47 % um, which draws 0.085 % a unit, so the finding's figure does not hold
+       (design notes, error and noise model); make budget counts the line mismatch at the
+       kit's figure, and the yield at ss stays 100 % with 0.50 % a unit.
    * - 20
      - Mending the DAC overlap gives about 10.3 pJ, still over 10 pJ.
      - serious

@@ -92,10 +92,17 @@ Block rows (the comparator and the bitcell are schematics; the writes run the wh
 | tie_setup: DEC at its rail before the SAR latch closes, same ties | 0.57 ns, the latch cell's Liberty setup | 0.55 ns (ss, 3/8), open | `signoff sim signoff/dinqa.toml tie --corner C` |
 | hold_snm: hold margin with compute active, ss 1.62 V | 200 mV | 714 mV at -40 C, 659 mV at 125 C | `signoff sim signoff/dinqa.toml bitcell --corner ss` |
 | write_readback: rows read back wrongly after complementary writes, ff 1.98 V -40 C | 0 | 0 rows, extracted column | `signoff sim signoff/dinqa.toml writes --corner ff` |
+| model_agreement: worst \|model code - transistor code\| over counts 0 to 16, tt and ss | 1 LSB | 0 at tt and at ss (model from block runs with the extracted column; the sweep on the extracted column) | `signoff sim signoff/dinqa.toml model --corner C --samples 0` |
+
+The model follows both lines as charge, with every parameter from a block run at the same
+corner; its CL - VDAC at every firing is within 0.023 LSB of the sweep's at tt and ss (0.035 LSB
+at the worst of the other three corners), and each
+count decodes right in all of 10,000 mismatch draws at both corners (`make model CORNER=ss`).
+Its equations, parameters and figures are in the design notes.
 
 `signoff/pending` lists every row that is not met and every part that is not built yet: the
-energy and tie_setup rows, the error and noise model, the logic's bench and flow, the DAC's layout, the
-datasheet and two of the four planted faults. The design review's findings and the runs that
+energy and tie_setup rows, the energy part of the budget, the logic's bench and flow, the DAC's
+layout, the datasheet and two of the four planted faults. The design review's findings and the runs that
 cover them are in `doc/design_review.rst`; the runs at the crossings of process, supply,
 temperature and passives are in `doc/crossings.md`; failures met on the way are in
 `doc/design_notes.rst`.
@@ -114,7 +121,9 @@ CI time: `bash .ci/run` on a clean clone with an empty HOME took 21 min 36 s on 
 extraction and the column bench at five corners, with its planted fault; SIGNOFF PASS) and
 `signoff run signoff/dinqa.toml`, whose spec check took 1235 s (SIGNOFF OPEN, every open item
 in `signoff/pending`). The figures in the tables above are the same as that run's, which
-simulates the same decks with the same seeds.
+simulates the same decks with the same seeds. That run came before the model bench, which adds
+a run at tt and one at ss of about 15 min of one core each (9.2 min and 9.9 min of it the
+sweep); CI has not been timed with it.
 
 ## Setting up and running
 
@@ -125,7 +134,7 @@ On a fresh machine, from a clone of this repository:
 | main job: install, build and run one evaluation | `bash .ci/setup && make mac` |
 | tests: install, build, unit tests and the whole sign-off | `bash .ci/run` |
 
-`.ci/setup` installs make from Debian and numpy and pytest from PyPI, and checks for the tools
+`.ci/setup` installs make from Debian and numpy, scipy and pytest from PyPI, and checks for the tools
 that come with the machine image: ngspice 45, xschem, Yosys, Magic, netgen, KLayout, the SKY130
 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `signoff/pending`.
@@ -141,7 +150,9 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `sig
 | `make column` | draws dinqa_column with Magic into `build/layout/`, runs `signoff run signoff/column.toml` (KLayout and Magic DRC, netgen LVS, capacitance extraction, the column bench at every corner) and prints the column's area and CL's wiring capacitance |
 | `make -j 2 review`, `make -j 2 crossings` | the design review's runs at ss and ff and the crossing runs, outside CI, one log a run under `build/review/` and `build/crossings/` (or REVIEW_OUT, CROSSINGS_OUT), then their tables |
 | `make decks` | writes the generated benches `benches/sweep.sp`, `benches/writes.sp` and `benches/dac_levels.sp` from `dinqa/stimulus.py` and `dinqa/levels.py` |
-| `make budget`, `make model`, `make datasheet` | not built yet; they stop with exit status 2 |
+| `make model CORNER=ss` | runs the model bench at the corner into `build/model/CORNER/` (block runs of about 6 min of one core beside the transistor sweep of about 9 min that the model is compared with, two threads) and prints the model against the transistors per count, each count's yield over 10,000 mismatch draws, and the model's figures |
+| `make -j 5 budget` | runs the model bench at the five corners on one thread each (about 14 min of one core a corner, and 42.5 min with `make -j 2 budget`; a corner whose run is newer than its inputs is kept), prints the error budget with each corner's figure beside each share, then the energy breakdown from the breakdown bench's output (BREAKDOWN, default `build/breakdown/tt`); it fails when that output is missing |
+| `make datasheet` | not built yet; it stops with exit status 2 |
 
 CORNER is one of tt, ss, ff, sf and fs. VDD and T default to the corner's own values and must
 lie within 1.62 V to 1.98 V and -40 C to 125 C. A bad W or X, an unknown corner, or an
@@ -157,6 +168,6 @@ out-of-range VDD or T stops with exit status 2 before anything is simulated.
 | `rtl/` | dinqa_ctrl in SystemVerilog and its self-checking testbench |
 | `synth/` | the Yosys script |
 | `benches/` | ngspice decks run by signoff: sweep, writes, column and dac_levels (generated), comparator, resolution, tie, kickback, bitcell; `crossings.toml`, the configuration of the review and crossing runs |
-| `dinqa/` | Python: stimulus plans and deck writers, measurements, the DAC's loads from the column's extraction, the comparator's offset shares, the review tables, the SPICE writer for the logic, and `make mac` |
+| `dinqa/` | Python: stimulus plans and deck writers, measurements, the DAC's loads from the column's extraction, the comparator's offset shares, the review tables, the SPICE writer for the logic, `make mac`, and the error and noise model |
 | `signoff/` | the two sign-off configurations (the whole circuit and the drawn column), the locked limits and the pending list |
 | `doc/` | the design review table, the crossing runs, the design notes, and the layout's picture with the script that draws it |
