@@ -58,6 +58,7 @@ build/dinqa_cdac_loads.spice: build/extracted/dinqa_column.spice dinqa/loads.py
 decks:
 	for plan in sweep writes breakdown; do $(PYTHON) -m dinqa.stimulus $$plan > benches/$$plan.sp; done
 	$(PYTHON) -m dinqa.levels deck > benches/dac_levels.sp
+	$(PYTHON) -m dinqa.levels linearity > benches/dac_linearity.sp
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -104,6 +104,100 @@ def drive_intervals():
     return intervals
 
 
+def split_drive(level):
+    """The split array's groups, high (1.0) or low (0.0), as the SAR leaves them at the trial
+    that meets level: groups below the trial bit untouched, the others set by the bits above."""
+    if not 0 <= level < CODES:
+        raise ValueError(f"DAC level {level} is outside 0 to {CODES - 1}")
+    drive = {name: 0.0 for name in DRIVES}
+    if level == 0:
+        return drive
+    trial = lowest_bit(level)
+    drive["dsx"] = 1.0
+    for group in range(BITS - 1):
+        above = float(level >> (group + 1) & 1)
+        drive[f"ds{group}"] = 1.0 if group < trial else above
+        drive[f"dm{group}"] = 0.0 if group < trial else above
+    return drive
+
+
+# DAC linearity bench: the DAC alone, stepped through every level after one reset
+
+LINEARITY_STEP_NS = 20
+LINEARITY_START_NS = 20
+
+
+def linearity_deck():
+    lines = [
+        "dinqa DAC alone, stepped through levels 1 to 31 after one reset",
+        "* written by python3 -m dinqa.levels linearity; edit the plan there, not this file",
+        ".param rsource=200",
+        ".include ../spice/dinqa_cdac.spice",
+        "",
+        "vsupply vdda 0 {vdd}",
+        "",
+        "* reset to 10 ns, then each level for 20 ns from 20 ns, groups moved fast (FASTB low)",
+        f"vrstd rstd_in 0 {pwl([(0, 10)])}",
+        f"vrstdb rstdb_in 0 {pwl([(0, 10)], idle_high=True)}",
+        "rrstd rstd_in rstd {rsource}",
+        "rrstdb rstdb_in rstdb {rsource}",
+        "vfastb fastb 0 0",
+    ]
+    for name in DRIVES:
+        spans, rise = [], None
+        for level in range(1, CODES):
+            start = LINEARITY_START_NS + LINEARITY_STEP_NS * (level - 1)
+            high = split_drive(level)[name] > 0
+            if high and rise is None:
+                rise = start
+            if not high and rise is not None:
+                spans.append((rise, start))
+                rise = None
+        end = LINEARITY_START_NS + LINEARITY_STEP_NS * (CODES - 1)
+        if rise is not None:
+            spans.append((rise, end))
+        lines += [f"v{name} {name}_in 0 {pwl(spans, end_ns=end)}", f"r{name} {name}_in {name} {{rsource}}"]
+    end = LINEARITY_START_NS + LINEARITY_STEP_NS * (CODES - 1)
+    lines += [
+        "",
+        "xcdac vdac ds3 ds2 ds1 ds0 dsx dm3 dm2 dm1 dm0 fastb rstd rstdb vdda 0 dinqa_cdac",
+        "",
+        ".options method=gear reltol=1e-4",
+        ".save v(vdda) v(vdac)",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        f"tran 0.1n {end:g}n",
+        "write dac_linearity.raw",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def integral_nonlinearity(volts):
+    """Worst deviation in LSB of the DAC's levels 1 to 31 from the line through levels 1 and 31,
+    one LSB being that line's step."""
+    volts = list(volts)
+    if len(volts) != CODES - 1:
+        raise MeasurementError(f"{len(volts)} DAC levels, expected {CODES - 1}")
+    step = (volts[-1] - volts[0]) / (CODES - 2)
+    if step <= 0:
+        raise MeasurementError("the DAC's levels do not rise")
+    return worst_magnitude((volt - volts[0]) / step - index for index, volt in enumerate(volts))
+
+
+def linearity_post(folder):
+    vectors = read_raw(folder / "dac_linearity.raw")
+    missing = [name for name in ("time", "v(vdac)") if name not in vectors]
+    if missing:
+        raise MeasurementError(f"the run lacks {', '.join(missing)}")
+    time = vectors["time"]
+    samples = [value_at(time, vectors["v(vdac)"], (LINEARITY_START_NS + LINEARITY_STEP_NS * level - 1) * 1e-9)
+               for level in range(1, CODES)]
+    return {"inl_lsb": integral_nonlinearity(samples)}
+
+
 def complementary(pin, intervals):
     """A signal high over intervals and its complement, each driven through the source resistance."""
     return [f"v{pin} {pin}_in 0 {pwl(intervals)}", f"v{pin}b {pin}b_in 0 {pwl(intervals, idle_high=True)}",
@@ -290,17 +384,23 @@ def post(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dinqa.levels")
-    parser.add_argument("action", choices=["deck", "post"])
+    parser.add_argument("action", choices=["deck", "post", "linearity", "linearity-post"])
     parser.add_argument("folder", nargs="?")
     arguments = parser.parse_args(argv)
     if arguments.action == "deck":
         sys.stdout.write(deck())
         return 0
+    if arguments.action == "linearity":
+        sys.stdout.write(linearity_deck())
+        return 0
     try:
         folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise MeasurementError("no run folder: give one or set SIGNOFF_DIR")
-        result, lines = post(Path(folder))
+        if arguments.action == "linearity-post":
+            result, lines = linearity_post(Path(folder)), []
+        else:
+            result, lines = post(Path(folder))
     except (MeasurementError, SimulationDataError) as error:
         print(f"dinqa.levels: {error}", file=sys.stderr)
         return 1

@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 from scipy import integrate
 
-from dinqa import loads, measure, shares, stimulus
+from dinqa import levels, loads, measure, shares, stimulus
 from dinqa.measure import MeasurementError
 from dinqa.spicedata import SimulationDataError, read_raw, read_table
 
@@ -61,9 +61,7 @@ def dac_drive(level):
     """
     if not 0 <= level < CODES:
         raise ValueError(f"DAC level {level} is outside 0 to {CODES - 1}")
-    drive = {node: 0.0 for node in DAC_UNITS}
-    if level == 0:
-        return drive
+    return levels.split_drive(level)
 
     # the split array as the SAR leaves it at the trial that meets this level: groups below
     # the trial bit untouched, the others set by the bits above them
@@ -502,7 +500,14 @@ def subcircuit_text(netlist_text, cell):
     return body[0]
 
 
+DAC_LEVEL = ROOT / "spice" / "dinqa_cdac.spice"
+
+
 def dac_unit_size(netlist_text):
+    """The MIM unit of dinqa_cdac, from the netlist or, where the netlist holds only the leaves,
+    from the DAC's hand-written level."""
+    if not re.search(r"(?im)^\.subckt\s+dinqa_cdac\b", netlist_text):
+        netlist_text = DAC_LEVEL.read_text()
     body = subcircuit_text(netlist_text, "dinqa_cdac")
     sizes = re.findall(r"sky130_fd_pr__cap_mim_m3_1\s+W=([\d.]+)\s+L=([\d.]+)", body, re.I)
     if len(sizes) != UNITS or len(set(sizes)) != 1:

@@ -244,10 +244,65 @@ decision, and that sample's offset is 22.8 mV; the sigma at 31/32 over fifty sam
 DAC energy above its budget line
 --------------------------------
 Up-switching from a grounded top plate, with a rejected bit falling at the next rising edge,
-costs 0.634 x 32 Cu x VDD^2 with ideal switches, 4.20 pJ at tt. The DAC drew 4.31 pJ per
-conversion against the 3.5 pJ line of the energy budget, in a DAC-only deck at tt on the
-schematic that the project does not keep; a DAC-only bench is listed under review_runs_corners. Only a different switching order
-recovers that line.
+costs 0.634 x 32 Cu x VDD^2 with ideal switches, 4.20 pJ at tt. The first cut's DAC drew
+4.31 pJ per conversion, and its rejected plate fell through a long-channel path while the next
+trial rose, so VDAC overshot and settled about 7 ns after the edge. Lowering the rejected plate
+first would still cost 0.546 x 32 Cu x VDD^2, and raising both at the same instant costs as
+much as the overlap, 0.630 (ideal switches, averaged over the codes of the seventeen counts,
+with both codes of a tie).
+
+The DAC is now a split array. The sixteen units of the MSB are four groups of 8, 4, 2 and 1
+units and a spare unit (DS[3:0], DSX), and the main array is four groups of 8, 4, 2 and 1 units
+(DM[3:0]), with the termination unit on a plate held at VSS. The split half is the trial of
+BIT4. After that a decision of one on bit k + 1 raises main group k and a decision of zero
+lowers split group k, so each later trial moves one group and a rejected bit never has a rising
+plate beside it. With ideal switches this costs 0.396 x 32 Cu x VDD^2 (2.63 pJ at Cu = 64 fF),
+and about 0.434 with the comparator's inputs on the line after BIT4.
+
+Each unit group has one driver in dinqa_dacdriver, with its P and N plate gates driven apart,
+so the plate stage never conducts through. The N gate rises through a long-channel limiter when
+a group is released, so the plates fall slowly, as finding 7 of the design review asks. The
+limiter is bypassed while FASTB is low, so a split group lowered in a conversion falls as fast
+as a main group rises. FASTB is NAND(CONN, RST_N), so RST_N turns the bypass off through one
+gate, 190 ps ahead of DS at ff and 400 ps at ss in a transistor run of the logic. A first try
+with one small driver per unit put each limiter's channel on a node that the input switch
+charged, so the release was as fast as the rise, and the idle plates dipped to -0.68 V at RST_N
+(signoff sim sweep at tt, extracted column, a version the project does not keep). With the
+limiter beside the N gate and one driver per group, a copy of the DAC with 30 units released
+together left the idle unit at -0.14 V at tt (a DAC deck kept in no bench).
+
+The split half rises in the low half of COMPUTE, while the comparator is still off both lines,
+and the DAC is released in the low half of DONE, with FASTB already high. VDAC then floats near
+0 V however long DONE lasts, which the comparator's open switch would otherwise leak from a
+full DAC at ff, and the release has a cycle and a half before RSTD closes.
+
+Measured energy at tt, 1.8 V, 27 C, extracted column (signoff sim sweep at tt, one run of each
+version):
+
+============================================================== ======== ======== =========
+version                                                        VDDA pJ  VDDD pJ  total pJ
+============================================================== ======== ======== =========
+first cut's comparator and DAC, as signed off before           8.54     3.01     11.55
+split DAC, one driver a unit with its limiter at VDDA           7.17     3.23     10.40
+split DAC, one driver a group, the N gate apart                 7.15     3.27     10.43
+the same, SAR latches open for their whole trial                7.25     3.08     10.34
+the DAC released in DONE, activation latch written only when    7.29     3.14     10.43
+it changes
+smaller pre-drivers, 1.0 um of plate PMOS a unit                7.22     3.11     10.33
+shorter limiters on the 2-unit and 1-unit groups                7.16     3.11     10.28
+============================================================== ======== ======== =========
+
+Moving the release into DONE also moves the release of each evaluation's own DAC into its own
+window, where it used to fall into the next evaluation's RESET, so the last two rows include
+the release of count 16's full DAC, which the rows above did not.
+
+The breakdown bench (signoff sim signoff/dinqa.toml breakdown) runs the sweep's counts with each
+analog block on a supply branch of its own and the column drawn out from its schematic. With one
+driver a group, before the last two trims: column 1.42 pJ, row drivers 0.53 pJ, DAC 3.40 pJ,
+comparator 1.65 pJ, logic 2.94 pJ, 9.93 pJ in all, against 10.34 pJ with the extracted column.
+A logic-only deck of dinqa_ctrl with its output loads (kept in no bench) puts 0.42 pJ of an
+evaluation into the clock with the state steady, and the rest into the state flops' fanout,
+the decodes, the SAR latches and COUNT, the X latches and the outputs.
 
 Simulation time of the sweep
 ----------------------------

@@ -177,3 +177,29 @@ def test_split_drive_moves_one_group_at_each_later_trial():
             edge = start + levels.trial_edge(bit)
             moved = [name for name, spans in intervals.items() for span in spans if edge in span]
             assert len(moved) == 1, (code, bit, moved)
+
+
+def test_split_drive_puts_each_level_in_units():
+    for level in range(levels.CODES):
+        assert sum(UNITS[name] for name, high in levels.split_drive(level).items() if high) == level
+    with pytest.raises(ValueError):
+        levels.split_drive(32)
+
+
+def test_integral_nonlinearity_of_a_straight_and_a_bent_dac():
+    straight = [0.1 + 0.05 * level for level in range(1, 32)]
+    assert levels.integral_nonlinearity(straight) == pytest.approx(0, abs=1e-9)
+    # main group 3 half a unit short from level 24 up, as one unit of half the size would leave it
+    bent = [0.05 * level - (0.025 if level >= 24 else 0) for level in range(1, 32)]
+    # the line through levels 1 and 31 has steps of 1.475 / 30, so level 23 lies 1.1 * 30 / 1.475 - 22 above it
+    assert levels.integral_nonlinearity(bent) == pytest.approx(1.1 * 30 / 1.475 - 22, rel=1e-6)
+    # a bend at the low end shows as well
+    raised = [0.05 * level + (0.025 if level <= 8 else 0) for level in range(1, 32)]
+    assert levels.integral_nonlinearity(raised) > 0.2
+
+
+def test_integral_nonlinearity_refuses_a_short_or_falling_run():
+    with pytest.raises(levels.MeasurementError):
+        levels.integral_nonlinearity([0.05 * level for level in range(1, 31)])
+    with pytest.raises(levels.MeasurementError):
+        levels.integral_nonlinearity([-0.05 * level for level in range(1, 32)])
