@@ -56,7 +56,7 @@ build/dinqa_cdac_loads.spice: build/extracted/dinqa_column.spice dinqa/loads.py
 
 # the sweep deck is generated and committed
 decks:
-	for plan in sweep writes breakdown; do $(PYTHON) -m dinqa.stimulus $$plan > benches/$$plan.sp; done
+	for plan in sweep writes breakdown column; do $(PYTHON) -m dinqa.stimulus $$plan > benches/$$plan.sp; done
 	$(PYTHON) -m dinqa.levels deck > benches/dac_levels.sp
 	$(PYTHON) -m dinqa.levels linearity > benches/dac_linearity.sp
 
@@ -93,7 +93,7 @@ REVIEW_OUT ?= build/review
 CROSSINGS_OUT ?= build/crossings
 SIMULATE := signoff sim benches/crossings.toml
 LEVELS := --at level=0.03125,0.5,0.96875
-ANALOG := $(NETLISTS) build/extracted/dinqa_column.spice build/dinqa_cdac_loads.spice
+ANALOG := $(NETLISTS) build/extracted/dinqa_column.spice build/dinqa_cdac_loads.spice spice/dinqa_cdac.spice
 WHOLE := $(ANALOG) build/dinqa_ctrl.spice spice/dinqa_top.spice
 
 corner_ss := --corner ss
@@ -148,7 +148,7 @@ crossings: all $(CROSSING_LOGS)
 # error and noise model, and the error budget
 # make model runs the model bench at CORNER (two threads) and prints the comparison and the yield.
 # make budget keeps one run for each corner and redoes only stale ones; make -j 5 budget runs
-# them side by side on one thread each. The energy table reads the breakdown bench's output.
+# them side by side on one thread each. The energy table reads the breakdown bench's run at tt.
 MODEL_OUT ?= build/model
 BREAKDOWN ?= build/breakdown/tt
 MODEL_CORNERS := tt ss ff sf fs
@@ -166,7 +166,12 @@ $(MODEL_OUT)/%/model.done: $(MODEL_INPUTS)
 	@test -s $(MODEL_OUT)/$*/spec/model/$*/model.json
 	touch $@
 
-budget: all $(MODEL_CORNERS:%=$(MODEL_OUT)/%/model.done)
+$(BREAKDOWN)/breakdown.done: benches/breakdown.sp benches/breakdown_top.spice dinqa/measure.py $(WHOLE)
+	rm -rf $(BREAKDOWN)
+	signoff sim signoff/dinqa.toml breakdown --corner tt --samples 0 -j 1 --out $(BREAKDOWN)
+	touch $@
+
+budget: all $(MODEL_CORNERS:%=$(MODEL_OUT)/%/model.done) $(BREAKDOWN)/breakdown.done
 	$(PYTHON) -m dinqa.model budget $(MODEL_CORNERS:%=$(MODEL_OUT)/%) --breakdown $(BREAKDOWN)
 
 datasheet:

@@ -217,7 +217,7 @@ cdec dec 0 10f
 
 * line capacitance: a unit current at 1 MHz into CL, and into one unit alone
 icl 0 cl dc 0 ac 1
-xunit unit 0 sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5 MF=1 m=1
+xunit unit 0 sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1 m=1
 runit unit 0 1G
 iunit 0 unit dc 0 ac 1
 

@@ -73,11 +73,11 @@ C {lab_pin.sym} 1020 570 0 1 {name=l47 sig_type=std_logic lab=U}
 C {lab_pin.sym} 1020 630 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 600 0 1 {name=l49 sig_type=std_logic lab=VSS}
 T {reset switch, low hold resistance} 1090 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=C1 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=C1 model=cap_mim_m3_1 W=5.0 L=5.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 170 0 1 {name=l50 sig_type=std_logic lab=CL}
 C {lab_pin.sym} 1500 230 0 1 {name=l51 sig_type=std_logic lab=U}
 T {one unit} 1570 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 400 0 0 {name=C2 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 400 0 0 {name=C2 model=cap_mim_m3_1 W=5.0 L=5.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 370 0 1 {name=l52 sig_type=std_logic lab=CL}
 C {lab_pin.sym} 1500 430 0 1 {name=l53 sig_type=std_logic lab=U}
 T {one unit} 1570 390 0 0 0.2 0.2 {}

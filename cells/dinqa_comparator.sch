@@ -108,13 +108,13 @@ C {lab_pin.sym} 1020 1410 0 1 {name=l62 lab=VDDA}
 C {lab_pin.sym} 1020 1440 0 1 {name=l63 lab=VDDA}
 C {lab_pin.sym} 1020 1470 0 1 {name=l64 lab=EN}
 T {minimum} 1110 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MINP L=0.6 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MINP L=0.6 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 0 0 0 {name=l65 lab=GATEP}
 C {lab_pin.sym} 1520 -30 0 1 {name=l66 lab=DRAINP}
 C {lab_pin.sym} 1520 0 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 1520 30 0 1 {name=l68 lab=TAILN}
-T {standard vt keeps the pair saturated until the latch takes over at 31/32 vdd; 7.2 um2 for 1.9 mV sigma; short and wide to carry the crossover at ss} 1610 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 160 0 0 {name=MINN L=0.6 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {standard vt keeps the pair saturated until the latch takes over at 31/32 vdd; 4.8 um2 for 2.2 mV sigma, less source charge to refill at each reset near full scale} 1610 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 160 0 0 {name=MINN L=0.6 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 160 0 0 {name=l69 lab=GATEN}
 C {lab_pin.sym} 1520 130 0 1 {name=l70 lab=DRAINN}
 C {lab_pin.sym} 1520 160 0 1 {name=l71 lab=VSS}
@@ -126,13 +126,13 @@ C {lab_pin.sym} 1520 290 0 1 {name=l74 lab=TAILN}
 C {lab_pin.sym} 1520 320 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1520 350 0 1 {name=l76 lab=VSS}
 T {1.2 um: speeds the crossover at ss, and an exact tie at ss resolves before the SAR latch closes (0.84 um missed by up to 0.23 ns)} 1610 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=MPINP L=2 W=14 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=MPINP L=1.4 W=10 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 0 0 0 {name=l77 lab=GATEP}
 C {lab_pin.sym} 2020 -30 0 1 {name=l78 lab=TAILP}
 C {lab_pin.sym} 2020 0 0 1 {name=l79 lab=VDDA}
 C {lab_pin.sym} 2020 30 0 1 {name=l80 lab=FOLDP}
-T {lvt, 28 um2 for 2.91 mV sigma, two fingers halve the drain} 2110 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 160 0 0 {name=MPINN L=2 W=14 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt, 14 um2 for 4.1 mV sigma at the width over length of 14/2, so the same gm with half the load on each line; two fingers halve the drain} 2110 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 160 0 0 {name=MPINN L=1.4 W=10 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 160 0 0 {name=l81 lab=GATEN}
 C {lab_pin.sym} 2020 130 0 1 {name=l82 lab=TAILP}
 C {lab_pin.sym} 2020 160 0 1 {name=l83 lab=VDDA}

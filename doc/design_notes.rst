@@ -216,6 +216,31 @@ their rails that long before the latch closes. At ss, 3/8 of VDD, they do so 0.5
 latch open until the next firing edge, so that a tie has the reset half as well. Neither is
 built yet.
 
+The fix is in the sequence. Each SAR latch is now open for its whole trial and closes as the
+state leaves it, a flop delay after the rising edge (0.59 ns or more at ss, 1.60 V, -40 C, in the
+kit's Liberty for dfrtp_1), so DEC has that long after the edge as well as the reset half. In
+the trial's high half the latch takes the previous bit's decision, which nothing reads until the
+next state: the DAC's groups for that trial are masked by the state decodes, and CODE is valid
+only with DONE. The tie bench closes its latch 0.6 ns after the edge, ahead of the real closing
+at ss. With the N tail at 1.2 um, DEC then led the closing by 0.947 ns at ss, 3/8 of VDD, and by
+3.8 ns or more at tt, ff, sf and fs (signoff sim tie at each corner, schematic). With the
+comparator's smaller input pairs (below) the lead at ss is 1.57 ns at 7/16 of VDD.
+
+Comparator input pairs for energy
+---------------------------------
+At the energy row's corner the comparator drew about 330 fJ a decision, 1.65 pJ an evaluation,
+against its 1.0 pJ line. Near full scale most of that refills the N pair's common source at each
+reset: with the tail off, the reset PMOS charge the drains and the pair carries them onto the
+source node, which its gate capacitance makes about 100 fF. The N pair went from 12/0.6 to 8/0.6
+and the lvt P pair from 14/2 to 10/1.4, which keeps the P pair's width over length and so its
+gm, and halves its load on each line. In a deck of the comparator between two driven lines
+(kept in no bench), two decisions at tt took 658, 556 and 714 fJ at 1/32, 1/2 and 31/32 of VDD,
+against 738, 605 and 819 fJ before. The offset sigma over fifty samples is now 3.04 mV to
+4.69 mV at the three levels, the largest at 1/32 where the P pair decides alone (signoff sim
+comparator at tt), the slowest decision at ss 6.38 ns (resolution), and a smaller fold pair or
+latch NMOS was not taken, because the share tables above put those pairs' mismatch at the
+input with little gain.
+
 The open input switch leaked a full line at ff
 ----------------------------------------------
 In the column bench at ff, 1.98 V, 125 C (extracted column), the column error was 0.341 LSB with

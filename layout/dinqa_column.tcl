@@ -5,8 +5,8 @@ load dinqa_column
 
 set rows 16
 set width 13.04
-# The pitch holds the 5.5 um unit, its 0.14 um of met3 and the 1.34 um that Magic keeps
-# between a MIM and the next row's met3 (capm.11).
+# The pitch was set by a 5.5 um unit, its 0.14 um of met3 and the 1.34 um that Magic keeps
+# between a MIM and the next row's met3 (capm.11); the 5.0 um unit keeps it.
 set pitch 7.0
 
 set ports {BL BLB}
@@ -115,8 +115,8 @@ proc well_rail {} {
 
 proc mim_pair {} {
     rect m3 0.46 0.61 12.58 6.39
-    rect mimcap 0.6 0.75 6.1 6.25
-    rect mimcap 6.94 0.75 12.44 6.25
+    rect mimcap 1.1 1.0 6.1 6.0
+    rect mimcap 6.94 1.0 11.94 6.0
 }
 
 proc latch {} {
@@ -248,13 +248,13 @@ proc dummy {y side} {
     if {$side > 0} {
         rect m3 0.46 6.39 12.58 7.0
         set via 6.52
-        set contact 5.85
+        set contact 5.6
     } else {
         rect m3 0.46 0.05 12.58 0.61
         set via 0.16
-        set contact 0.83
+        set contact 1.08
     }
-    foreach {a b v} {1.0 5.0 5.0 7.9 12.0 10.8} {
+    foreach {a b v} {1.5 5.0 5.0 7.9 11.5 10.8} {
         rect mimcc $a $contact $b [expr {$contact + 0.32}]
         rect via3 $a $via $v [expr {$via + 0.32}]
         rect m4 [expr {$a - 0.1}] [expr {min($contact, $via) - 0.07}] [expr {$b + 0.1}] [expr {max($contact, $via) + 0.39}]
