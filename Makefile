@@ -144,8 +144,19 @@ review: all $(REVIEW_LOGS)
 crossings: all $(CROSSING_LOGS)
 	@$(PYTHON) -m dinqa.review crossings $(CROSSING_LOGS)
 
-budget model datasheet:
+budget model:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 2
+
+# the datasheet from finished runs, which it never starts; MODEL_RUNS=none leaves the model out and
+# the datasheet says so
+DATASHEET_RUNS ?= build/signoff/dinqa
+COLUMN_RUN ?= build/signoff/column
+BREAKDOWN_RUN ?= build/signoff/dinqa.sim.breakdown
+MODEL_RUNS ?= build/model
+
+datasheet:
+	$(PYTHON) -m dinqa.datasheet --signoff $(DATASHEET_RUNS) --column $(COLUMN_RUN) --breakdown $(BREAKDOWN_RUN) \
+	  $(if $(filter none,$(MODEL_RUNS)),--no-model,--model $(MODEL_RUNS))
 
 clean:
 	rm -rf build

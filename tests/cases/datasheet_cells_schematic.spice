@@ -1,0 +1,4 @@
+* The cells of bench comparator
+* dinqa_comparator
+.subckt dinqa_comparator INP INN CONN CONNB CLKC DEC VDDA VSS
+.ends

@@ -156,7 +156,8 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `sig
 | `make column` | draws dinqa_column with Magic into `build/layout/`, runs `signoff run signoff/column.toml` (KLayout and Magic DRC, netgen LVS, capacitance extraction, the column bench at every corner) and prints the column's area and CL's wiring capacitance |
 | `make -j 2 review`, `make -j 2 crossings` | the design review's runs at ss and ff and the crossing runs, outside CI, one log a run under `build/review/` and `build/crossings/` (or REVIEW_OUT, CROSSINGS_OUT), then their tables |
 | `make decks` | writes the generated benches `benches/sweep.sp`, `benches/writes.sp` and `benches/dac_levels.sp` from `dinqa/stimulus.py` and `dinqa/levels.py` |
-| `make budget`, `make model`, `make datasheet` | not built yet; they stop with exit status 2 |
+| `make budget`, `make model` | not built yet; they stop with exit status 2 |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from finished sign-off, breakdown and model runs, which it names in its first line; it starts no simulation, MODEL_RUNS=none leaves the model out, and a missing, garbled or stale run stops it with exit status 1 |
 
 CORNER is one of tt, ss, ff, sf and fs. VDD and T default to the corner's own values and must
 lie within 1.62 V to 1.98 V and -40 C to 125 C. A bad W or X, an unknown corner, or an
