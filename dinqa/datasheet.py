@@ -538,7 +538,7 @@ def corner_vdd(configuration, corner):
 
 # plots' data
 
-def sweep_rows(runs, results, corners=CORNERS):
+def sweep_rows(results, corners=CORNERS):
     """Counts, codes and column voltages of the sweep at each corner, decoded from its raw file by
     dinqa.measure, with the worst column error checked against the run's own value."""
     errors = {value.corner: value for value in values_of(results, "column_error") if value.where in corners}
@@ -590,20 +590,20 @@ def offsets_by_level(results, levels=("0.03125", "0.5", "0.96875")):
 # document
 
 PINS = [
-    ("VDDA", "supply", "analog supply and the conversion's reference: plate drivers, DAC drivers, comparator"),
-    ("VDDD", "supply", "logic supply, at the same voltage as VDDA; a pin of its own so that the logic's energy can be measured apart"),
-    ("VSS", "ground", "ground of both supplies"),
-    ("CLK", "input", "clock, 50 MHz; every evaluation takes eight cycles"),
-    ("RST_N", "input", "asynchronous reset, active low; stops a conversion and releases the plates slowly; the weights survive it"),
-    ("START", "input", "starts an evaluation at a rising edge of CLK while BUSY is low"),
-    ("X[15:0]", "input", "activations, captured in latches in the low half of the cycle in which START is taken"),
-    ("WE", "input", "writes WD into row WADDR at a rising edge of CLK while BUSY is low"),
-    ("WADDR[3:0]", "input", "row address of a write"),
-    ("WD", "input", "weight of a write"),
-    ("CODE[4:0]", "output", "code of the conversion, valid while DONE is high"),
-    ("COUNT[4:0]", "output", "dot-product count, 0 to 16, (CODE + 1) >> 1, valid while DONE is high"),
-    ("DONE", "output", "high from the end of an evaluation until the next START is taken"),
-    ("BUSY", "output", "high from the edge that takes START to the edge that raises DONE; WE and START are ignored meanwhile"),
+    ("VDDA", "supply", "Analog supply and conversion reference, for the plate drivers, the DAC drivers and the comparator."),
+    ("VDDD", "supply", "Logic supply at the same voltage as VDDA, kept apart so that the logic's energy can be measured."),
+    ("VSS", "ground", "Ground of both supplies."),
+    ("CLK", "input", "Clock, 50 MHz. An evaluation takes eight cycles."),
+    ("RST_N", "input", "Asynchronous reset, active low. It stops a conversion and releases the plates slowly, and the weights survive it."),
+    ("START", "input", "Starts an evaluation at a rising edge of CLK while BUSY is low."),
+    ("X[15:0]", "input", "Activations, captured in latches in the low half of the cycle before the edge that takes START."),
+    ("WE", "input", "Writes WD into row WADDR at a rising edge of CLK while BUSY is low."),
+    ("WADDR[3:0]", "input", "Row address of a write."),
+    ("WD", "input", "Weight of a write."),
+    ("CODE[4:0]", "output", "Code of the conversion, valid while DONE is high."),
+    ("COUNT[4:0]", "output", "Dot-product count, 0 to 16, equal to (CODE + 1) >> 1 and valid while DONE is high."),
+    ("DONE", "output", "High from the end of an evaluation until the next START is taken."),
+    ("BUSY", "output", "High from the edge that takes START to the edge that raises DONE. WE and START are ignored while it is high."),
 ]
 
 # one evaluation, from the RTL of dinqa_ctrl, eight characters a cycle with the rising edge first
@@ -639,9 +639,8 @@ CYCLES = [
      "activation is one, and the plates of the rows that also hold a one rise to VDDA."),
     ("2", "BIT4", "CONN closes the comparator's input switches, and the DAC's split half (16 units) rises. CLKC "
      "fires the comparator at the falling edge."),
-    ("3 to 6", "BIT3 to BIT0", "After a decision of one the main group of the trial bit rises, after a zero the "
-     "split group of that bit falls, so VDAC steps by the trial's weight either way. CLKC fires at each falling "
-     "edge, and the SAR latch of the bit before takes DEC while its trial lasts."),
+    ("3 to 6", "BIT3 to BIT0", "One group of the trial's weight moves: its main group rises after a decision of one, "
+     "its split group falls after a zero. CLKC fires the comparator at the falling edge."),
     ("7", "DONE", "CODE, COUNT and DONE are valid, BUSY falls and CONN opens. The plates are released, and the "
      "DAC holds its last trial until the next RESET."),
 ]
@@ -714,9 +713,10 @@ def document(inputs, figures):
         "correctly. The chain is ratiometric to VDDA and needs no reference, bias current or amplifier.",
         "",
         "The DAC is a split array. Its first trial raises a split half of 16 units (groups of 8, 4, 2 and 1 and a",
-        "spare unit). After each decision the next trial either lowers the split group of the bit just rejected",
-        "or raises the main group (8, 4, 2 or 1 units) of the bit just kept, so no group switches twice in a",
-        "conversion. The main half's termination unit stays at VSS.",
+        "spare unit). Each later trial moves one group of its own weight, the main group up after a decision of",
+        "one or the split group down after a zero, so VDAC steps by exactly that weight and no group switches",
+        "twice in a conversion. The main half's termination unit stays at VSS. The SAR latch of each bit is open",
+        "for its whole trial and closes on the decision at the rising edge that ends it.",
         "",
         "## Pins",
         "",
@@ -757,7 +757,8 @@ def document(inputs, figures):
         "extracted, the whole circuit ran on transistors with the drawn column's extraction, and the DAC, the",
         "comparator and the leaf cells as schematics with the DAC's wiring split from the column's extraction.",
         "The logic always runs as the kit's standard cells on their transistors. The sign-off tool's status says",
-        "\"on the schematic\" wherever any block of a bench is a schematic.",
+        "\"on the schematic\" wherever any block of a bench is a schematic. The logic rows come from one run with",
+        "no process corner and stand in the tt column.",
         "",
         *results_section(inputs, corners),
         "",
@@ -794,15 +795,15 @@ def error_budget_section(inputs, corners):
     column_alone = values_of(inputs.column_results, "column_error")
     top = worst(column, high=1)
     alone = worst(column_alone, high=1)
-    measured["column"] = (f"{number(top.value)} at {top.corner} in dinqa_top, "
-                          f"{netlist_words(simulated(top, configuration.rows['column_error']))}; "
-                          f"{number(alone.value)} at {alone.corner} for the column alone, extracted; "
+    measured["column"] = (f"{number(top.value)} at {top.corner} in dinqa_top "
+                          f"({simulated(top, configuration.rows['column_error'])}), "
+                          f"{number(alone.value)} at {alone.corner} for the column alone (extracted), "
                           f"{against('column', max(top.value, alone.value))}")
     sigma = worst(values_of(inputs.results, "comparator_offset"), high=1)
     lsb_sigma = 1e3 * corner_vdd(configuration, sigma.corner) / LSB_PER_VDD
     offset = OFFSET_SIGMAS * sigma.value / lsb_sigma
     measured["offset"] = (f"{number(offset)} at {sigma.corner}, 4 x {number(sigma.value)} mV, the sigma at "
-                          f"{sigma.detail.split(',')[0]} on {netlist_words(simulated(sigma, configuration.rows['comparator_offset']))}; "
+                          f"{sigma.detail.split(',')[0]} ({simulated(sigma, configuration.rows['comparator_offset'])}), "
                           f"{against('offset', offset)}")
 
     header = ["contributor", "share", "LSB", f"mV at {low_vdd:g} V"]
@@ -834,7 +835,8 @@ def error_budget_section(inputs, corners):
     ]
     if inputs.model:
         lines += ["The model columns come from the error and noise model, fitted from block simulations at each",
-                  "corner. Its noise is an estimate from .noise and kT/C."]
+                  "corner. Its figure for the last contributor is the noise alone at 6 sigma, an estimate from .noise",
+                  "and kT/C."]
     else:
         lines += ["The error and noise model was left out of this datasheet, so no contributor is split out",
                   "below the column total."]
@@ -860,21 +862,27 @@ def energy_section(inputs):
         "Energy per evaluation and conversion at tt, 1.8 V, 27 C, averaged over the seventeen counts, against the",
         "lines of the energy budget. The breakdown bench runs the sweep's counts with each analog block on a",
         "supply branch of its own, and draws the column out from its schematic so that the row drivers have a",
-        f"branch too. It ran on {netlist_words(inputs.breakdown.netlist)} in the {inputs.breakdown.run.describe()}.",
+        f"branch too. It simulated {netlist_words(inputs.breakdown.netlist)} in the {inputs.breakdown.run.describe()}.",
     ]
-    energy = [value for value in values_of(inputs.results, "energy") if value.corner == "tt"]
-    if energy:
-        value = energy[0]
-        lines += [f"The energy row of the results, on {netlist_words(simulated(value, inputs.configuration.rows['energy']))}, "
-                  f"reads {value.value:.2f} pJ."]
+    for value in values_of(inputs.results, "energy"):
+        if value.where != "tt":
+            continue
+        log = value.run.folder / "spec" / "sweep" / "tt" / "post.log"
+        supplies = figures_printed(log, ("energy_pj", "energy_vdda_pj", "energy_vddd_pj"))
+        if abs(supplies["energy_pj"] - value.value) > 1e-4 * value.value:
+            raise DatasheetError(f"{log}: energy {supplies['energy_pj']:.6g} pJ, the run's values say {value.value:.6g} pJ")
+        lines += [f"The energy row of the results, simulated on {netlist_words(simulated(value, inputs.configuration.rows['energy']))}, "
+                  f"reads {value.value:.2f} pJ, {supplies['energy_vdda_pj']:.2f} pJ from VDDA and "
+                  f"{supplies['energy_vddd_pj']:.2f} pJ from VDDD."]
     return lines + ["", *table(["consumer", "budget pJ", "measured pJ", "over pJ", "branch"], rows), ""]
 
 
 def netlist_words(netlist):
+    """What a run simulated, in words for a sentence that begins "simulated on"."""
     if netlist == "schematic":
         return "the schematics"
     if netlist.endswith(" extracted"):
-        return f"the transistors with {netlist[:-len(' extracted')]} extracted"
+        return f"the extracted layout of {netlist[:-len(' extracted')]} and the schematics of the other analog blocks"
     return netlist
 
 

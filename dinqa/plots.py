@@ -1,5 +1,6 @@
 """Plots of the datasheet, drawn with matplotlib from the runs that dinqa.datasheet has read."""
 
+import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,6 +13,7 @@ WIDTH_IN = 7.0
 HEIGHT_IN = 3.0
 DPI = 90
 PREFIX = "datasheet"
+FOOTER_CHARACTERS = 150
 COLOURS = {"tt": "#222222", "ss": "#1f5fbf", "ff": "#c0392b", "sf": "#27915a", "fs": "#b8860b"}
 LEVEL_NAMES = {"0.03125": "1/32 VDD", "0.5": "1/2 VDD", "0.96875": "31/32 VDD"}
 
@@ -29,12 +31,12 @@ class Figure:
 
 
 def transfer(inputs):
-    curves = datasheet.sweep_rows(inputs.runs, inputs.results)
+    curves = datasheet.sweep_rows(inputs.results)
     runs = sorted({run.describe() for run, _ in curves.values()})
     row = inputs.configuration.rows["column_error"]
     netlists = sorted({datasheet.simulated(value, row) for value in datasheet.values_of(inputs.results, "column_error")
                        if value.where in curves})
-    source = f"{'; '.join(runs)}; {', '.join(netlists)}"
+    source = f"{'; '.join(runs)}, simulated on {' and '.join(datasheet.netlist_words(netlist) for netlist in netlists)}"
 
     def draw(figure):
         voltage, code = figure.subplots(1, 2)
@@ -65,7 +67,9 @@ def margins(inputs):
     row = inputs.configuration.rows["column_error"]
     netlists = sorted({datasheet.simulated(column[corner], row) for corner in corners})
     runs = sorted({column[corner].run.describe() for corner in corners} | {margin[corner].run.describe() for corner in corners})
-    source = f"{'; '.join(runs)}, {', '.join(netlists)}; column alone: {inputs.column_run.describe()}, extracted"
+    words = " and ".join(datasheet.netlist_words(netlist) for netlist in netlists)
+    source = (f"{'; '.join(runs)}, simulated on {words}; the column alone from the {inputs.column_run.describe()}, "
+              "simulated on its extracted layout")
     column_limit = inputs.configuration.rows["column_error"].high
     margin_limit = inputs.configuration.rows["decode_margin"].low
 
@@ -79,11 +83,16 @@ def margins(inputs):
         left.axhline(column_limit, color="#c0392b", linestyle="--", label=f"limit {column_limit:g}")
         left.set(xticks=list(places), xticklabels=corners, ylabel="column error, LSB", ylim=(0, 1.1 * column_limit))
         left.legend(fontsize=7)
-        right.bar(list(places), [margin[corner].value for corner in corners], 0.5, color="#27915a")
+        right.bar(list(places), [margin[corner].value for corner in corners], 0.5, color="#27915a", label="transistors")
+        if inputs.model:
+            right.plot(list(places), [inputs.model[corner]["decode_margin"] for corner in corners], "o", color="#222222",
+                       label="model")
         right.axhline(margin_limit, color="#c0392b", linestyle="--", label=f"limit {margin_limit:g}")
         right.set(xticks=list(places), xticklabels=corners, ylabel="decode margin, LSB", ylim=(0, 1.1))
         right.legend(fontsize=7, loc="lower right")
 
+    if inputs.model:
+        source += f"; the model's decode margin from its runs in {inputs.model_folder}"
     caption = ("Column error before conversion and decode margin at each corner, in LSB of the corner's supply, "
                f"from the values of the {source}.")
     return Figure("margins", caption, source, draw)
@@ -96,7 +105,7 @@ def offsets(inputs):
     netlists = sorted({datasheet.simulated(value, row) for value in values})
     runs = sorted({run.describe() for run, _ in samples.values()})
     count = max(len(offsets) for _, offsets in samples.values())
-    source = f"{'; '.join(runs)}, {', '.join(netlists)}"
+    source = f"{'; '.join(runs)}, simulated on {' and '.join(datasheet.netlist_words(netlist) for netlist in netlists)}"
     share_mv = 1e3 * datasheet.corner_vdd(inputs.configuration, "tt") / datasheet.LSB_PER_VDD / 4
 
     def draw(figure):
@@ -106,7 +115,7 @@ def offsets(inputs):
             sigma = float(np.std(offsets, ddof=1))
             axes.text(2.2 * share_mv, place, f"sigma {sigma:.2f} mV", va="center", fontsize=8)
         axes.axvspan(-share_mv, share_mv, color="#eeeeee", zorder=0,
-                     label=f"+-{share_mv:.1f} mV, 1/4 LSB at tt, the offset's share at 4 sigma")
+                     label=f"±{share_mv:.1f} mV, 1/4 LSB at tt, the offset's share at 4 sigma")
         axes.set(yticks=range(len(samples)), yticklabels=[LEVEL_NAMES.get(level, level) for level in samples],
                  xlabel="input-referred offset, mV", xlim=(-2 * share_mv, 3.2 * share_mv), ylim=(-0.6, len(samples) - 0.2))
         axes.legend(fontsize=7, loc="upper left")
@@ -119,7 +128,7 @@ def offsets(inputs):
 def energy(inputs):
     figures = inputs.breakdown.figures
     lines = [(short, budget, figures[name] if name else None) for _, short, budget, name, _ in ENERGY_BUDGET]
-    source = f"{inputs.breakdown.run.describe()}, {inputs.breakdown.netlist}"
+    source = f"{inputs.breakdown.run.describe()}, simulated on {datasheet.netlist_words(inputs.breakdown.netlist)}"
 
     def draw(figure):
         axes = figure.subplots()
@@ -153,8 +162,9 @@ def render(entries, folder):
     for entry in entries:
         figure = pyplot.figure(figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI)
         entry.draw(figure)
-        figure.text(0.005, 0.005, entry.source, fontsize=6, color="#555555", ha="left", va="bottom")
-        figure.tight_layout(rect=(0, 0.04, 1, 1))
+        footer = textwrap.wrap(entry.source, FOOTER_CHARACTERS)
+        figure.text(0.005, 0.005, "\n".join(footer), fontsize=6, color="#555555", ha="left", va="bottom")
+        figure.tight_layout(rect=(0, 0.01 + 0.035 * len(footer), 1, 1))
         figure.savefig(folder / entry.path, dpi=DPI, metadata={"Software": None})
         pyplot.close(figure)
     return entries

@@ -289,3 +289,17 @@ def test_missing_runs_write_nothing(tmp_path, capsys):
     assert status == 1
     assert not out.exists() and not (tmp_path / "datasheet").exists()
     assert "nothing written" in capsys.readouterr().err
+
+
+def test_plots_are_small_and_name_their_source(tmp_path):
+    from dinqa import plots
+
+    def draw(figure):
+        figure.subplots().plot(range(17), [2 * count for count in range(17)], marker=".")
+
+    entry = plots.Figure("line", "a line", "signoff run dinqa (OPEN) in build/signoff/dinqa, schematic", draw)
+    plots.render([entry], tmp_path)
+    picture = tmp_path / entry.path
+    assert entry.path == "datasheet/line.png"
+    assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert picture.stat().st_size < 100_000
