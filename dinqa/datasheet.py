@@ -195,6 +195,7 @@ class Row:
     samples: int = 0
     statistic: str = ""
     stretch: bool = False
+    locked: bool = False
 
     def limit(self):
         parts = []
@@ -230,7 +231,7 @@ def read_configuration(path, root=ROOT):
             corners[corner["name"]] = corner
         benches.update(bench["name"] for bench in data.get("bench", []))
         for spec in data.get("spec", []):
-            rows[spec["name"]] = spec
+            rows[spec["name"]] = dict(spec, locked=depth > 0)
 
     load(path)
     table = {}
@@ -242,7 +243,8 @@ def read_configuration(path, root=ROOT):
         if not chosen:
             chosen = ("tt",) if spec.get("samples") and "tt" in corners else tuple(corners)
         table[name] = Row(name, spec.get("about", name), bench, spec.get("min"), spec.get("max"), spec.get("unit", ""),
-                          chosen, int(spec.get("samples", 0)), spec.get("statistic", ""), bool(spec.get("stretch")))
+                          chosen, int(spec.get("samples", 0)), spec.get("statistic", ""), bool(spec.get("stretch")),
+                          spec["locked"])
     return Configuration(str(path), corners, table, benches)
 
 
@@ -697,6 +699,21 @@ def results_section(inputs, corners):
     return table(header, rows)
 
 
+def verdicts(inputs):
+    """Each sign-off run's verdict, and whatever failed in it that the pending list does not hold."""
+    lines = []
+    for run in [*inputs.runs, inputs.column_run]:
+        if not run.report:
+            continue
+        failed = [f"{name} {item['name']} ({item['text']})" for name, check in run.report["checks"].items()
+                  for item in check.get("items", []) if item.get("status") == "fail" and not item.get("pending")]
+        text = f"The sign-off run of {run.report['name']} in {run.name} ended SIGNOFF {run.report['verdict']}"
+        if failed:
+            text += ". It failed outside the pending list in " + "; ".join(failed)
+        lines += [text + ".", ""]
+    return lines
+
+
 def document(inputs, figures):
     configuration = inputs.configuration
     corners = [corner for corner in CORNERS if corner in configuration.corners]
@@ -762,16 +779,19 @@ def document(inputs, figures):
         "",
         *results_section(inputs, corners),
         "",
+        *verdicts(inputs),
     ]
 
     open_rows = [result for result in ordered(inputs) if result.pending]
     if open_rows:
-        lines += ["Rows not met, with the reason that the pending list gives:", ""]
+        lines += ["Rows not met, each with its entry in the pending list as the run read it:", ""]
         lines += [f"- {row_name(inputs, result)}: {result.pending}" for result in open_rows]
         lines += [""]
 
-    lines += ["What each row measures:", ""]
-    lines += table(["row", "figure"], [[row_name(inputs, result), result.row.about] for result in ordered(inputs)])
+    lines += ["What each row measures, and whether its limit is the specification's (from the locked limits",
+              "files) or the project's own, set by the design review:", ""]
+    lines += table(["row", "limit from", "figure"], [[row_name(inputs, result), "specification" if result.row.locked else "design review",
+                                                     result.row.about] for result in ordered(inputs)])
     lines += [""]
 
     lines += error_budget_section(inputs, corners)

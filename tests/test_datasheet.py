@@ -81,6 +81,7 @@ def test_configuration_puts_included_rows_first():
     assert rows["column_error"].corners == ("tt", "ss")
     assert rows["decode_margin"].low == 0.375
     assert rows["column_error"].limit() == "at most 0.5 LSB"
+    assert rows["column_error"].locked and not rows["decode_margin"].locked
 
 
 # worst and cells
@@ -303,3 +304,16 @@ def test_plots_are_small_and_name_their_source(tmp_path):
     assert entry.path == "datasheet/line.png"
     assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert picture.stat().st_size < 100_000
+
+
+def test_failures_outside_the_pending_list_are_printed(tmp_path):
+    report = {"name": "dinqa", "verdict": "FAIL", "inputs": {}, "checks": {"spec": {"items": [
+        {"name": "energy", "status": "fail", "text": "10.3 pJ (at most 10) at tt", "pending": "over its budget"},
+        {"name": "pending/tie_setup", "status": "fail", "text": "nothing fails under the pending row"},
+        {"name": "column_error", "status": "pass", "text": "0.24 LSB"}]}}}
+    run = datasheet.read_run(make_run(tmp_path / "run", report=report), "signoff")
+    inputs = datasheet.Inputs(configuration(), configuration(), [run], run, [], [], None, None, None, {})
+    text = " ".join(datasheet.verdicts(inputs))
+    assert "ended SIGNOFF FAIL" in text
+    assert "pending/tie_setup (nothing fails under the pending row)" in text
+    assert "energy" not in text and "column_error" not in text
