@@ -174,8 +174,16 @@ $(BREAKDOWN)/breakdown.done: benches/breakdown.sp benches/breakdown_top.spice di
 budget: all $(MODEL_CORNERS:%=$(MODEL_OUT)/%/model.done) $(BREAKDOWN)/breakdown.done
 	$(PYTHON) -m dinqa.model budget $(MODEL_CORNERS:%=$(MODEL_OUT)/%) --breakdown $(BREAKDOWN)
 
+# the datasheet from finished runs, which it never starts; MODEL_RUNS=none leaves the model out and
+# the datasheet says so
+DATASHEET_RUNS ?= build/signoff/dinqa
+COLUMN_RUN ?= build/signoff/column
+BREAKDOWN_RUN ?= $(BREAKDOWN)
+MODEL_RUNS ?= build/model
+
 datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 2
+	$(PYTHON) -m dinqa.datasheet --signoff $(DATASHEET_RUNS) --column $(COLUMN_RUN) --breakdown $(BREAKDOWN_RUN) \
+	  $(if $(filter none,$(MODEL_RUNS)),--no-model,--model $(MODEL_RUNS))
 
 clean:
 	rm -rf build

@@ -166,8 +166,8 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `sig
 | `make -j 2 review`, `make -j 2 crossings` | the design review's runs at ss and ff and the crossing runs, outside CI, one log a run under `build/review/` and `build/crossings/` (or REVIEW_OUT, CROSSINGS_OUT), then their tables |
 | `make decks` | writes the generated benches `benches/sweep.sp`, `benches/writes.sp` and `benches/dac_levels.sp` from `dinqa/stimulus.py` and `dinqa/levels.py` |
 | `make model CORNER=ss` | runs the model bench at the corner into `build/model/CORNER/` (block runs of about 6 min of one core beside the transistor sweep of about 9 min that the model is compared with, two threads) and prints the model against the transistors per count, each count's yield over 10,000 mismatch draws, and the model's figures |
-| `make -j 5 budget` | runs the model bench at the five corners on one thread each (about 14 min of one core a corner, and 42.5 min with `make -j 2 budget`; a corner whose run is newer than its inputs is kept), prints the error budget with each corner's figure beside each share, then the energy breakdown from the breakdown bench's output (BREAKDOWN, default `build/breakdown/tt`); it fails when that output is missing |
-| `make datasheet` | not built yet; it stops with exit status 2 |
+| `make -j 5 budget` | runs the model bench at the five corners on one thread each (about 14 min of one core a corner, and 42.5 min with `make -j 2 budget`; a corner whose run is newer than its inputs is kept), prints the error budget with each corner's figure beside each share, then the energy breakdown from the breakdown bench's output (BREAKDOWN, default `build/breakdown/tt`), running the breakdown bench there first when it is missing or stale |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from finished sign-off, breakdown and model runs, which it names in its first line; it starts no simulation, MODEL_RUNS=none leaves the model out, and a missing, garbled or stale run stops it with exit status 1 |
 
 CORNER is one of tt, ss, ff, sf and fs. VDD and T default to the corner's own values and must
 lie within 1.62 V to 1.98 V and -40 C to 125 C. A bad W or X, an unknown corner, or an
