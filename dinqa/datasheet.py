@@ -960,8 +960,9 @@ def gather(arguments):
     stale = {run.name: changed_inputs(run) for run in [*runs, column_run]}
     stale = {name: files for name, files in stale.items() if files}
     if stale:
-        raise DatasheetError("runs made from other files than the work tree's: " + "; ".join(
-            f"{name} ({', '.join(files)})" for name, files in stale.items()))
+        raise DatasheetError("runs made from other files than the work tree's, to be run again: " + "; ".join(
+            f"{name} ({', '.join(files)})" for name, files in stale.items())
+            + ". Magic writes time stamps into the GDS, so a rebuilt layout always counts as changed.")
     results = collect(configuration, runs, pending)
     column_results = collect(column_configuration, [column_run], pending)
     breakdown = read_breakdown(arguments.breakdown)
