@@ -753,8 +753,9 @@ def document(inputs, figures):
         "",
         "An evaluation takes eight cycles. START is taken at a rising edge while BUSY is low, and X[15:0] is",
         "captured in the low half before that edge. DONE rises with CODE and COUNT and holds them until the next",
-        "START, which may come at the edge that raises DONE, so evaluations can follow each other every eight",
-        "cycles. The diagram follows the RTL of dinqa_ctrl. CONN and CLKC are internal and drive the comparator.",
+        "START is taken. That can be at the first rising edge after DONE rises, so evaluations can follow each",
+        "other every eight cycles. The diagram follows the RTL of dinqa_ctrl. CONN and CLKC are internal and",
+        "drive the comparator.",
         "",
         "```",
         *timing_diagram(),
@@ -773,7 +774,7 @@ def document(inputs, figures):
         "runs named at the top. The simulated column says what each row ran on. Where it names dinqa_column as",
         "extracted, the whole circuit ran on transistors with the drawn column's extraction, and the DAC, the",
         "comparator and the leaf cells as schematics with the DAC's wiring split from the column's extraction.",
-        "The logic always runs as the kit's standard cells on their transistors. The sign-off tool's status says",
+        "In those benches the logic runs as the kit's standard cells on their transistors. The sign-off tool says",
         "\"on the schematic\" wherever any block of a bench is a schematic. The logic rows come from one run with",
         "no process corner and stand in the tt column.",
         "",
@@ -959,8 +960,9 @@ def gather(arguments):
     stale = {run.name: changed_inputs(run) for run in [*runs, column_run]}
     stale = {name: files for name, files in stale.items() if files}
     if stale:
-        raise DatasheetError("runs made from other files than the work tree's: " + "; ".join(
-            f"{name} ({', '.join(files)})" for name, files in stale.items()))
+        raise DatasheetError("runs made from other files than the work tree's, to be run again: " + "; ".join(
+            f"{name} ({', '.join(files)})" for name, files in stale.items())
+            + ". Magic writes time stamps into the GDS, so a rebuilt layout always counts as changed.")
     results = collect(configuration, runs, pending)
     column_results = collect(column_configuration, [column_run], pending)
     breakdown = read_breakdown(arguments.breakdown)
