@@ -315,11 +315,25 @@ the DAC released in DONE, activation latch written only when    7.29     3.14   
 it changes
 smaller pre-drivers, 1.0 um of plate PMOS a unit                7.22     3.11     10.33
 shorter limiters on the 2-unit and 1-unit groups                7.16     3.11     10.28
+the split half raised in COMPUTE, before CONN closes            7.26     3.04     10.30
+comparator input pairs N 8/0.6 and P 10/1.4                     7.11     3.02     10.13
+MIM unit 5.0 um square on both lines                            6.45     3.02      9.47
 ============================================================== ======== ======== =========
 
 Moving the release into DONE also moves the release of each evaluation's own DAC into its own
 window, where it used to fall into the next evaluation's RESET, so the last two rows include
 the release of count 16's full DAC, which the rows above did not.
+
+The last step changes the unit that the error budget sized. A 5.0 um unit is about 54 fF at
+tt and 48 fF with capacitors low, so a line holds about 1.5 pF of units there, under the 1.7 pF
+that the architecture derived from a 20 fF Cp. The column's fitted Cp is 13 fF (error and noise
+model), and the column error stays within its row: 0.220 LSB to 0.287 LSB over the five corners
+(signoff run signoff/column.toml), against 0.184 LSB to 0.239 LSB with the 5.5 um unit. The
+drawn units keep their inner edges, where the top plates meet CL's strap, and their vertical
+centre; DRC and LVS are clean and the extraction puts the same 20.6 fF of CL's wiring on the
+row plates. The sweeps at tt, ss and ff decode every count with a decode margin of 0.935 LSB
+or more (signoff sim sweep at 50 MHz). The energy saving is charge that no longer moves:
+about 17 % of the DAC's and the plates' switching.
 
 The breakdown bench (signoff sim signoff/dinqa.toml breakdown) runs the sweep's counts with each
 analog block on a supply branch of its own and the column drawn out from its schematic. With one
@@ -477,13 +491,15 @@ decided at random after that.
 ================ =============================================================================
 where            checks
 ================ =============================================================================
-each trial       DAC level equal to the decided bits plus the trial bit; at BIT4 the split half
-                 (DS and DSX) rises alone; after a kept bit only DM[k] rises, after a rejected
-                 bit only DS[k] falls; the drive holds through the low phase; the SAR latches
-                 are closed in the high phase
+each trial       DAC level equal to the decided bits plus the trial bit; the split half (DS and
+                 DSX) rises alone in the low half of COMPUTE and nothing moves at BIT4; after a
+                 kept bit only DM[k] rises, after a rejected bit only DS[k] falls; the drive
+                 holds through the low phase; the trial's own SAR latch is open in the high
+                 phase and the lower ones closed
 DONE and idle    CODE from the decisions and COUNT equal to n (CODE 2n, 31 at n = 16, or 2n - 1
                  with a random tie); nothing moves at the DONE edge; the DAC holds the last
-                 trial, whose level is CODE with bit 0 set; plates released; PRE and RSTD high
+                 trial, whose level is CODE with bit 0 set, through the high half and is
+                 released in every idle low half; plates released; PRE and RSTD high
                  only before the first result after RST_N
 all the time     a DAC group moves only within 4 ns after a rising edge, and only one split
                  group down or one main group up, except at RESET (all down) and BIT4; no pulse

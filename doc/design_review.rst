@@ -136,20 +136,25 @@ outside CI; their tables, with each run's command, are in the crossing runs docu
      - VDAC overshoots after a rejected bit and settles about 7 ns after the edge at fs; six
        counts fail at 100 MHz at ss, and the overlap costs about 0.54 pJ.
      - serious
-     - The rejected plate falls no later than the next trial rises; slow release only at
-       RESET and RST_N.
-     - Not built yet; it comes with the energy work (energy and count_100mhz stay open).
+     - A split DAC: the MSB's sixteen units are groups of 8, 4, 2, 1 and a spare, so a
+       rejected bit lowers a split group and a kept bit raises a main group, one group a
+       trial. Each group's driver drives its plate gates apart and releases slowly only while
+       FASTB is high (DONE and RST_N).
+     - The sweep prints vdac_settling_ns, from the rising edge to within 1/8 LSB of the level
+       at firing: 1.67 ns at tt, 1.32 ns at ff, 2.74 ns at ss (signoff sim sweep at 50 MHz,
+       extracted column), so at ss it is over the 2.5 ns quarter cycle of 100 MHz. The
+       count_100mhz stretch row is printed by CI.
    * - 13
      - A tie in every conversion: one decision hung at fs until the comparator's reset.
      - serious
-     - Clock-gated SR inputs; the N tail widened to 1.2 um, so that an exact tie at ss
-       resolves before the SAR latch closes (0.84 um missed by 0.10 ns and 0.23 ns).
-     - Row tie_slack of the project's configuration, every corner, exact ties at 1/16, 3/8,
-       7/16, 1/2 and 15/16 of VDD, with the SAR latch cells: at least 0.18 ns left (ss, 3/8),
-       3.1 ns or more at tt, ff, sf and fs (signoff sim tie, schematic). Row tie_setup, DEC
-       at its rail the SAR latch cell's 0.57 ns Liberty setup before the latch closes: 0.55 ns
-       at ss, 3/8, so it stays open; the sequence that keeps each SAR latch open until the
-       next firing edge is the fix, not built yet.
+     - Clock-gated SR inputs; the N tail at 1.2 um; each SAR latch open for its whole trial,
+       closing as the state leaves it, so DEC has the reset half and a flop delay after the
+       edge to settle.
+     - Rows tie_slack and tie_setup at every corner, exact ties at 1/16, 3/8, 7/16, 1/2 and
+       15/16 of VDD: DEC leads the latch's closing by 1.57 ns at ss against the cell's 0.57 ns
+       Liberty setup, 3.8 ns or more at the other corners (signoff sim tie, schematic); the
+       logic bench checks that a latch is open in its trial's high half and the lower ones
+       closed.
    * - 14
      - The decode margin was inferred, not measured.
      - serious
@@ -172,8 +177,11 @@ outside CI; their tables, with each run's command, are in the crossing runs docu
    * - 16
      - dinqa_cdac redraws the precharge pair of dinqa_precharge.
      - minor
-     - The DAC becomes a hand-written level over its leaves.
-     - Not built yet; it comes with the energy work.
+     - The DAC is a hand-written level (spice/dinqa_cdac.spice) over its drivers
+       (dinqa_dacdriver), dinqa_precharge and the units.
+     - The sweep at every corner; the DAC linearity row (dac_linearity, at most 1/8 LSB from
+       the line through levels 1 and 31: 0.004 LSB at tt), with a planted unit of the wrong
+       size that it catches.
    * - 17
      - Lumping CL's wiring to ground on VDAC attenuates VDAC by about 0.094 n LSB, because
        met4 over the units couples CL to the row plates.
@@ -205,7 +213,38 @@ outside CI; their tables, with each run's command, are in the crossing runs docu
    * - 20
      - Mending the DAC overlap gives about 10.3 pJ, still over 10 pJ.
      - serious
-     - Mend the timing, take 0.3 pJ from the logic, split trial units towards 5 pJ.
-     - Not built yet; it comes with the energy work. The energy at tt is now 11.55 pJ
-       (8.54 pJ from VDDA, 3.01 pJ from VDDD; signoff sim sweep at tt, extracted column),
-       up from 10.98 pJ with the first cut's comparator.
+     - The split DAC, its release in DONE, smaller comparator input pairs and a 5.0 um MIM
+       unit on both lines (rows 21 to 28).
+     - Row energy at tt: 9.47 pJ on the extracted column (6.45 pJ from VDDA, 3.02 pJ from
+       VDDD; signoff sim sweep at tt), from 11.55 pJ. The steps and the breakdown by block are
+       in the design notes (DAC energy above its budget line).
+   * - 21
+     - With the DAC held through DONE, VDAC floats near full scale until the next START. At
+       ff, 1.98 V, 125 C after count 16 the comparator's open input switch leaks it down
+       81 mV over 19 us, and when the plates fall at RESET VDAC lands at -0.288 V after
+       200 us in DONE and -0.679 V after 1 ms (a DAC and comparator deck of the review).
+     - serious
+     - The DAC is released in the low half of DONE, when FASTB is already high, so VDAC
+       floats near 0 V however long DONE lasts.
+     - The logic bench checks every idle low half for a released DAC; plate_floor at every
+       corner. The 1 ms deck was not rerun on the fix.
+   * - 22
+     - At ss the release at RESET still ran when RSTD closed at 100 MHz, so VDAC started
+       0.27 LSB to 1.03 LSB below CL and count 10 kept 0.124 LSB of decode margin.
+     - serious for count_100mhz, minor at 50 MHz
+     - The same release in DONE, a cycle and a half before RSTD closes.
+     - decode_margin at 100 MHz, printed by the sweep in CI (README).
+   * - 23
+     - VDAC settling at ss is 2.66 ns against the 2.5 ns quarter cycle of 100 MHz; the
+       slowest step lowers the 2-unit split group.
+     - minor
+     - Not taken: the drive that would make it faster costs energy on every conversion, and
+       only the stretch row depends on it.
+     - vdac_settling_ns, printed by the sweep at each corner.
+   * - 24
+     - The energy figures quoted for the review were stale, and the DAC drew 3.40 pJ against
+       2.9 pJ ideal with the comparator on the line.
+     - minor
+     - The breakdown bench measures each block on its own supply branch; smaller pre-drivers
+       and limiters took 0.15 pJ.
+     - signoff sim breakdown at tt (design notes).

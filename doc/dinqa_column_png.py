@@ -1,9 +1,9 @@
-# klayout -zz -r doc/dinqa_column_png.py, from the project's root, after make column-layout
+# klayout -zz -r doc/dinqa_column_png.py, from the project's root, after make build/layout/dinqa_column.gds
 import os
 import pya
 
 lyp = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-height = 1200
+height = 800
 
 view = pya.LayoutView()
 view.load_layout("build/layout/dinqa_column.gds")
