@@ -235,11 +235,15 @@ source node, which its gate capacitance makes about 100 fF. The N pair went from
 and the lvt P pair from 14/2 to 10/1.4, which keeps the P pair's width over length and so its
 gm, and halves its load on each line. In a deck of the comparator between two driven lines
 (kept in no bench), two decisions at tt took 658, 556 and 714 fJ at 1/32, 1/2 and 31/32 of VDD,
-against 738, 605 and 819 fJ before. The offset sigma over fifty samples is now 3.04 mV to
-4.69 mV at the three levels, the largest at 1/32 where the P pair decides alone (signoff sim
-comparator at tt), the slowest decision at ss 6.38 ns (resolution), and a smaller fold pair or
-latch NMOS was not taken, because the share tables above put those pairs' mismatch at the
-input with little gain.
+against 738, 605 and 819 fJ before, most of it from the N pair. In the whole circuit the P
+pair's part is small: with the P pair back at 14/2 and the N pair at 8/0.6, the tt sweep drew
+9.491 pJ against 9.474 pJ (a run of the review, 5.0 um unit). The P pair's shrink buys ss timing
+instead, the tie lead at ss 1.57 ns against 0.77 ns and the slowest decision 6.38 ns against
+7.38 ns, at a cost in offset: the sigma over fifty samples is 3.04 mV to 4.69 mV at the three
+levels, the largest at 1/32 where the P pair decides alone, against 3.51 mV there with 14/2
+(signoff sim comparator at tt). A smaller fold pair saved under 10 fJ a decision in the same
+deck, and the latch NMOS was kept because the share table above puts its mismatch at the input
+near full scale.
 
 The open input switch leaked a full line at ff
 ----------------------------------------------

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design by reading and hand calculation, and a second reading
 added one case (rows 1 to 10). The first cut was then reviewed from its netlists, its sign-off
 figures and the sweep's waveforms at ss, and the revised plan by one more reader by hand
-calculation (rows 11 to 20). Each row gives the failing case, its severity, the fix and the
+calculation (rows 11 to 20). The split DAC and its timing were reviewed by one more reader
+from its netlists and the sweeps' waveforms (rows 21 to 24), and the smaller MIM unit and the
+comparator's input pairs by another (rows 25 on). Each row gives the failing case, its severity, the fix and the
 test or run that covers it. "make review" and "make crossings" run the review's block benches
 outside CI; their tables, with each run's command, are in the crossing runs document
 (doc/crossings.md). Unless a row says otherwise, the column in these runs is the extracted one.
@@ -46,10 +48,11 @@ outside CI; their tables, with each run's command, are in the crossing runs docu
        nears 50 fF and attenuation at count 16 takes 0.38 LSB of the VDD/64 row.
      - serious
      - Comparator off the column during compute, Cp budgeted at 20 fF, at least 1.7 pF per
-       line at capacitors low (32 units of 5.5 um).
+       line at capacitors low (32 units of 5.5 um). The energy row later took the unit to
+       5.0 um, 1.49 pF at capacitors low (row 25).
      - The column bench of the drawn column's configuration (signoff sim column at ff,
-       extracted, CL loaded by the comparator's open switches): CL 1792.2 fF, one unit
-       54.9 fF, Cp 34.5 fF, column error 0.239 LSB against 0.5 LSB. Cp is over the 20 fF
+       extracted, CL loaded by the comparator's open switches): CL 1490.0 fF, one unit
+       45.5 fF, Cp 34.5 fF, column error 0.287 LSB against 0.5 LSB. Cp is over the 20 fF
        budget line; the row holds. column_error of the sweep at every corner in signoff.
    * - 4
      - A trimmed termination unit cannot follow the MIM corners while the VDAC parasitic does
@@ -214,7 +217,7 @@ outside CI; their tables, with each run's command, are in the crossing runs docu
      - Mending the DAC overlap gives about 10.3 pJ, still over 10 pJ.
      - serious
      - The split DAC, its release in DONE, smaller comparator input pairs and a 5.0 um MIM
-       unit on both lines (rows 21 to 28).
+       unit on both lines (rows 21 to 27).
      - Row energy at tt: 9.47 pJ on the extracted column (6.45 pJ from VDDA, 3.02 pJ from
        VDDD; signoff sim sweep at tt), from 11.55 pJ. The steps and the breakdown by block are
        in the design notes (DAC energy above its budget line).
@@ -248,3 +251,37 @@ outside CI; their tables, with each run's command, are in the crossing runs docu
      - The breakdown bench measures each block on its own supply branch; smaller pre-drivers
        and limiters took 0.15 pJ.
      - signoff sim breakdown at tt (design notes).
+   * - 25
+     - With the 5.0 um unit a line holds 1.49 pF at capacitors low, under the 1.7 pF of the
+       plan. The attenuation share holds only because Cp is 13.4 fF, not the budgeted 20 fF:
+       at 20 fF count 16 at ff would lose 0.43 LSB, and with leakage scaled to the smaller
+       line (0.08 LSB) the column would pass the VDD/64 row.
+     - minor
+     - Cp of CL is budgeted at 17 fF or less, which the drawn column meets (13.4 fF); a change
+       to the column's wiring must be held to it.
+     - column_error at every corner, 0.287 LSB at ff at the worst (signoff run
+       signoff/column.toml); the model's Cp at each corner (make budget).
+   * - 26
+     - The column bench's reference unit was still 5.5 um in the first copy with the new
+       unit, so the model would have fitted a 20 % larger line.
+     - serious
+     - The column deck is generated with the rest (make decks), and the test of the
+       committed decks covers it and the breakdown deck.
+     - tests/test_stimulus.py; the column bench prints one unit of 53.0 fF at tt in the
+       sign-off run.
+   * - 27
+     - The P pair at 10/1.4 saves 0.017 pJ (9.474 against 9.491 pJ at tt) but takes the
+       offset sigma at 1/32 from 3.51 mV to 4.69 mV against 5 mV; two other seeds gave 4.47
+       and 4.79 mV.
+     - minor
+     - Kept for the ss timing that it buys: the tie lead at ss is 1.57 ns against 0.77 ns
+       and the slowest decision 6.38 ns against 7.38 ns. The comparator's 4 sigma offset
+       (0.37 LSB at 1.62 V) is over its 1/4 LSB share, which the decode margin of 0.935 LSB
+       or more covers.
+     - comparator_offset at tt; tie_setup and resolution at ss; decode_margin at every corner.
+   * - 28
+     - The design notes credited the P pair's shrink with energy that it does not save.
+     - minor
+     - The notes give each pair's effect from its own run.
+     - Design notes (comparator input pairs for energy).
+

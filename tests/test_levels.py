@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -203,3 +204,7 @@ def test_integral_nonlinearity_refuses_a_short_or_falling_run():
         levels.integral_nonlinearity([0.05 * level for level in range(1, 31)])
     with pytest.raises(levels.MeasurementError):
         levels.integral_nonlinearity([-0.05 * level for level in range(1, 32)])
+
+
+def test_committed_linearity_deck_is_the_generated_one():
+    assert (Path(__file__).resolve().parent.parent / "benches" / "dac_linearity.sp").read_text() == levels.linearity_deck()

@@ -67,7 +67,7 @@ def test_deck_drives_every_input_through_a_resistor():
     assert "\nxtop vdda vddd 0 clk rst_n start x15 " in text
 
 
-@pytest.mark.parametrize("name", sorted(stimulus.PLANS))
+@pytest.mark.parametrize("name", [*sorted(stimulus.PLANS), "breakdown", "column"])
 def test_committed_decks_are_the_generated_ones(name):
     assert (ROOT / "benches" / f"{name}.sp").read_text() == stimulus.bench_deck(name)
 
