@@ -140,11 +140,11 @@ def plate_names(vectors):
     return stimulus.PLATES
 
 
-def sweep_figures(vectors, plan):
-    """Decoded counts, column error, energy and lowest plate voltages of a plan's evaluations."""
-    plates = plate_names(vectors)
-    need = ["time", "v(clk)", "v(vdda)", "v(vdda_in)", "v(vddd_in)", "i(vvdda)", "i(vvddd)", "v(rst_n)", "v(xtop.cl)", "v(xtop.vdac)",
-            *(f"v({pin})" for pin in stimulus.OUTPUT_PINS), *plates, *stimulus.DAC_PLATES]
+SUPPLY_VECTORS = ["time", "v(clk)", "v(vdda)", "v(vdda_in)", "v(vddd_in)", "i(vvdda)", "i(vvddd)"]
+
+
+def plan_edges(vectors, plan, need):
+    """(time, VDD, rising clock edges) of a run of plan that holds every vector in need."""
     missing = [name for name in need if name not in vectors]
     if missing:
         raise MeasurementError(f"the run lacks {', '.join(missing)}")
@@ -153,6 +153,15 @@ def sweep_figures(vectors, plan):
     edges = crossings(time, vectors["v(clk)"], vdd / 2)
     if len(edges) != plan.length:
         raise MeasurementError(f"{len(edges)} rising clock edges, the plan has {plan.length}")
+    return time, vdd, edges
+
+
+def sweep_figures(vectors, plan):
+    """Decoded counts, column error, energy and lowest plate voltages of a plan's evaluations."""
+    plates = plate_names(vectors)
+    need = [*SUPPLY_VECTORS, "v(rst_n)", "v(xtop.cl)", "v(xtop.vdac)",
+            *(f"v({pin})" for pin in stimulus.OUTPUT_PINS), *plates, *stimulus.DAC_PLATES]
+    time, vdd, edges = plan_edges(vectors, plan, need)
     period = float(np.median(np.diff(edges)))
     power_vdda = -vectors["v(vdda_in)"] * vectors["i(vvdda)"]
     power_vddd = -vectors["v(vddd_in)"] * vectors["i(vvddd)"]
@@ -219,15 +228,7 @@ def sweep_figures(vectors, plan):
 def breakdown_figures(vectors, plan):
     """Energy of each supply branch averaged over a plan's evaluations, pJ."""
     branches = {name: f"i(v.xtop.v{name})" for name in stimulus.BREAKDOWN_BRANCHES}
-    need = ["time", "v(clk)", "v(vdda)", "v(vdda_in)", "v(vddd_in)", "i(vvdda)", "i(vvddd)", *branches.values()]
-    missing = [name for name in need if name not in vectors]
-    if missing:
-        raise MeasurementError(f"the run lacks {', '.join(missing)}")
-    time = vectors["time"]
-    vdd = float(np.median(vectors["v(vdda_in)"]))
-    edges = crossings(time, vectors["v(clk)"], vdd / 2)
-    if len(edges) != plan.length:
-        raise MeasurementError(f"{len(edges)} rising clock edges, the plan has {plan.length}")
+    time, _, edges = plan_edges(vectors, plan, [*SUPPLY_VECTORS, *branches.values()])
     powers = {name: vectors["v(vdda)"] * vectors[vector] for name, vector in branches.items()}
     powers["vdda"] = -vectors["v(vdda_in)"] * vectors["i(vvdda)"]
     powers["logic"] = -vectors["v(vddd_in)"] * vectors["i(vvddd)"]

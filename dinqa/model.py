@@ -63,16 +63,6 @@ def dac_drive(level):
         raise ValueError(f"DAC level {level} is outside 0 to {CODES - 1}")
     return levels.split_drive(level)
 
-    # the split array as the SAR leaves it at the trial that meets this level: groups below
-    # the trial bit untouched, the others set by the bits above them
-    trial = (level & -level).bit_length() - 1
-    drive["dsx"] = 1.0
-    for group in range(BITS - 1):
-        above = float(level >> (group + 1) & 1)
-        drive[f"ds{group}"] = 1.0 if group < trial else above
-        drive[f"dm{group}"] = 0.0 if group < trial else above
-    return drive
-
 
 def dac_instance():
     return f"xcdac vdac {' '.join(dac_drive(0))} vdda rstd rstdb vdda 0 dinqa_cdac"
