@@ -635,16 +635,16 @@ def timing_diagram():
 
 
 CYCLES = [
-    ("0", "RESET", "BUSY rises and DONE falls. Every DAC plate falls with a slow edge. PRE and RSTD close in the "
-     "low half and ground CL and VDAC."),
+    ("0", "RESET", "BUSY rises and DONE falls. PRE and RSTD close in the low half and ground CL and VDAC."),
     ("1", "COMPUTE", "PRE and RSTD open at the rising edge. At the falling edge XB falls on every row whose "
-     "activation is one, and the plates of the rows that also hold a one rise to VDDA."),
-    ("2", "BIT4", "CONN closes the comparator's input switches, and the DAC's split half (16 units) rises. CLKC "
-     "fires the comparator at the falling edge."),
+     "activation is one, the plates of the rows that also hold a one rise to VDDA, and the DAC's split half "
+     "(16 units) rises while the comparator is still off both lines."),
+    ("2", "BIT4", "CONN closes the comparator's input switches. CLKC fires the comparator at the falling edge."),
     ("3 to 6", "BIT3 to BIT0", "One group of the trial's weight moves: its main group rises after a decision of one, "
      "its split group falls after a zero. CLKC fires the comparator at the falling edge."),
-    ("7", "DONE", "CODE, COUNT and DONE are valid, BUSY falls and CONN opens. The plates are released, and the "
-     "DAC holds its last trial until the next RESET."),
+    ("7", "DONE", "CODE, COUNT and DONE are valid, BUSY falls and CONN opens. The plates are released at the "
+     "rising edge, and the DAC's plates fall slowly in the low half, so VDAC floats near 0 V however long DONE "
+     "lasts."),
 ]
 
 
@@ -729,11 +729,12 @@ def document(inputs, figures):
         "Counts sit on even codes, and COUNT = (CODE + 1) >> 1, so any total error under VDD/32 still decodes",
         "correctly. The chain is ratiometric to VDDA and needs no reference, bias current or amplifier.",
         "",
-        "The DAC is a split array. Its first trial raises a split half of 16 units (groups of 8, 4, 2 and 1 and a",
-        "spare unit). Each later trial moves one group of its own weight, the main group up after a decision of",
-        "one or the split group down after a zero, so VDAC steps by exactly that weight and no group switches",
-        "twice in a conversion. The main half's termination unit stays at VSS. The SAR latch of each bit is open",
-        "for its whole trial and closes on the decision at the rising edge that ends it.",
+        "The DAC is a split array. Its first trial is a split half of 16 units (groups of 8, 4, 2 and 1 and a",
+        "spare unit), raised before the comparator joins the lines. Each later trial moves one group of its own",
+        "weight, the main group up after a decision of one or the split group down after a zero, so VDAC steps by",
+        "exactly that weight and no group switches twice in a conversion. The main half's termination unit stays",
+        "at VSS. Every unit on both lines is a 5.0 um x 5.0 um cap_mim_m3_1. The SAR latch of each bit is open",
+        "for its whole trial and closes as the state leaves it, a flop delay after the rising edge that ends it.",
         "",
         "## Pins",
         "",
