@@ -100,8 +100,7 @@ installed. Four planted faults are caught: a bitcell wiring slip by hold_snm, a 
 by the column's LVS, a DAC unit of the wrong size by dac_linearity, and an index slip in the DAC
 drive by the logic bench.
 
-`signoff/pending` lists what is not built: the DAC's layout, and the datasheet until it is
-generated from the sign-off run of the version it describes. The design review's findings and
+`signoff/pending` lists what is not built: the DAC's layout. The design review's findings and
 the runs that cover them are in `doc/design_review.rst`; the runs at the crossings of process,
 supply, temperature and passives are in `doc/crossings.md` (run before the split DAC; not rerun
 on this version); failures met on the way are in `doc/design_notes.rst`.
