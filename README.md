@@ -102,8 +102,9 @@ drive by the logic bench.
 
 `signoff/pending` lists what is not built: the DAC's layout. The design review's findings and
 the runs that cover them are in `doc/design_review.rst`; the runs at the crossings of process,
-supply, temperature and passives are in `doc/crossings.md` (run before the split DAC; not rerun
-on this version); failures met on the way are in `doc/design_notes.rst`.
+supply, temperature and passives are in `doc/crossings.md` (rerun on this design; at ff with the
+passives high one count decodes wrongly at the 0.25 ns step and right at 0.1 ns); failures met on
+the way are in `doc/design_notes.rst`.
 
 CI time: `bash .ci/run` on a clean clone of this version with an empty HOME took 41 min 33 s on
 eight cores (229 min of CPU): set-up, build, 319 unit tests, `signoff run signoff/column.toml`
