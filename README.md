@@ -109,7 +109,8 @@ the way are in `doc/design_notes.rst`.
 CI time: `bash .ci/run` on a clean clone of this version with an empty HOME took 41 min 33 s on
 eight cores (229 min of CPU): set-up, build, 319 unit tests, `signoff run signoff/column.toml`
 and `signoff run signoff/dinqa.toml`, with the model at tt and ss, the flow and four planted
-faults.
+faults. A second run, on the version with the generated datasheet and 322 unit tests, took
+44 min 11 s while other runs shared the machine, with the same verdicts.
 
 ## Setting up and running
 
