@@ -224,7 +224,7 @@ next state: the DAC's groups for that trial are masked by the state decodes, and
 only with DONE. The tie bench closes its latch 0.6 ns after the edge, ahead of the real closing
 at ss. With the N tail at 1.2 um, DEC then led the closing by 0.947 ns at ss, 3/8 of VDD, and by
 3.8 ns or more at tt, ff, sf and fs (signoff sim tie at each corner, schematic). With the
-comparator's smaller input pairs (below) the lead at ss is 1.57 ns at 7/16 of VDD.
+comparator's smaller input pairs (below) DEC settles 1.57 ns before the closing at ss, at 7/16 of VDD.
 
 Comparator input pairs for energy
 ---------------------------------
@@ -238,7 +238,7 @@ gm, and halves its load on each line. In a deck of the comparator between two dr
 against 738, 605 and 819 fJ before, most of it from the N pair. In the whole circuit the P
 pair's part is small: with the P pair back at 14/2 and the N pair at 8/0.6, the tt sweep drew
 9.491 pJ against 9.474 pJ (a run of the review, 5.0 um unit). The P pair's shrink buys ss timing
-instead, the tie lead at ss 1.57 ns against 0.77 ns and the slowest decision 6.38 ns against
+instead, DEC settling 1.57 ns before the SAR latch closes after a tie at ss against 0.77 ns and the slowest decision 6.38 ns against
 7.38 ns, at a cost in offset: the sigma over fifty samples is 3.04 mV to 4.69 mV at the three
 levels, the largest at 1/32 where the P pair decides alone, against 3.51 mV there with 14/2
 (signoff sim comparator at tt). A smaller fold pair saved under 10 fJ a decision in the same

@@ -274,7 +274,7 @@ outside CI; their tables, with each run's command, are in the crossing runs docu
        offset sigma at 1/32 from 3.51 mV to 4.69 mV against 5 mV; two other seeds gave 4.47
        and 4.79 mV.
      - minor
-     - Kept for the ss timing that it buys: the tie lead at ss is 1.57 ns against 0.77 ns
+     - Kept for the ss timing that it buys: after a tie at ss DEC settles 1.57 ns before the SAR latch closes, against 0.77 ns
        and the slowest decision 6.38 ns against 7.38 ns. The comparator's 4 sigma offset
        (0.37 LSB at 1.62 V) is over its 1/4 LSB share, which the decode margin of 0.935 LSB
        or more covers.
