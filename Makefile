@@ -11,7 +11,7 @@ CORNER ?= tt
 VDD ?=
 T ?=
 
-.PHONY: all test unit signoff mac sweep logic decks budget model column datasheet review crossings flow clean
+.PHONY: all test unit signoff main-job mac sweep logic decks budget model column dac datasheet review crossings flow clean
 
 all: $(NETLISTS) build/dinqa_ctrl.spice build/dinqa_cdac_loads.spice
 
@@ -50,6 +50,22 @@ build/lvs/dinqa_column.spice: spice/dinqa_column.spice $(COLUMN_LEAVES)
 build/extracted/dinqa_column.spice: build/layout/dinqa_column.gds build/lvs/dinqa_column.spice signoff/column.toml
 	signoff extract signoff/column.toml dinqa_column
 
+# drawn DAC, its LVS schematic and its extraction
+DAC_LEAVES := $(addprefix build/xschem/,dinqa_dacdriver.spice dinqa_precharge.spice)
+
+build/layout/dinqa_cdac.gds: layout/dinqa_cdac.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/dinqa_cdac.log 2>&1
+	@test -s $@
+
+build/lvs/dinqa_cdac.spice: spice/dinqa_cdac.spice $(DAC_LEAVES)
+	@mkdir -p build/lvs
+	cat $(DAC_LEAVES) $< > $@
+
+build/extracted/dinqa_cdac.spice: build/layout/dinqa_cdac.gds build/lvs/dinqa_cdac.spice signoff/dac.toml
+	signoff extract signoff/dac.toml dinqa_cdac
+
 # the DAC line's wiring, split from CL's extracted capacitance
 build/dinqa_cdac_loads.spice: build/extracted/dinqa_column.spice dinqa/loads.py
 	$(PYTHON) -m dinqa.loads $< -o $@
@@ -59,18 +75,41 @@ decks:
 	for plan in sweep writes breakdown column; do $(PYTHON) -m dinqa.stimulus $$plan > benches/$$plan.sp; done
 	$(PYTHON) -m dinqa.levels deck > benches/dac_levels.sp
 	$(PYTHON) -m dinqa.levels linearity > benches/dac_linearity.sp
+	$(PYTHON) -m dinqa.levels conversion > benches/dac.sp
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each whole and with its own verdict. The whole circuit's
+# sweeps are the long pole, so it gets every core and the drawn blocks two each.
+CONFIGS := column dac dinqa
+CORES := $(shell nproc)
+cores_column := 2
+cores_dac := 2
+cores_dinqa := $(CORES)
+
 signoff: all
-	signoff run signoff/column.toml
-	signoff run signoff/dinqa.toml
+	$(MAKE) --no-print-directory -k -j 3 --output-sync=target $(CONFIGS:%=verdict-%)
+
+verdict-%: all
+	signoff run signoff/$*.toml -j $(cores_$*)
+
+# the README's main job, once for real: the defaults' count, and a bad argument refused
+main-job: all
+	@mkdir -p build/test
+	$(MAKE) --no-print-directory mac > build/test/mac.log 2>&1; status=$$?; cat build/test/mac.log; \
+	count=$$($(PYTHON) -c 'print(bin($(W) & $(X)).count("1"))'); \
+	grep -qx "true count     $$count" build/test/mac.log && grep -qx "decoded count  $$count" build/test/mac.log \
+	  && test $$status -eq 0 || { echo "main job: make mac did not decode count $$count"; exit 1; }
+	$(PYTHON) -m dinqa.run mac --corner nokit; status=$$?; \
+	test $$status -eq 2 || { echo "main job: an unknown corner gave exit status $$status, not 2"; exit 1; }
+	@echo "main job: make mac decodes its count, and a bad argument stops with exit status 2"
 
 test: all
 	$(PYTHON) -m pytest -q tests
 	status=0; \
-	for config in signoff/column.toml signoff/dinqa.toml; do signoff run $$config || status=1; done; \
+	$(MAKE) --no-print-directory -k -j 4 --output-sync=target $(CONFIGS:%=verdict-%) main-job || status=1; \
+	echo "core time by bench:"; $(PYTHON) -m dinqa.cputime $(CONFIGS:%=build/signoff/%) || status=1; \
 	echo "signoff/pending:"; grep -v '^\s*$$' signoff/pending; exit $$status
 
 mac: all
@@ -81,6 +120,9 @@ sweep: all
 
 logic:
 	$(PYTHON) -m dinqa.logic --out build/logic
+
+dac: all build/layout/dinqa_cdac.gds build/lvs/dinqa_cdac.spice
+	signoff run signoff/dac.toml
 
 column: all
 	signoff run signoff/column.toml

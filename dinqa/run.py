@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 from dinqa import measure, stimulus
@@ -24,6 +25,7 @@ CORNERS = {
 SUPPLY_RANGE = (1.62, 1.98)
 TEMPERATURE_RANGE = (-40, 125)
 LEAVES = ("dinqa_bitcell", "dinqa_precharge", "dinqa_rowdriver", "dinqa_dacdriver", "dinqa_comparator")
+DRAWN = ("dinqa_column", "dinqa_cdac")
 
 # The kit's standard cells give sizes in units of its .option scale, which ngspice applies
 # in HSPICE compatibility mode; the sign-off runs start ngspice the same way.
@@ -81,13 +83,20 @@ def model_lines(process, passives):
 
 def build_files():
     cells = [ROOT / "build" / "xschem" / f"{leaf}.spice" for leaf in LEAVES]
-    logic = [ROOT / "build" / "dinqa_ctrl.spice", ROOT / "build" / "dinqa_cdac_loads.spice",
-             ROOT / "build" / "extracted" / "dinqa_column.spice"]
+    drawn = [ROOT / "build" / "extracted" / f"{block}.spice" for block in DRAWN]
     kit = [Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")]
-    missing = [str(path) for path in cells + logic + kit if not path.is_file()]
+    files = kit + cells + drawn + [ROOT / "build" / "dinqa_ctrl.spice"]
+    missing = [str(path) for path in files if not path.is_file()]
     if missing:
         raise UsageError(f"not built: {', '.join(missing)}; run make first")
-    return kit + cells + logic
+    return files
+
+
+def run_folder(target, corner, vdd, temp):
+    """A folder of its own for each run, so that runs at the same settings can go side by side."""
+    parent = ROOT / "build" / target
+    parent.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix=f"{corner}_{vdd:g}V_{temp:g}C_", dir=parent))
 
 
 def simulate(plan, name, corner, vdd, temp, passives, folder):
@@ -132,7 +141,7 @@ def main(argv=None):
         print(f"make {arguments.target}: {error}", file=sys.stderr)
         return 2
 
-    folder = ROOT / "build" / arguments.target / f"{corner}_{vdd:g}V_{temp:g}C"
+    folder = run_folder(arguments.target, corner, vdd, temp)
     try:
         vectors = simulate(plan, arguments.target, corner, vdd, temp, passives, folder)
         figures, rows, trials = measure.sweep_figures(vectors, plan)
@@ -140,7 +149,7 @@ def main(argv=None):
         print(f"make {arguments.target}: {error}", file=sys.stderr)
         return 1
 
-    print(f"{arguments.target} at {corner}, {vdd:g} V, {temp:g} C (column extracted, {folder.relative_to(ROOT)})")
+    print(f"{arguments.target} at {corner}, {vdd:g} V, {temp:g} C (column and DAC extracted, {folder.relative_to(ROOT)})")
     if arguments.target == "mac":
         count, code, decoded, _, column, error, _, wrong = rows[0]
         print(f"weights {arguments.weights}, activations {arguments.activations}")

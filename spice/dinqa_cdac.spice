@@ -12,19 +12,14 @@ xunit_s3_4 VDAC ps3 sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1
 xunit_s3_5 VDAC ps3 sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1
 xunit_s3_6 VDAC ps3 sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1
 xunit_s3_7 VDAC ps3 sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1
-cwire_s3 VDAC ps3 '8*dac_unit_coupling'
 xunit_s2_0 VDAC ps2 sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1
 xunit_s2_1 VDAC ps2 sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1
 xunit_s2_2 VDAC ps2 sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1
 xunit_s2_3 VDAC ps2 sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1
-cwire_s2 VDAC ps2 '4*dac_unit_coupling'
 xunit_s1_0 VDAC ps1 sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1
 xunit_s1_1 VDAC ps1 sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1
-cwire_s1 VDAC ps1 '2*dac_unit_coupling'
 xunit_s0_0 VDAC ps0 sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1
-cwire_s0 VDAC ps0 '1*dac_unit_coupling'
 xunit_sx_0 VDAC psx sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1
-cwire_sx VDAC psx '1*dac_unit_coupling'
 
 * main half: a group raised when its bit is kept; it lowers nothing in a conversion, so its
 * bypass stays off, and its spare driver holds the termination unit at VSS
@@ -37,19 +32,14 @@ xunit_m3_4 VDAC pm3 sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1
 xunit_m3_5 VDAC pm3 sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1
 xunit_m3_6 VDAC pm3 sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1
 xunit_m3_7 VDAC pm3 sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1
-cwire_m3 VDAC pm3 '8*dac_unit_coupling'
 xunit_m2_0 VDAC pm2 sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1
 xunit_m2_1 VDAC pm2 sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1
 xunit_m2_2 VDAC pm2 sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1
 xunit_m2_3 VDAC pm2 sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1
-cwire_m2 VDAC pm2 '4*dac_unit_coupling'
 xunit_m1_0 VDAC pm1 sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1
 xunit_m1_1 VDAC pm1 sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1
-cwire_m1 VDAC pm1 '2*dac_unit_coupling'
 xunit_m0_0 VDAC pm0 sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1
-cwire_m0 VDAC pm0 '1*dac_unit_coupling'
 xunit_end VDAC pmx sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 MF=1
-cwire_end VDAC VSS 'dac_unit_coupling+dac_static_wiring'
 
 * reset pair, the column's own leaf
 xreset VDAC RSTD RSTDB VSS dinqa_precharge

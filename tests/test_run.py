@@ -56,3 +56,20 @@ def test_model_lines_swap_the_capacitor_corner():
     assert any("res_low__cap_low" in line for line in lines)
     assert not any("cap_nom" in line for line in lines)
     assert any("parameters_cap_nom" in line for line in run.model_lines("tt", "nom"))
+
+
+def test_each_run_gets_a_folder_of_its_own(tmp_path, monkeypatch):
+    monkeypatch.setattr(run, "ROOT", tmp_path)
+    first = run.run_folder("mac", "ss", 1.62, 125)
+    second = run.run_folder("mac", "ss", 1.62, 125)
+    assert first != second
+    assert first.parent == second.parent == tmp_path / "build" / "mac"
+    assert first.name.startswith("ss_1.62V_125C_")
+
+
+def test_build_files_name_both_drawn_blocks(tmp_path, monkeypatch):
+    monkeypatch.setattr(run, "ROOT", tmp_path)
+    with pytest.raises(run.UsageError) as error:
+        run.build_files()
+    assert "extracted/dinqa_column.spice" in str(error.value)
+    assert "extracted/dinqa_cdac.spice" in str(error.value)
