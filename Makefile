@@ -13,7 +13,7 @@ T ?=
 
 .PHONY: all test unit signoff main-job mac sweep logic decks budget model column dac datasheet review crossings flow clean
 
-all: $(NETLISTS) build/dinqa_ctrl.spice build/dinqa_cdac_loads.spice
+all: $(NETLISTS) build/dinqa_ctrl.spice build/extracted/dinqa_column.spice build/extracted/dinqa_cdac.spice
 
 # leaf schematics
 build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
@@ -37,7 +37,7 @@ flow: build/dinqa_ctrl.v build/dinqa_ctrl.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 COLUMN_LEAVES := $(addprefix build/xschem/,dinqa_bitcell.spice dinqa_rowdriver.spice dinqa_precharge.spice)
 
-build/layout/dinqa_column.gds: layout/dinqa_column.tcl
+build/layout/dinqa_column.gds: layout/dinqa_column.tcl layout/dinqa_rows.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/dinqa_column.log 2>&1
@@ -53,7 +53,7 @@ build/extracted/dinqa_column.spice: build/layout/dinqa_column.gds build/lvs/dinq
 # drawn DAC, its LVS schematic and its extraction
 DAC_LEAVES := $(addprefix build/xschem/,dinqa_dacdriver.spice dinqa_precharge.spice)
 
-build/layout/dinqa_cdac.gds: layout/dinqa_cdac.tcl
+build/layout/dinqa_cdac.gds: layout/dinqa_cdac.tcl layout/dinqa_rows.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/dinqa_cdac.log 2>&1
@@ -65,10 +65,6 @@ build/lvs/dinqa_cdac.spice: spice/dinqa_cdac.spice $(DAC_LEAVES)
 
 build/extracted/dinqa_cdac.spice: build/layout/dinqa_cdac.gds build/lvs/dinqa_cdac.spice signoff/dac.toml
 	signoff extract signoff/dac.toml dinqa_cdac
-
-# the DAC line's wiring, split from CL's extracted capacitance
-build/dinqa_cdac_loads.spice: build/extracted/dinqa_column.spice dinqa/loads.py
-	$(PYTHON) -m dinqa.loads $< -o $@
 
 # the sweep deck is generated and committed
 decks:
@@ -121,12 +117,13 @@ sweep: all
 logic:
 	$(PYTHON) -m dinqa.logic --out build/logic
 
-dac: all build/layout/dinqa_cdac.gds build/lvs/dinqa_cdac.spice
+dac: all
 	signoff run signoff/dac.toml
+	$(PYTHON) -m dinqa.replica build/extracted/dinqa_column.spice build/extracted/dinqa_cdac.spice
 
 column: all
 	signoff run signoff/column.toml
-	$(PYTHON) -m dinqa.loads build/extracted/dinqa_column.spice --report build/signoff/column/report.json
+	$(PYTHON) -m dinqa.replica build/extracted/dinqa_column.spice --report build/signoff/column/report.json
 
 # review and crossing runs, outside CI
 # Each run is a log file, so make reruns only what a changed deck or netlist touches.
@@ -135,7 +132,7 @@ REVIEW_OUT ?= build/review
 CROSSINGS_OUT ?= build/crossings
 SIMULATE := signoff sim benches/crossings.toml
 LEVELS := --at level=0.03125,0.5,0.96875
-ANALOG := $(NETLISTS) build/extracted/dinqa_column.spice build/dinqa_cdac_loads.spice spice/dinqa_cdac.spice
+ANALOG := $(NETLISTS) build/extracted/dinqa_column.spice build/extracted/dinqa_cdac.spice
 WHOLE := $(ANALOG) build/dinqa_ctrl.spice spice/dinqa_top.spice
 
 corner_ss := --corner ss

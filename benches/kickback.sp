@@ -76,7 +76,7 @@ rfastb fastb_in fastb {rsource}
 * lines
 xcolumn bl blb wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
 + xb15 xb14 xb13 xb12 xb11 xb10 xb9 xb8 xb7 xb6 xb5 xb4 xb3 xb2 xb1 xb0 pre preb cl vdda 0 dinqa_column
-* VDAC's wiring comes with dinqa_cdac's loads, split from the column's extraction
+* VDAC's wiring comes with the DAC's extraction
 xcdac vdac ds3 ds2 ds1 ds0 dsx dm3 dm2 dm1 dm0 fastb rstd rstdb vdda 0 dinqa_cdac
 
 * line drivers: 200 ohm sources through LVT transmission gates, closed from 22 ns to 56 ns

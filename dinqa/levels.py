@@ -2,6 +2,8 @@
 
 python3 -m dinqa.levels deck writes benches/dac_levels.sp; python3 -m dinqa.levels post [FOLDER]
 prints the tables and the figures for the sign-off tool, FOLDER defaulting to $SIGNOFF_DIR.
+The actions linearity and conversion write the DAC's own benches (dac_linearity.sp, dac.sp), read
+back by linearity-post and conversion-post.
 """
 
 import argparse
@@ -11,7 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
-from dinqa.measure import LSB_PER_VDD, MeasurementError, crossings, logic_level, value_at, worst_magnitude
+from dinqa.measure import (LSB_PER_VDD, MeasurementError, crossings, logic_level, trial_levels, value_at,
+                           worst_magnitude)
 from dinqa.spicedata import SimulationDataError, read_raw
 
 ROWS = 16
@@ -84,12 +87,15 @@ def pwl(intervals, idle_high=False, end_ns=None):
 DRIVES = ("ds3", "ds2", "ds1", "ds0", "dsx", "dm3", "dm2", "dm1", "dm0")
 
 
-def drive_intervals():
+def drive_intervals(codes=None):
     """The SAR's path to each code, its trial bit last, on the split DAC: the split half (DS and
     DSX) rises in the low half of COMPUTE, and the decision on bit k + 1 lowers split group k or
-    raises main group k at the trial of bit k. Whatever is up falls in the low half of DONE."""
+    raises main group k at the trial of bit k. Whatever is up falls in the low half of DONE.
+    One evaluation a code, the codes of pairs() unless given."""
+    if codes is None:
+        codes = [code for code, _ in pairs()]
     intervals = {name: [] for name in DRIVES}
-    for index, (code, _) in enumerate(pairs()):
+    for index, code in enumerate(codes):
         start = evaluation_start(index)
         end = start + EVALUATION_NS - CLOCK_NS // 2
         first = start + CLOCK_NS + CLOCK_NS // 2
@@ -203,16 +209,32 @@ def complementary(pin, intervals):
     return [f"v{pin} {pin}_in 0 {pwl(intervals)}", f"v{pin}b {pin}b_in 0 {pwl(intervals, idle_high=True)}",
             f"r{pin} {pin}_in {pin} {{rsource}}", f"r{pin}b {pin}b_in {pin}b {{rsource}}"]
 
-def deck():
-    evaluations = pairs()
-    end_ns = evaluation_start(len(evaluations))
-    starts = [evaluation_start(index) for index in range(len(evaluations))]
-    rows = {row: [(start + 30, start + 140) for start, (_, count) in zip(starts, evaluations) if count > row]
-            for row in range(ROWS)}
+
+def drive_sources(codes, end_ns):
+    """The DAC's drive pins on the paths to codes, each through the source resistance."""
+    lines = []
+    for name, intervals in drive_intervals(codes).items():
+        lines += [f"v{name} {name}_in 0 {pwl(intervals, end_ns=end_ns)}", f"r{name} {name}_in {name} {{rsource}}"]
+    return lines
+
+
+def evaluation_controls(count):
+    """Starts, reset (RSTD), CONN and CLKC intervals of count evaluations from FIRST_NS. The reset
+    of the first one runs from 0 ns."""
+    starts = [evaluation_start(index) for index in range(count)]
     precharge = [(0, starts[0] + 20)] + [(start + 10, start + 20) for start in starts[1:]]
     connected = [(start + 40, start + 140) for start in starts]
     firing = [(start + trial_edge(bit) + 10, start + trial_edge(bit) + 20) for start in starts
               for bit in reversed(range(BITS))]
+    return starts, precharge, connected, firing
+
+
+def deck():
+    evaluations = pairs()
+    end_ns = evaluation_start(len(evaluations))
+    starts, precharge, connected, firing = evaluation_controls(len(evaluations))
+    rows = {row: [(start + 30, start + 140) for start, (_, count) in zip(starts, evaluations) if count > row]
+            for row in range(ROWS)}
     wl_names = " ".join(f"wl{row}" for row in reversed(range(ROWS)))
     xb_names = " ".join(f"xb{row}" for row in reversed(range(ROWS)))
 
@@ -245,14 +267,13 @@ def deck():
         "rrstd pre_in rstd {rsource}",
         "rrstdb preb_in rstdb {rsource}",
     ]
-    for name, intervals in drive_intervals().items():
-        lines += [f"v{name} {name}_in 0 {pwl(intervals, end_ns=end_ns)}", f"r{name} {name}_in {name} {{rsource}}"]
+    lines += drive_sources(None, end_ns)
     lines += [
         *complementary("conn", connected),
         f"vclkc clkc_in 0 {pwl(firing)}",
         "rclkc clkc_in clkc {rsource}",
         "",
-        "* the converter as in dinqa_top; VDAC's wiring comes with dinqa_cdac's loads, split from the column's extraction",
+        "* the converter as in dinqa_top, column and DAC extracted",
         f"xcolumn bl blb {wl_names}",
         f"+ {xb_names} pre preb cl vdda 0 dinqa_column",
         "xcdac vdac ds3 ds2 ds1 ds0 dsx dm3 dm2 dm1 dm0 connb rstd rstdb vdda 0 dinqa_cdac",
@@ -277,10 +298,9 @@ def deck():
 
 # figures
 
-def levels(vectors):
-    """Per evaluation: VDAC and CL in LSB at the firing edge of its code's trial, and DEC as that
-    firing ends (None at no logic level, which a tie may leave)."""
-    need = ["time", "v(vdda)", "v(cl)", "v(vdac)", "v(clkc)", "v(dec)"]
+def firings(vectors, need, clock, expected):
+    """Time, VDD from v(vdda), and the rising and falling edges of clock, of a run that holds
+    every vector in need and fires exactly expected times."""
     missing = [name for name in need if name not in vectors]
     if missing:
         raise MeasurementError(f"the run lacks {', '.join(missing)}")
@@ -288,12 +308,25 @@ def levels(vectors):
     vdd = float(np.median(vectors["v(vdda)"]))
     if vdd <= 0:
         raise MeasurementError(f"supply {vdd} V")
-    evaluations = pairs()
-    fires = crossings(time, vectors["v(clkc)"], vdd / 2)
-    ends = crossings(time, vectors["v(clkc)"], vdd / 2, rising=False)
-    expected = BITS * len(evaluations)
+    fires = crossings(time, vectors[clock], vdd / 2)
+    ends = crossings(time, vectors[clock], vdd / 2, rising=False)
     if len(fires) != expected or len(ends) != expected:
         raise MeasurementError(f"{len(fires)} firings and {len(ends)} resets, the plan has {expected}")
+    return time, vdd, fires, ends
+
+
+def worst_of(values):
+    """The key of the value of largest magnitude, the first one on a tie, and that magnitude."""
+    magnitude = worst_magnitude(values.values())
+    return next(key for key, value in values.items() if abs(value) == magnitude), magnitude
+
+
+def levels(vectors):
+    """Per evaluation: VDAC and CL in LSB at the firing edge of its code's trial, and DEC as that
+    firing ends (None at no logic level, which a tie may leave)."""
+    need = ["time", "v(vdda)", "v(cl)", "v(vdac)", "v(clkc)", "v(dec)"]
+    evaluations = pairs()
+    time, vdd, fires, ends = firings(vectors, need, "v(clkc)", BITS * len(evaluations))
     lsb = vdd / LSB_PER_VDD
     rows = []
     for index, (code, count) in enumerate(evaluations):
@@ -332,13 +365,8 @@ def figures(rows):
     margin = min(min(dac[code] - line[(code, code // 2)], line[(code, code // 2 + 1)] - dac[code])
                  for code in range(1, CODES, 2))
 
-    def worst(codes):
-        chosen = {code: distance[code] for code in codes}
-        magnitude = worst_magnitude(chosen.values())
-        return next(code for code, value in chosen.items() if abs(value) == magnitude), magnitude
-
-    even_code, even_worst = worst(range(2, CODES, 2))
-    odd_code, odd_worst = worst(range(1, CODES, 2))
+    even_code, even_worst = worst_of({code: distance[code] for code in range(2, CODES, 2)})
+    odd_code, odd_worst = worst_of({code: distance[code] for code in range(1, CODES, 2)})
     wrong = sum(1 for code, count, _, _, decision in rows
                 if expected_decision(code, count) is not None and decision != expected_decision(code, count))
 
@@ -382,9 +410,100 @@ def post(folder):
     return result, tables(rows, dac, distance)
 
 
+
+# DAC alone through the conversions to the odd codes, which between them meet every level
+
+CONVERSION_CODES = tuple(range(1, CODES, 2))
+CONVERSION_NEEDS = ["time", "v(vdda)", "v(vdac)", "v(fire)"]
+
+
+def conversion_deck(step="0.25n"):
+    _, precharge, connected, firing = evaluation_controls(len(CONVERSION_CODES))
+    end_ns = evaluation_start(len(CONVERSION_CODES))
+    lines = [
+        "dinqa DAC alone through the conversions to the odd codes, the comparator's open switch as load",
+        "* written by python3 -m dinqa.levels conversion; edit the plan there, not this file",
+        ".param rsource=200",
+        ".include ../build/xschem/dinqa_comparator.spice",
+        ".include ../spice/dinqa_cdac.spice",
+        "",
+        "* supply",
+        "vvdda vdda_in 0 {vdd}",
+        "rvdda vdda_in vdda 0.5",
+        "",
+        "* reset, then the path to each code, groups moved fast (FASTB low) while CONN would be high",
+        *complementary("rstd", precharge),
+        f"vfastb fastb_in 0 {pwl(connected, idle_high=True)}",
+        "rfastb fastb_in fastb {rsource}",
+        *drive_sources(CONVERSION_CODES, end_ns),
+        "",
+        "* firing edges of CLKC to time the readings, not wired to the comparator, which stays idle",
+        f"vfire fire 0 {pwl(firing)}",
+        "",
+        "xcdac vdac ds3 ds2 ds1 ds0 dsx dm3 dm2 dm1 dm0 fastb rstd rstdb vdda 0 dinqa_cdac",
+        "",
+        "* load: the comparator with both input switches open",
+        *(f"r{pin} {pin} 0 {{rsource}}" for pin in ("inp", "conn", "clkc")),
+        "vconnb connb_in 0 {vdd}",
+        "rconnb connb_in connb {rsource}",
+        "xload inp vdac conn connb clkc dec vdda 0 dinqa_comparator",
+        "cdec dec 0 10f",
+        "",
+        "* steps of 0.25 ns at most, as every level has settled for 10 ns when read (0.1 ns moves none by 0.001 LSB)",
+        ".options method=gear reltol=1e-4",
+        ".save " + " ".join(CONVERSION_NEEDS[1:]),
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        f"tran {step} {end_ns:g}n",
+        "write dac_conversion.raw",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def conversion_readings(vectors):
+    """(level, VDAC in LSB) just before every firing, conversion by conversion, most significant
+    trial first."""
+    time, vdd, fires, _ = firings(vectors, CONVERSION_NEEDS, "v(fire)", BITS * len(CONVERSION_CODES))
+    lsb = vdd / LSB_PER_VDD
+    readings = []
+    for index, code in enumerate(CONVERSION_CODES):
+        for firing, level in enumerate(trial_levels(code), start=BITS * index):
+            sample = fires[firing] - SAMPLE_BEFORE_NS * 1e-9
+            readings.append((level, value_at(time, vectors["v(vdac)"], sample) / lsb))
+    return readings
+
+
+def level_errors(readings):
+    """Per level 1 to 31: its readings in LSB and the one farthest from the level."""
+    found = {}
+    for level, value in readings:
+        found.setdefault(level, []).append(value)
+    missing = sorted(set(range(1, CODES)) - set(found))
+    if missing:
+        raise MeasurementError(f"no trial meets levels {', '.join(map(str, missing))}")
+    return {level: (values, max(values, key=lambda value: abs(value - level)))
+            for level, values in sorted(found.items())}
+
+
+def conversion_figures(vectors):
+    errors = level_errors(conversion_readings(vectors))
+    worst_level, worst = worst_of({level: farthest - level for level, (_, farthest) in errors.items()})
+    lines = ["level  trial  readings  VDAC LSB  error LSB"]
+    for level, (values, farthest) in errors.items():
+        lines.append(f"{level:5d}   BIT{lowest_bit(level)}  {len(values):8d}  {farthest:8.3f}  {farthest - level:+9.3f}")
+    return {"level_error_lsb": worst, "level_error_code": worst_level}, lines + [""]
+
+
+def conversion_post(folder):
+    return conversion_figures(read_raw(folder / "dac_conversion.raw"))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dinqa.levels")
-    parser.add_argument("action", choices=["deck", "post", "linearity", "linearity-post"])
+    parser.add_argument("action", choices=["deck", "post", "linearity", "linearity-post", "conversion", "conversion-post"])
     parser.add_argument("folder", nargs="?")
     arguments = parser.parse_args(argv)
     if arguments.action == "deck":
@@ -393,12 +512,17 @@ def main(argv=None):
     if arguments.action == "linearity":
         sys.stdout.write(linearity_deck())
         return 0
+    if arguments.action == "conversion":
+        sys.stdout.write(conversion_deck())
+        return 0
     try:
         folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise MeasurementError("no run folder: give one or set SIGNOFF_DIR")
         if arguments.action == "linearity-post":
             result, lines = linearity_post(Path(folder)), []
+        elif arguments.action == "conversion-post":
+            result, lines = conversion_post(Path(folder))
         else:
             result, lines = post(Path(folder))
     except (MeasurementError, SimulationDataError) as error:

@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 from scipy import integrate
 
-from dinqa import levels, loads, measure, shares, stimulus
+from dinqa import levels, measure, replica, shares, stimulus
 from dinqa.measure import MeasurementError
 from dinqa.spicedata import SimulationDataError, read_raw, read_table
 
@@ -146,7 +146,6 @@ def dac_deck(header, netlist, vdd, unit_size):
     end = DAC_EVALUATION_NS * CODES
     starts = [DAC_EVALUATION_NS * level for level in range(CODES)]
     lines = [
-        f".include \"{ROOT / 'spice' / 'dinqa_cdac.spice'}\"",
         ".param rsource=200",
         "vsupply vdda 0 {vdd}",
         "",
@@ -490,44 +489,36 @@ def subcircuit_text(netlist_text, cell):
     return body[0]
 
 
-DAC_LEVEL = ROOT / "spice" / "dinqa_cdac.spice"
+def drawn(netlist_text, cell):
+    """The cell's extraction from the netlist; a schematic has no wiring capacitors."""
+    body = subcircuit_text(netlist_text, cell)
+    if not re.search(r"(?im)^c\S*\s", body):
+        raise ModelError(f"{cell} in the netlist is no extraction: it has no wiring capacitance")
+    return body
 
 
 def dac_unit_size(netlist_text):
-    """The MIM unit of dinqa_cdac, from the netlist or, where the netlist holds only the leaves,
-    from the DAC's hand-written level."""
-    if not re.search(r"(?im)^\.subckt\s+dinqa_cdac\b", netlist_text):
-        netlist_text = DAC_LEVEL.read_text()
-    body = subcircuit_text(netlist_text, "dinqa_cdac")
-    sizes = re.findall(r"sky130_fd_pr__cap_mim_m3_1\s+W=([\d.]+)\s+L=([\d.]+)", body, re.I)
-    if len(sizes) != UNITS or len(set(sizes)) != 1:
-        raise ModelError(f"dinqa_cdac holds {len(sizes)} MIM units of {len(set(sizes))} sizes, not {UNITS} of one")
-    return float(sizes[0][0]), float(sizes[0][1])
+    """The MIM unit of the extracted dinqa_cdac."""
+    sizes = replica.units(drawn(netlist_text, "dinqa_cdac"), "dinqa_cdac")
+    if len(set(sizes)) != 1:
+        raise ModelError(f"dinqa_cdac holds MIM units of {len(set(sizes))} sizes, not one")
+    return sizes[0]
 
 
 def row_coupling(netlist_text):
-    """CL's extracted coupling to one row's plate, or zero on the schematic column, which has none."""
-    body = subcircuit_text(netlist_text, "dinqa_column")
-    if not re.search(r"(?im)^c\S*\s", body):
-        return 0.0
-    plates, _ = loads.line_capacitance(body)
-    if sorted(plates) != list(range(ROWS)):
-        raise ModelError(f"CL couples to the plates of rows {sorted(plates)}, not all {ROWS}")
+    """CL's extracted coupling to one row's plate."""
+    plates, _ = replica.line_capacitance(drawn(netlist_text, "dinqa_column"), "dinqa_column")
     return sum(plates.values()) / ROWS
+
+
+def dac_coupling(netlist_text):
+    """VDAC's extracted coupling to the bottom plates, shared over its units as the column's is."""
+    plates, _ = replica.line_capacitance(drawn(netlist_text, "dinqa_cdac"), "dinqa_cdac")
+    return sum(plates.values()) / UNITS
 
 
 def header_includes(header_text):
     return [Path(path) for path in re.findall(r"(?im)^\.include\s+\"?([^\"\s]+)\"?", header_text)]
-
-
-def dac_coupling(header_text):
-    """The DAC units' share of CL's plate coupling, from the loads file that the header includes."""
-    for path in header_includes(header_text):
-        if path.name == "dinqa_cdac_loads.spice":
-            match = re.search(r"dac_unit_coupling=([\d.eE+-]+)f", path.read_text())
-            if match:
-                return float(match[1]) * 1e-15
-    raise ModelError("the header includes no DAC loads with dac_unit_coupling")
 
 
 def mim_matching(header_text):
@@ -875,7 +866,7 @@ def fit(corner, vdd, temp, column, dac, ramps, bisections, sigma, noise, netlist
     """
     unit = column["unit"]
     width, length = dac_unit_size(netlist_text)
-    coupling, dac_extra = row_coupling(netlist_text), dac_coupling(header_text)
+    coupling, dac_extra = row_coupling(netlist_text), dac_coupling(netlist_text)
     slope, column_injection = line_fit(column["counts"], column["volts"])
     dac_slope, dac_injection = line_fit([entry["level"] for entry in dac["levels"]], [entry["line"] for entry in dac["levels"]])
     column_total = (2 * unit + coupling) * vdd / slope
@@ -987,7 +978,7 @@ def run_bench(folder, header, netlist, corner, vdd, temp, jobs):
         noise[level] = noise_block(folder / f"noise_{tag}", ramps[level][1])
     sweep = sweep_block(read_raw(folder / "sweep" / "sweep.raw"))
     p = fit(corner, vdd, temp, column, dac, ramps, bisections, sigma, noise, netlist_text, header_text)
-    p.labels = {"column": "schematic" if p.row_coupling == 0 else "extracted"}
+    p.labels = {"column": "extracted", "dac": "extracted"}
     rows = compare(p, sweep["codes"], sweep["trials"])
     return {
         "parameters": asdict(p),
@@ -1078,7 +1069,7 @@ def bench(arguments):
         return 1
     try:
         result = run_bench(folder, header, netlist, corner, vdd, temp, arguments.jobs)
-    except (ModelError, MeasurementError, SimulationDataError, OSError, ValueError, KeyError) as error:
+    except (ModelError, MeasurementError, SimulationDataError, replica.ExtractionError, OSError, ValueError, KeyError) as error:
         print(f"dinqa.model: {error}", file=sys.stderr)
         return 1
     (folder / "model.json").write_text(json.dumps(result, indent=1))

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from dinqa import levels
-from dinqa.measure import MeasurementError
+from dinqa.measure import MeasurementError, trial_levels
+from test_measure import write_raw
 
 VDD = 1.62
 LSB = VDD / 32
@@ -122,13 +123,20 @@ def test_a_missing_vector_fails():
         levels.levels(vectors)
 
 
-def test_post_without_a_raw_file_fails(tmp_path):
-    assert levels.main(["post", str(tmp_path)]) == 1
+POSTS = [("post", "dac_levels.raw"), ("conversion-post", "dac_conversion.raw")]
 
 
-def test_post_with_a_garbled_raw_file_fails(tmp_path):
-    (tmp_path / "dac_levels.raw").write_bytes(b"Title: x\nNo. Variables: 6\nBinary:\n\x00\x01")
-    assert levels.main(["post", str(tmp_path)]) == 1
+@pytest.mark.parametrize("action, _", POSTS)
+def test_post_without_a_raw_file_fails(tmp_path, monkeypatch, action, _):
+    assert levels.main([action, str(tmp_path)]) == 1
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert levels.main([action]) == 1
+
+
+@pytest.mark.parametrize("action, raw", POSTS)
+def test_post_with_a_garbled_raw_file_fails(tmp_path, action, raw):
+    (tmp_path / raw).write_bytes(b"Title: x\nNo. Variables: 6\nBinary:\n\x00\x01")
+    assert levels.main([action, str(tmp_path)]) == 1
 
 
 def test_deck_activates_count_rows_and_plays_the_path_to_each_code():
@@ -208,3 +216,110 @@ def test_integral_nonlinearity_refuses_a_short_or_falling_run():
 
 def test_committed_linearity_deck_is_the_generated_one():
     assert (Path(__file__).resolve().parent.parent / "benches" / "dac_linearity.sp").read_text() == levels.linearity_deck()
+
+
+# the DAC alone through conversions
+
+def conversion_run(gain=1.0, error=None, codes=levels.CONVERSION_CODES):
+    """Vectors of a DAC run: VDAC flat through each trial at gain times its level, with errors in
+    LSB by level or by (code, level), and CLKC high for 10 ns from each firing edge."""
+    error = error or {}
+    time, fire, vdac = [], [], []
+    for index, code in enumerate(codes):
+        start = levels.evaluation_start(index) * 1e-9
+        for bit, level in zip(reversed(range(levels.BITS)), trial_levels(code)):
+            volts = (level * gain + error.get(level, 0.0) + error.get((code, level), 0.0)) * LSB
+            edge = start + (levels.trial_edge(bit) + 10) * 1e-9
+            for moment, clock in [(-5e-9, 0), (-0.1e-9, 0), (0.1e-9, VDD), (9.9e-9, VDD), (10.1e-9, 0)]:
+                time.append(edge + moment)
+                fire.append(clock)
+                vdac.append(volts)
+    time = np.array(time)
+    return {"time": time, "v(vdda)": np.full_like(time, VDD), "v(vdac)": np.array(vdac), "v(fire)": np.array(fire)}
+
+
+def level_error(vectors, level):
+    _, farthest = levels.level_errors(levels.conversion_readings(vectors))[level]
+    return farthest - level
+
+
+def test_every_level_is_met_and_the_top_ones_once():
+    errors = levels.level_errors(levels.conversion_readings(conversion_run()))
+    assert list(errors) == list(range(1, 32))
+    assert [len(errors[level][0]) for level in (16, 8, 24, 2, 31)] == [16, 8, 8, 2, 1]
+    assert all(farthest == pytest.approx(level) for level, (_, farthest) in errors.items())
+
+
+def test_a_dac_one_percent_short_is_worst_at_the_top_level():
+    vectors = conversion_run(gain=0.99)
+    assert level_error(vectors, 31) == pytest.approx(-0.31)
+    assert level_error(vectors, 16) == pytest.approx(-0.16)
+    result, lines = levels.conversion_figures(vectors)
+    assert result["level_error_lsb"] == pytest.approx(0.31)
+    assert result["level_error_code"] == 31
+    assert len(lines) == 33
+    assert lines[31].split() == ["31", "BIT0", "1", "30.690", "-0.310"]
+
+
+@pytest.mark.parametrize("first, second, code", [(0.1, -0.4, 20), (-0.4, 0.1, 10)])
+def test_worst_level_in_both_orders(first, second, code):
+    result, _ = levels.conversion_figures(conversion_run(error={10: first, 20: second}))
+    assert result["level_error_lsb"] == pytest.approx(0.4)
+    assert result["level_error_code"] == code
+
+
+@pytest.mark.parametrize("first, second", [(0.1, -0.3), (-0.3, 0.1)])
+def test_worst_reading_of_a_level_in_both_orders(first, second):
+    # codes 1 and 3 both try level 2 at BIT1
+    assert level_error(conversion_run(error={(1, 2): first, (3, 2): second}), 2) == pytest.approx(-0.3)
+
+
+def test_conversion_drives_reach_each_trial_level():
+    intervals = levels.drive_intervals(levels.CONVERSION_CODES)
+    for index, code in enumerate(levels.CONVERSION_CODES):
+        start = levels.evaluation_start(index)
+        for bit, level in zip(reversed(range(levels.BITS)), trial_levels(code)):
+            assert units_up(intervals, start + levels.trial_edge(bit) + 10) == level, (code, bit)
+
+
+def test_a_missing_conversion_fails():
+    with pytest.raises(MeasurementError):
+        levels.conversion_readings(conversion_run(codes=levels.CONVERSION_CODES[:-1]))
+
+
+def test_a_level_that_no_trial_meets_fails():
+    readings = [(level, volts) for level, volts in levels.conversion_readings(conversion_run()) if level != 7]
+    with pytest.raises(MeasurementError):
+        levels.level_errors(readings)
+
+
+def test_a_run_without_vdac_fails():
+    vectors = conversion_run()
+    del vectors["v(vdac)"]
+    with pytest.raises(MeasurementError):
+        levels.conversion_readings(vectors)
+
+
+def test_conversion_post_reads_the_raw_file(tmp_path, capsys):
+    vectors = conversion_run(gain=0.99)
+    names = list(vectors)
+    write_raw(tmp_path / "dac_conversion.raw", names, np.column_stack([vectors[name] for name in names]))
+    assert levels.main(["conversion-post", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "level_error_lsb = 0.31\n" in printed
+    assert "level_error_code = 31\n" in printed
+
+
+def test_conversion_deck_plays_the_odd_codes_with_fast_drives_during_the_trials():
+    deck = levels.conversion_deck()
+    assert deck.startswith("dinqa DAC alone")
+    assert "tran 0.25n 2580n" in deck
+    assert "xload inp vdac conn connb clkc dec vdda 0 dinqa_comparator" in deck
+    assert ".save v(vdda) v(vdac) v(fire)" in deck
+    fastb = re.search(r"^vfastb \S+ 0 pwl\((.*?)\)$", deck, re.S | re.M)[1].replace("\n+", " ").split()
+    assert fastb[:6] == ["0", "{vdd}", "60n", "{vdd}", "60.2n", "0"]
+    assert deck.count("vfire fire 0") == 1
+
+
+def test_committed_dac_deck_is_the_generated_one():
+    assert (Path(__file__).resolve().parent.parent / "benches" / "dac.sp").read_text() == levels.conversion_deck()

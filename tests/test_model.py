@@ -224,3 +224,33 @@ def test_bad_arguments_exit_2(argv):
 
 def test_known_corner_passes_the_check():
     assert model.main(["check", "--corner", "ss"]) == 0
+
+
+# netlist facts from the extractions
+
+def extracted_dac(coupling, size="w=5 l=5"):
+    lines = [".subckt dinqa_cdac VDAC DS3 DS2 DS1 DS0 DSX DM3 DM2 DM1 DM0 FASTB RSTD RSTDB VDDA VSS"]
+    for plate, units in {"ps3": 8, "ps2": 4, "ps1": 2, "ps0": 1, "psx": 1, "pm3": 8, "pm2": 4, "pm1": 2, "pm0": 1, "pmx": 1}.items():
+        lines += [f"X{plate}{index} VDAC {plate} sky130_fd_pr__cap_mim_m3_1 {size}" for index in range(units)]
+        lines.append(f"C{plate} VDAC {plate} {units * coupling}")
+    lines += ["Cw VDAC VSS 8e-15", ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def test_dac_coupling_and_unit_come_from_the_extracted_dac():
+    text = extracted_dac(0.7e-15)
+    assert model.dac_coupling(text) == pytest.approx(0.7e-15)
+    assert model.dac_unit_size(text) == (5.0, 5.0)
+
+
+def test_schematic_dac_is_refused():
+    schematic = "\n".join(line for line in extracted_dac(0.7e-15).splitlines() if not line.startswith("C"))
+    with pytest.raises(ModelError, match="no extraction"):
+        model.dac_coupling(schematic)
+
+
+def test_dac_of_two_unit_sizes_is_refused():
+    text = extracted_dac(0.7e-15).replace("Xpm37 VDAC pm3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
+                                          "Xpm37 VDAC pm3 sky130_fd_pr__cap_mim_m3_1 w=5 l=2.5")
+    with pytest.raises(ModelError, match="2 sizes"):
+        model.dac_unit_size(text)
