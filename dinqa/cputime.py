@@ -2,14 +2,16 @@
 
 python3 -m dinqa.cputime build/signoff/column build/signoff/dac build/signoff/dinqa
 
-signoff writes NAME.log.cmd before it starts a tool and NAME.log while the tool runs, so the
-time between the two files is that tool's run. Every tool that signoff starts here runs on one
-thread, so this is its core time as long as the machine is not oversubscribed. The model bench
-runs two ngspice processes at once and prints their CPU time itself, which is taken instead.
+signoff writes NAME.log.cmd when it queues a tool and creates NAME.log when the tool starts, so a
+tool's run lasts from the log's creation to its last change. Every tool that signoff starts here
+runs on one thread, so this is its core time as long as the machine is not oversubscribed. The
+model bench runs two ngspice processes at once and prints their CPU time itself, which is taken
+instead.
 """
 
 import argparse
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -37,17 +39,29 @@ def printed_cpu(log_text):
     return total
 
 
+def created(path):
+    """A file's creation time in seconds, which Python's os.stat does not give on Linux."""
+    done = subprocess.run(["stat", "-c", "%.9W", str(path)], capture_output=True, text=True)
+    try:
+        seconds = float(done.stdout)
+    except ValueError:
+        seconds = 0.0
+    if done.returncode or seconds <= 0:
+        raise TimingError(f"{path}: the file system gives no creation time")
+    return seconds
+
+
 def tool_seconds(command):
-    """Seconds of the tool started by one NAME.log.cmd file."""
+    """Seconds of the tool queued by one NAME.log.cmd file."""
     log = command.with_suffix("")
     if not log.is_file():
         raise TimingError(f"{command} has no {log.name}")
     printed = printed_cpu(log.read_text(errors="replace"))
     if printed is not None:
         return printed
-    seconds = log.stat().st_mtime - command.stat().st_mtime
+    seconds = log.stat().st_mtime - created(log)
     if seconds < 0:
-        raise TimingError(f"{log} is older than {command.name}")
+        raise TimingError(f"{log} changed before it was created")
     return seconds
 
 

@@ -6,13 +6,24 @@ from dinqa import cputime
 from dinqa.cputime import TimingError
 
 
+STARTS = {}
+
+
 def tool(folder, name, start, seconds, text="done\n"):
+    """A tool queued long before it starts, as signoff queues them."""
     folder.mkdir(parents=True, exist_ok=True)
     command, log = folder / f"{name}.log.cmd", folder / f"{name}.log"
     command.write_text("ngspice -b run.sp\n")
     log.write_text(text)
-    os.utime(command, (start, start))
+    os.utime(command, (start - 500, start - 500))
     os.utime(log, (start + seconds, start + seconds))
+    STARTS[str(log)] = start
+
+
+@pytest.fixture(autouse=True)
+def creation_times(monkeypatch):
+    STARTS.clear()
+    monkeypatch.setattr(cputime, "created", lambda path: STARTS[str(path)])
 
 
 @pytest.fixture
@@ -70,11 +81,20 @@ def test_missing_log_fails(signoff_run):
         cputime.runs(signoff_run)
 
 
-def test_log_older_than_its_start_fails(signoff_run):
+def test_log_changed_before_its_creation_fails(signoff_run):
     log = signoff_run / "spec" / "bitcell" / "ss" / "run.log"
     os.utime(log, (10, 10))
-    with pytest.raises(TimingError, match="older"):
+    with pytest.raises(TimingError, match="before it was created"):
         cputime.runs(signoff_run)
+
+
+def test_creation_time_of_a_real_file(tmp_path, monkeypatch):
+    monkeypatch.undo()
+    path = tmp_path / "run.log"
+    path.write_text("x")
+    assert abs(cputime.created(path) - path.stat().st_mtime) < 5
+    with pytest.raises(TimingError):
+        cputime.created(tmp_path / "none.log")
 
 
 def test_garbled_printed_cpu_fails(signoff_run):
