@@ -68,7 +68,7 @@ build/extracted/dinqa_cdac.spice: build/layout/dinqa_cdac.gds build/lvs/dinqa_cd
 
 # the sweep deck is generated and committed
 decks:
-	for plan in sweep writes breakdown column; do $(PYTHON) -m dinqa.stimulus $$plan > benches/$$plan.sp; done
+	for plan in sweep writes model_sweep breakdown column; do $(PYTHON) -m dinqa.stimulus $$plan > benches/$$plan.sp; done
 	$(PYTHON) -m dinqa.levels deck > benches/dac_levels.sp
 	$(PYTHON) -m dinqa.levels linearity > benches/dac_linearity.sp
 	$(PYTHON) -m dinqa.levels conversion > benches/dac.sp
@@ -191,7 +191,7 @@ crossings: all $(CROSSING_LOGS)
 MODEL_OUT ?= build/model
 BREAKDOWN ?= build/breakdown/tt
 MODEL_CORNERS := tt ss ff sf fs
-MODEL_INPUTS := benches/sweep.sp benches/column.sp benches/comparator.sp dinqa/model.py dinqa/measure.py dinqa/shares.py $(WHOLE)
+MODEL_INPUTS := benches/model_sweep.sp benches/column.sp benches/comparator.sp dinqa/model.py dinqa/measure.py dinqa/shares.py $(WHOLE)
 
 model: all
 	@$(PYTHON) -m dinqa.model check --corner '$(CORNER)'

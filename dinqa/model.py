@@ -469,7 +469,7 @@ def noise_block(folder, integration):
 
 
 def sweep_block(vectors):
-    figures, rows, trials = measure.sweep_figures(vectors, stimulus.sweep_plan())
+    figures, rows, trials = measure.sweep_figures(vectors, stimulus.model_plan())
     counts = {count: code for count, code, *_ in rows}
     if sorted(counts) != list(range(ROWS + 1)):
         raise ModelError(f"the sweep ran counts {sorted(counts)}, not 0 to {ROWS}")
@@ -940,7 +940,7 @@ def block_runs(header, netlist, netlist_text, vdd):
         cases.append((label.replace(" ", "_"), [f"let base{index} = {device}", f"alter {device} = base{index} + {sigma[label]:.6g}"],
                       [f"alter {device} = base{index}"]))
     runs = {
-        "sweep": Run("sweep", bench_deck("sweep", header, netlist, cells)),
+        "sweep": Run("sweep", bench_deck("model_sweep", header, netlist, cells)),
         "column": Run("column", bench_deck("column", header, netlist, cells)),
         "dac": Run("dac", dac_deck(header, netlist, vdd, dac_unit_size(netlist_text))),
     }
@@ -976,7 +976,7 @@ def run_bench(folder, header, netlist, corner, vdd, temp, jobs):
         for firing in FIRINGS:
             bisections[firing][level] = bisection_block(runs[f"{firing}_{tag}"].log, ["nominal", *sigma])
         noise[level] = noise_block(folder / f"noise_{tag}", ramps[level][1])
-    sweep = sweep_block(read_raw(folder / "sweep" / "sweep.raw"))
+    sweep = sweep_block(read_raw(folder / "sweep" / "model_sweep.raw"))
     p = fit(corner, vdd, temp, column, dac, ramps, bisections, sigma, noise, netlist_text, header_text)
     p.labels = {"column": "extracted", "dac": "extracted"}
     rows = compare(p, sweep["codes"], sweep["trials"])

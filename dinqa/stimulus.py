@@ -121,6 +121,17 @@ def sweep_plan():
     return plan
 
 
+def model_plan():
+    """Counts 0 to 16 on a word of all ones: the codes that the model is compared with, and no more."""
+    plan = Plan()
+    plan.reset()
+    plan.write_word(0xFFFF)
+    plan.idle()
+    for count in range(ROWS + 1):
+        plan.evaluate(activations(0xFFFF, count))
+    return plan
+
+
 def writes_plan():
     """Back-to-back complementary writes to adjacent rows, then each row read alone with a one-hot activation."""
     plan = Plan()
@@ -365,6 +376,7 @@ def column_deck(plan, step="0.1n"):
 PLANS = {
     "sweep": (sweep_plan, "Dinqa sweep: counts 0 to 16 through dinqa_top"),
     "writes": (writes_plan, "Dinqa writes: complementary writes read back one row at a time"),
+    "model_sweep": (model_plan, "Dinqa model sweep: counts 0 to 16 on one word of weights, for the model's comparison"),
 }
 
 
