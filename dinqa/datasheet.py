@@ -926,7 +926,7 @@ def figures_section(inputs, figures):
         f"![dinqa_column]({LAYOUT_PICTURE})",
         "",
         "The drawn column, dinqa_column, as layout/dinqa_column.tcl draws it in Magic, rendered from its GDS by",
-        f"`klayout -zz -r doc/dinqa_column_png.py`; a layout, not a simulation. In the {inputs.column_run.describe()}",
+        f"`klayout -zz -rd cell=dinqa_column -r doc/layout_png.py`; a layout, not a simulation. In the {inputs.column_run.describe()}",
         f"its area is {area:.1f} um2, {' and '.join(verdicts)}. The DAC and the comparator are not drawn yet,",
         "and the logic is laid out by the OpenROAD flow alone.",
         "",

@@ -411,6 +411,43 @@ DAC-levels run at ff put code 31 0.140 LSB below the midpoint of counts 15 and 1
 mismatch. The wire is gone from both decks; the figures in the review table come from the
 reruns.
 
+The main job lost the DAC
+------------------------
+make mac and make sweep stopped on a fresh clone with ngspice's "unknown subckt" for
+dinqa_cdac. They write their own deck, and since the DAC became a hand-written level that deck
+had never included it. The sign-off benches were not affected, because signoff supplies the
+cells, and no test ran the README's main command. The runner now includes the extraction of
+every drawn block, make test runs make mac once with its defaults and checks the decoded count
+and the exit status of a bad argument, and each run gets a folder of its own under build/mac or
+build/sweep, so two runs at the same corner, supply and temperature no longer share one.
+
+Drawing the DAC
+---------------
+The DAC is the column's layout mirrored, with the drivers in place of the latches and row
+drivers. Three things failed on the way. The termination driver's input, tied to VSS in li,
+kept an mcon with no met1 over it (met1.4 in Magic's rules), so the mcon is now drawn with its
+met1 track. In the two shared rows the plate line's met2 ended 0.03 um past its via2, where
+Magic needs 0.045 um in one direction (via2.4a), so the met2 now runs to y 0.64. The spare's
+input first jogged through the gap under VDAC's strap and coupled 0.028 fF to it. It now drops
+before the gap and crosses the strap at right angles (0.017 fF), and the spare driver moved
+0.24 um outward so that its PGATE track leaves the strap's footprint.
+
+The DAC unit-size fault on the drawn DAC
+----------------------------------------
+The planted unit-size fault typed one unit of main group 3 short in the DAC's schematic. With
+the DAC drawn, the schematic is only the LVS reference, so that patch alone fails LVS and the
+extraction, and dac_linearity would crash rather than fail. The fault now carries the slip into
+both views (the schematic and the layout's unit), so LVS matches and the extracted DAC moves
+dac_linearity to 0.238 LSB at tt against 0.125 LSB (signoff sim dac_linearity at tt on the
+patched copy; 0.008 LSB without it).
+
+Core time from signoff's run folders
+------------------------------------
+signoff writes a tool's command file when it queues the run, not when the run starts. Timing a
+run from that file counted its wait in the queue, which at eight runs at a time is most of a
+sign-off. The core-time table now takes a run's start from the creation of its log, which
+ngspice opens as it starts, and its end from the log's last change.
+
 The logic in the OpenROAD flow
 ------------------------------
 ``make flow``, and the sign-off's command bench flow, run ``python3 -m dinqa.flow``. It takes

@@ -1,12 +1,14 @@
-# klayout -zz -r doc/dinqa_column_png.py, from the project's root, after make build/layout/dinqa_column.gds
+# klayout -zz -rd cell=dinqa_column -r doc/layout_png.py, from the project's root, after make
+# build/layout/CELL.gds; cell is dinqa_column or dinqa_cdac
 import os
 import pya
 
 lyp = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 height = 800
+name = globals().get("cell", "dinqa_column")
 
 view = pya.LayoutView()
-view.load_layout("build/layout/dinqa_column.gds")
+view.load_layout(f"build/layout/{name}.gds")
 view.load_layer_props(lyp)
 view.max_hier()
 view.set_config("background-color", "#ffffff")
@@ -20,7 +22,7 @@ def render(box):
     return view.get_image(width, height)
 
 
-# whole column beside its foot and first two rows
+# whole block beside its foot and first two rows
 whole = render(pya.DBox(-0.5, -9.5, 13.5, 119.5))
 foot = render(pya.DBox(-0.5, -9.5, 13.5, 14.5))
 
@@ -30,4 +32,4 @@ painter = pya.QPainter(figure)
 painter.drawImage(0, 0, whole)
 painter.drawImage(whole.width() + 20, 0, foot)
 painter.end()
-figure.save("doc/dinqa_column.png")
+figure.save(f"doc/{name}.png")
