@@ -11,7 +11,7 @@ CORNER ?= tt
 VDD ?=
 T ?=
 
-.PHONY: all test unit signoff main-job mac sweep logic decks budget model column dac datasheet review crossings flow clean
+.PHONY: all test unit signoff main-job mac sweep logic decks budget model column dac datasheet review crossings closed_latch flow clean
 
 all: $(NETLISTS) build/dinqa_ctrl.spice build/extracted/dinqa_column.spice build/extracted/dinqa_cdac.spice
 
@@ -68,7 +68,7 @@ build/extracted/dinqa_cdac.spice: build/layout/dinqa_cdac.gds build/lvs/dinqa_cd
 
 # the sweep deck is generated and committed
 decks:
-	for plan in sweep writes model_sweep breakdown column; do $(PYTHON) -m dinqa.stimulus $$plan > benches/$$plan.sp; done
+	for plan in sweep writes model_sweep closed_latch breakdown column; do $(PYTHON) -m dinqa.stimulus $$plan > benches/$$plan.sp; done
 	$(PYTHON) -m dinqa.levels deck > benches/dac_levels.sp
 	$(PYTHON) -m dinqa.levels linearity > benches/dac_linearity.sp
 	$(PYTHON) -m dinqa.levels conversion > benches/dac.sp
@@ -178,11 +178,22 @@ $(CROSSINGS_OUT)/bitcell_%.log: benches/bitcell.sp $(ANALOG)
 $(CROSSINGS_OUT)/sweep_%.log: benches/sweep.sp dinqa/measure.py $(WHOLE)
 	$(call simulate,sweep $(corner_$*) --samples 0 --at fclk_mhz=50)
 
+# closed-latch case at ff_passives_high, at the sweep's transient settings and at reltol=7e-4
+CLOSED_LATCH_LOGS := $(CROSSINGS_OUT)/closed_latch_sweep_settings.log $(CROSSINGS_OUT)/closed_latch_reltol_7e-4.log
+closed_latch_sweep_settings :=
+closed_latch_reltol_7e-4 := --at relative_tolerance=7e-4
+
+$(CROSSINGS_OUT)/closed_latch_%.log: benches/closed_latch.sp dinqa/measure.py $(WHOLE)
+	$(call simulate,closed_latch $(corner_ff_passives_high) --samples 0 --at fclk_mhz=50 $(closed_latch_$*))
+
 review: all $(REVIEW_LOGS)
 	@$(PYTHON) -m dinqa.review review $(REVIEW_LOGS)
 
 crossings: all $(CROSSING_LOGS)
 	@$(PYTHON) -m dinqa.review crossings $(CROSSING_LOGS)
+
+closed_latch: all $(CLOSED_LATCH_LOGS)
+	@grep -h "^closed_latch " $(CLOSED_LATCH_LOGS)
 
 # error and noise model, and the error budget
 # make model runs the model bench at CORNER (two threads) and prints the comparison and the yield.

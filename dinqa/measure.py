@@ -1,7 +1,7 @@
 """Figures of the Dinqa benches, computed from what ngspice wrote.
 
-python3 -m dinqa.measure sweep|writes|comparator|bitcell|resolution|tie [FOLDER] prints `name = value`
-lines for the sign-off tool; FOLDER defaults to $SIGNOFF_DIR.
+python3 -m dinqa.measure sweep|writes|closed_latch|comparator|bitcell|resolution|tie [FOLDER]
+prints `name = value` lines for the sign-off tool; FOLDER defaults to $SIGNOFF_DIR.
 """
 
 import argparse
@@ -447,7 +447,7 @@ def _folder(argument):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dinqa.measure")
-    parser.add_argument("bench", choices=["sweep", "writes", "breakdown", "column", "comparator", "bitcell", "resolution", "tie"])
+    parser.add_argument("bench", choices=["sweep", "writes", "closed_latch", "breakdown", "column", "comparator", "bitcell", "resolution", "tie"])
     parser.add_argument("folder", nargs="?")
     arguments = parser.parse_args(argv)
     try:
@@ -459,6 +459,10 @@ def main(argv=None):
             counts, rows, _ = sweep_figures(read_raw(folder / "writes.raw"), stimulus.writes_plan())
             print("\n".join(sweep_table(rows)))
             figures = {"readback_errors": counts["count_errors"]}
+        elif arguments.bench == "closed_latch":
+            counts, rows, trials = sweep_figures(read_raw(folder / "closed_latch.raw"), stimulus.closed_latch_plan())
+            print("\n".join(sweep_table(rows) + trial_table(trials)))
+            figures = {"count_errors": counts["count_errors"]}
         elif arguments.bench == "breakdown":
             figures = breakdown_figures(read_raw(folder / "breakdown.raw"), stimulus.sweep_plan())
         elif arguments.bench == "column":

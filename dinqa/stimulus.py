@@ -144,6 +144,21 @@ def writes_plan():
     return plan
 
 
+def closed_latch_plan():
+    """The sweep's first word and its counts up to 3.
+
+    At ff, 1.98 V, 125 C with the passives high and steps of at most 0.25 ns, the closed bit-2
+    SAR latch lost its one in count 3, at the tie of the bit-1 trial.
+    """
+    plan = Plan()
+    plan.reset()
+    plan.write_word(SWEEP_WORDS[0])
+    plan.idle()
+    for count in range(4):
+        plan.evaluate(activations(SWEEP_WORDS[0], count))
+    return plan
+
+
 def mac_plan(weights, x):
     plan = Plan()
     plan.reset()
@@ -202,7 +217,25 @@ BREAKDOWN_LEVELS = ("../spice/dinqa_cdac.spice", "../benches/breakdown_top.spice
 BREAKDOWN_BRANCHES = ("column", "drivers", "dac", "comparator")
 
 
-def deck(plan, title, raw_name, step="0.25n", includes=LEVELS, saves=(), klu=True):
+# The closed-latch deck takes its step cap and tolerances from parameters for signoff sim --at,
+# zero keeping the sweep's. They are applied in the control section, because the sweep's own
+# settings written as parameter expressions moved the time points, and the latch then held.
+TOLERANCE_OPTIONS = {"charge_tolerance": "chgtol", "relative_tolerance": "reltol", "truncation_tolerance": "trtol"}
+
+
+def _transient_control(length):
+    names = ["max_step", *TOLERANCE_OPTIONS]
+    lines = [".param " + " ".join(f"{name}=0" for name in names), *(f".csparam {name}={{{name}}}" for name in names),
+             f".csparam stop={{{length}*tclk}}"]
+    control = []
+    for name, option in TOLERANCE_OPTIONS.items():
+        control += [f"if {name} > 0", f"  option {option}=$&{name}", "end"]
+    control += ["if max_step > 0", "  tran $&max_step $&stop", "else", "  run", "end"]
+    return lines, control
+
+
+def deck(plan, title, raw_name, step="0.25n", includes=LEVELS, saves=(), klu=True, tunable=False):
+    settings, control = _transient_control(plan.length) if tunable else ([], ["run"])
     levels = {pin: [cycle[pin] for cycle in plan.cycles] for pin in INPUT_PINS}
     lines = [
         title,
@@ -244,10 +277,11 @@ def deck(plan, title, raw_name, step="0.25n", includes=LEVELS, saves=(), klu=Tru
         "* comparator hung on equal inputs. Tighter reltol, trtol or chgtol at 0.5 ns held it too, at a higher cost.",
         ".options klu method=gear" if klu else ".options method=gear",
         f".tran {step} {{{plan.length}*tclk}}",
+        *settings,
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        "run",
+        *control,
         f"write {raw_name}",
         ".endc",
         ".end",
@@ -377,6 +411,7 @@ PLANS = {
     "sweep": (sweep_plan, "Dinqa sweep: counts 0 to 16 through dinqa_top"),
     "writes": (writes_plan, "Dinqa writes: complementary writes read back one row at a time"),
     "model_sweep": (model_plan, "Dinqa model sweep: counts 0 to 16 on one word of weights, for the model's comparison"),
+    "closed_latch": (closed_latch_plan, "Dinqa closed latch: the sweep's writes and counts 0 to 3"),
 }
 
 
@@ -388,7 +423,7 @@ def bench_deck(name):
                     "breakdown.raw", includes=BREAKDOWN_LEVELS,
                     saves=[f"i(v.xtop.v{branch})" for branch in BREAKDOWN_BRANCHES], klu=False)
     plan, title = PLANS[name]
-    return deck(plan(), title, f"{name}.raw")
+    return deck(plan(), title, f"{name}.raw", tunable=name == "closed_latch")
 
 
 def main(argv=None):

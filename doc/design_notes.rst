@@ -113,9 +113,9 @@ The 0.25 ns step did not hold at a crossing
 -------------------------------------------
 In the crossing run at ff, 1.98 V, 125 C with resistors and capacitors high (extracted column),
 count 3 decoded as 1: the SAR latch of bit 2, closed and holding a one, fell from 1.98 V to
-0.24 V within 0.21 ns, 3 ns into the bit-0 evaluation, while DEC moved. A copy of that deck with
-steps of at most 0.1 ns decodes every count (660 s of one core against about 10 min at
-0.25 ns with other runs sharing the machine). A flip of this kind can only spoil a bit that a
+0.24 V within 0.21 ns, 3 ns into the bit-1 evaluation, just before DEC fell. A copy of that
+deck with steps of at most 0.1 ns decodes every count (660 s of one core against about 10 min
+at 0.25 ns with other runs sharing the machine). A flip of this kind can only spoil a bit that a
 latch holds, so it can turn a right count wrong but not a wrong count right: a pass at 0.25 ns
 stands, and a wrong count at 0.25 ns is rerun at 0.1 ns before it is taken as the circuit's.
 The step stays 0.25 ns because 0.1 ns makes each sweep about 1.5 times longer (290 against
@@ -123,6 +123,115 @@ The step stays 0.25 ns because 0.1 ns makes each sweep about 1.5 times longer (2
 take CI past its 45 min. The sign-off's sweeps (five corners, five samples at tt) decode every
 count at 0.25 ns, in runs of the same decks (signoff sim sweep at each corner). The crossing
 runs document gives both figures.
+
+The flip at the ff crossing is numerical
+---------------------------------------
+Count 3 ties at level 6 in its bit-1 trial. The comparator fires at 1000 ns, stays near its
+trip point for about 2.5 ns and then resolves to zero, so DEC falls at about 1003.3 ns. A copy
+of the crossing deck that ends after count 3, with the bit-2 SAR latch's internal nodes saved,
+took the sweep's own time points and flipped the same latch. One step of 0.171 ns, from
+1002.857 ns to 1003.028 ns, spans the comparator's regeneration. At its end the latch's storage
+node (a_560_425# in sky130_fd_sc_hd__dlrtp_1) stood at 0.72 V in place of 1.98 V and CODE2 at
+1.28 V, and the next step completed the flip. Over that step GATE stayed at 0 V, the cell's
+internal clocks within 20 mV of their rails, D (DEC) at 1.980 V, RESET_B at 1.980 V and VDDD
+within 0.1 mV of 1.980 V. The logic's VSS is the deck's ground node. DEC began to fall 0.15 ns
+after the latch had flipped. A closed latch whose gate, input and supply hold still cannot
+change state, so the flip is numerical. The implicit step across
+the regeneration converged on the latch's other stable state. With steps of at most 0.1 ns the
+tie resolves the same way, DEC falls at 1003.2 ns and the storage node stays within 7 mV of
+1.98 V.
+
+The settings below were run on that copy (1.06 us simulated, extracted column, one core a run,
+with other runs on the eight-core machine). Runs of identical work differed by up to 40 % in
+CPU time, so the count of Newton iterations is given as the steadier measure of cost.
+
+.. list-table::
+   :header-rows: 1
+
+   * - transient settings
+     - count 3
+     - bit-1 tie
+     - iterations
+     - CPU s per simulated us
+   * - steps of at most 0.25 ns (the sweep's)
+     - wrong (code 1)
+     - zero
+     - 27 879
+     - 166
+   * - at most 0.2 ns
+     - right (code 6)
+     - one
+     - 29 910
+     - 170
+   * - at most 0.15 ns
+     - right (code 5)
+     - zero
+     - 33 501
+     - 179
+   * - at most 0.1 ns
+     - right (code 5)
+     - zero
+     - 40 157
+     - 255
+   * - at most 0.25 ns, reltol=7e-4
+     - right (code 5)
+     - zero
+     - 30 467
+     - 177
+   * - at most 0.25 ns, reltol=5e-4
+     - right (code 5)
+     - zero
+     - 33 733
+     - 175
+   * - at most 0.25 ns, reltol=3e-4
+     - right (code 5)
+     - zero
+     - 39 494
+     - 232
+   * - at most 0.25 ns, chgtol=5e-15
+     - right (code 5)
+     - zero
+     - 32 058
+     - 187
+   * - at most 0.25 ns, chgtol=1e-15
+     - right (code 6)
+     - one
+     - 45 738
+     - 262
+   * - at most 0.25 ns, trtol=1
+     - right (code 5)
+     - zero
+     - 46 530
+     - 275
+   * - at most 0.25 ns, itl4=5
+     - wrong (code 1)
+     - zero
+     - 27 879
+     - 146
+   * - at most 0.25 ns, trapezoidal rule
+     - right (code 6)
+     - one
+     - 24 256
+     - 131
+
+When the tie resolves to one, DEC stays high and the closed latch is not put to the test. The
+0.2 ns cap, chgtol=1e-15 and the trapezoidal rule decode right only in that way, and the 0.2 ns
+cap still allows the 0.171 ns step that flipped the latch. itl4=5 left every time point as it
+was, so the flipping step had converged within five iterations. The cheapest setting that took
+the tie to zero and held the latch is reltol=7e-4, for about 9 % more iterations against 44 %
+for the 0.1 ns cap. The whole sweep at this crossing with reltol=7e-4 decodes every count
+(decode margin 0.951 LSB, 583 s of CPU against 560 s at the sweep's settings). That is one case
+and one sweep, so the margin of reltol=7e-4 is not known. The closed-latch bench
+(benches/closed_latch.sp, make closed_latch) plays the sweep's writes and counts 0 to 3 at
+this crossing, 1.06 us in all. Run alone, one run at a time, it took 143 s and 150 s of CPU in
+two runs at the sweep's settings (count 3 wrong, 6376 time points), 145 s and 205 s with
+reltol=7e-4 (right, 6765), 167 s with chgtol=5e-15 (right, 7075) and 240 s with steps of at
+most 0.1 ns (right, 12083). It takes its step cap and tolerances as
+parameters for signoff sim --at (max_step, charge_tolerance, relative_tolerance,
+truncation_tolerance), applied from its control section. Written as parameter expressions in
+its .options and .tran lines, the sweep's own settings gave other time points from the first
+clock edge on, and the latch held at 0.25 ns. The flip also needs the whole history, since
+counts 1 to 3, counts 2 and 3, or count 3 alone decode right at 0.25 ns.
 
 Comparator stopped its tails on a common-mode sag
 -------------------------------------------------

@@ -54,6 +54,22 @@ def test_reset_falls_mid_cycle():
     assert plan.evaluations[-1].edge + 2 < fall < plan.length
 
 
+def test_closed_latch_plan_is_the_start_of_the_sweep():
+    plan = stimulus.closed_latch_plan()
+    assert [evaluation.count for evaluation in plan.evaluations] == [0, 1, 2, 3]
+    assert plan.cycles == stimulus.sweep_plan().cycles[:len(plan.cycles)]
+
+
+def test_closed_latch_deck_keeps_the_sweep_settings_unless_told():
+    text = stimulus.bench_deck("closed_latch")
+    length = stimulus.closed_latch_plan().length
+    assert f"\n.options klu method=gear\n.tran 0.25n {{{length}*tclk}}\n" in text
+    assert "\n.param max_step=0 charge_tolerance=0 relative_tolerance=0 truncation_tolerance=0\n" in text
+    assert "\nif relative_tolerance > 0\n  option reltol=$&relative_tolerance\nend\n" in text
+    assert "\nif max_step > 0\n  tran $&max_step $&stop\nelse\n  run\nend\nwrite closed_latch.raw\n" in text
+    assert ".csparam" not in stimulus.bench_deck("sweep")
+
+
 def test_mac_plan_has_one_evaluation():
     plan = stimulus.mac_plan(0xA5C3, 0x0FF0)
     assert [evaluation.count for evaluation in plan.evaluations] == [stimulus.popcount(0xA5C3 & 0x0FF0)]

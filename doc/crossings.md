@@ -10,8 +10,8 @@ one, and the kickback and DAC-level figures against their shares of the error bu
 each).
 
 At ff with the passives high, count 3 decoded as 1: after the bit-1 trial tied at level 6, the
-SAR latch of bit 2, closed and holding a one, fell within one 0.25 ns step while DEC moved, the
-closed-latch flip that the design notes describe at the same crossing before. A copy of that run's deck with steps of at most 0.1 ns, run by hand, decodes every count (decode margin 0.952 LSB, lowest plate -0.265 V), so the step stays 0.25 ns for CI time and a wrong count at 0.25 ns is rerun at 0.1 ns before it is taken as the circuit's.
+SAR latch of bit 2, closed and holding a one, fell within one 0.25 ns step just before DEC fell, the
+closed-latch flip that the design notes describe at the same crossing before. A copy of that run's deck with steps of at most 0.1 ns, run by hand, decodes every count (decode margin 0.952 LSB, lowest plate -0.265 V), so the step stays 0.25 ns for CI time and a wrong count at 0.25 ns is rerun at 0.1 ns before it is taken as the circuit's. The flip is numerical: the latch fell within one step while its gate, input and supply held still (design notes). `make closed_latch` runs the case, the sweep's writes and counts 0 to 3 at this crossing, at the sweep's settings (count 3 wrong) and with reltol=7e-4 (right).
 
 ## Design review runs at ss and ff
 
