@@ -251,6 +251,14 @@ def trial_table(trials):
     return lines
 
 
+def readback_errors(rows):
+    """Rows read back wrongly by counts over rows that all expect the same bit: each wrong row
+    moves its count by one, and an evaluation wrong in any other way counts at least one."""
+    if not rows:
+        raise MeasurementError("no evaluation to read back")
+    return sum(max(abs(decoded - count), int(wrong)) for count, _, decoded, _, _, _, _, wrong in rows)
+
+
 def sweep_table(rows):
     lines = ["count  code  decoded  done  column V  error LSB  energy pJ"]
     for count, code, decoded, done, column, error, joules, wrong in rows:
@@ -456,9 +464,9 @@ def main(argv=None):
             figures, rows, trials = sweep_figures(read_raw(folder / "sweep.raw"), stimulus.sweep_plan())
             print("\n".join(sweep_table(rows) + trial_table(trials)))
         elif arguments.bench == "writes":
-            counts, rows, _ = sweep_figures(read_raw(folder / "writes.raw"), stimulus.writes_plan())
+            _, rows, _ = sweep_figures(read_raw(folder / "writes.raw"), stimulus.writes_plan())
             print("\n".join(sweep_table(rows)))
-            figures = {"readback_errors": counts["count_errors"]}
+            figures = {"readback_errors": readback_errors(rows)}
         elif arguments.bench == "closed_latch":
             counts, rows, trials = sweep_figures(read_raw(folder / "closed_latch.raw"), stimulus.closed_latch_plan())
             print("\n".join(sweep_table(rows) + trial_table(trials)))

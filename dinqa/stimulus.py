@@ -11,6 +11,7 @@ from dataclasses import dataclass, field
 ROWS = 16
 CYCLES_PER_EVALUATION = 8
 SWEEP_WORDS = (0xA5C3, 0xFFFF)
+READBACK_WORD = 0xAAAA
 LAUNCH = 0.4          # inputs for edge k change at (k - LAUNCH) T
 EDGE_TIME = "0.2n"
 SOURCE_OHMS = 200
@@ -133,14 +134,16 @@ def model_plan():
 
 
 def writes_plan():
-    """Back-to-back complementary writes to adjacent rows, then each row read alone with a one-hot activation."""
+    """Back-to-back complementary writes to adjacent rows, then two counts that read every row: the
+    rows last written with one, which must all count, and the rows written with zero, which must
+    not. Within each count every row expects the same bit, so no wrong row can hide another."""
     plan = Plan()
     plan.reset()
     plan.write_word(0x5555)
-    plan.write_word(0xAAAA)
+    plan.write_word(READBACK_WORD)
     plan.idle()
-    for row in range(ROWS):
-        plan.evaluate(1 << row)
+    plan.evaluate(READBACK_WORD)
+    plan.evaluate(~READBACK_WORD & 0xFFFF)
     return plan
 
 
@@ -409,7 +412,7 @@ def column_deck(plan, step="0.1n"):
 
 PLANS = {
     "sweep": (sweep_plan, "Dinqa sweep: counts 0 to 16 through dinqa_top"),
-    "writes": (writes_plan, "Dinqa writes: complementary writes read back one row at a time"),
+    "writes": (writes_plan, "Dinqa writes: complementary writes read back as two counts"),
     "model_sweep": (model_plan, "Dinqa model sweep: counts 0 to 16 on one word of weights, for the model's comparison"),
     "closed_latch": (closed_latch_plan, "Dinqa closed latch: the sweep's writes and counts 0 to 3"),
 }

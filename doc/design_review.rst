@@ -6,7 +6,9 @@ added one case (rows 1 to 10). The first cut was then reviewed from its netlists
 figures and the sweep's waveforms at ss, and the revised plan by one more reader by hand
 calculation (rows 11 to 20). The split DAC and its timing were reviewed by one more reader
 from its netlists and the sweeps' waveforms (rows 21 to 24), and the smaller MIM unit and the
-comparator's input pairs by another (rows 25 on). Each row gives the failing case, its severity, the fix and the
+comparator's input pairs by another (rows 25 to 28). The plan for the drawn converter was read
+against the drawn column by one more reader, by hand calculation and the kit's Magic rules
+(rows 29 and 30), and row 31 records a fault found in the main job. Each row gives the failing case, its severity, the fix and the
 test or run that covers it. "make review" and "make crossings" run the review's block benches
 outside CI; their tables, with each run's command, are in the crossing runs document
 (doc/crossings.md). Unless a row says otherwise, the column in these runs is the extracted one.
@@ -109,8 +111,10 @@ outside CI; their tables, with each run's command, are in the crossing runs docu
        and hold to the next falling edge. Each bit line has a latch of its own, so the low
        line falls even while the cell being written holds the high one down.
      - Row write_readback of the project's configuration: 0x5555 then 0xAAAA written back to
-       back, each row read alone with a one-hot activation, at ff, 1.98 V, -40 C: 0 rows wrong
-       (signoff sim writes, schematic).
+       back, then read as a count of the rows written with one (8) and one of the rows written
+       with zero (0), at ff, 1.98 V, -40 C: 0 rows wrong (signoff sim writes at ff, column and
+       DAC extracted). Each row was first read alone with a one-hot activation, with the same
+       result.
    * - 9
      - The DAC switching energy factor of 0.56 x Ctot x VDD^2 was recounted as 0.55 to 0.65.
      - minor
@@ -284,4 +288,34 @@ outside CI; their tables, with each run's command, are in the crossing runs docu
      - minor
      - The notes give each pair's effect from its own run.
      - Design notes (comparator input pairs for energy).
-
+   * - 29
+     - The column's two units share one met3 bottom plate 0.84 um apart. Split for the DAC's
+       1-unit groups, each half's met3 would lie at most 0.70 um from the other unit's MIM,
+       against the kit's 1.34 um (capm.11), with no room for two via2.
+     - serious
+     - In the two shared rows the units stand 1.56 um apart and 0.25 um higher, each half's
+       plate 1.34 um clear of the other unit's MIM, with its via2 under its own unit.
+     - DRC of the DAC in signoff run signoff/dac.toml (KLayout and Magic's full rules). The
+       shared rows couple 0.99 fF to VDAC against 1.29 fF for a column row, a level error
+       of 0.0025 LSB (the replica table, make dac).
+   * - 30
+     - CI took 229 core-min on eight cores, 28.6 min even with perfect packing, and ran the
+       configurations one after another, so the column's mostly single-core run came first and
+       the whole circuit's longest sweeps started late.
+     - serious
+     - The configurations run side by side, each whole. The comparator's ramp spans
+       +-25 mV in place of +-40 mV at the same 0.5 mV a decision, the model bench's transistor
+       sweep writes one word (157 cycles against 174), and the writes bench reads its 16 rows
+       as two counts in place of 16 one-hot evaluations (53 cycles against 165). make test
+       prints the core time of every bench.
+     - CI's wall time and the core time by bench in the README. The read-back keeps its power:
+       within each count every row expects the same bit, so each wrong row moves that count
+       by one and none can hide another.
+   * - 31
+     - make mac and make sweep stopped on a fresh clone with "unknown subckt" for dinqa_cdac,
+       because their runner wrote a deck without the DAC, and no test ran the main command.
+     - serious
+     - The runner includes the extraction of every drawn block, and each run has a folder
+       of its own.
+     - make test runs make mac once with its defaults and checks its decoded count, and an
+       unknown corner's exit status 2 (make main-job).

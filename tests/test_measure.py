@@ -689,3 +689,26 @@ def test_breakdown_without_a_branch_fails():
     del vectors["i(v.xtop.vdac)"]
     with pytest.raises(MeasurementError):
         measure.breakdown_figures(vectors, plan)
+
+
+# read-back after the writes
+
+def readback_row(count, decoded, done=True):
+    wrong = decoded != count or not done
+    return (count, 2 * decoded, decoded, done, 0.9, 0.1, 1e-11, wrong)
+
+
+def test_readback_counts_each_wrong_row():
+    assert measure.readback_errors([readback_row(8, 8), readback_row(0, 0)]) == 0
+    assert measure.readback_errors([readback_row(8, 6), readback_row(0, 0)]) == 2
+    assert measure.readback_errors([readback_row(8, 8), readback_row(0, 3)]) == 3
+    assert measure.readback_errors([readback_row(8, 7), readback_row(0, 1)]) == 2
+
+
+def test_readback_counts_an_evaluation_without_done():
+    assert measure.readback_errors([readback_row(8, 8, done=False), readback_row(0, 0)]) == 1
+
+
+def test_readback_without_evaluations_fails():
+    with pytest.raises(MeasurementError):
+        measure.readback_errors([])

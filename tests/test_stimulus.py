@@ -88,9 +88,10 @@ def test_committed_decks_are_the_generated_ones(name):
     assert (ROOT / "benches" / f"{name}.sp").read_text() == stimulus.bench_deck(name)
 
 
-def test_writes_plan_reads_every_row_alone():
+def test_writes_plan_reads_the_ones_and_the_zeros_apart():
     plan = stimulus.writes_plan()
-    assert [evaluation.x for evaluation in plan.evaluations] == [1 << row for row in range(16)]
-    assert [evaluation.count for evaluation in plan.evaluations] == [row & 1 for row in range(16)]
+    assert [evaluation.x for evaluation in plan.evaluations] == [0xAAAA, 0x5555]
+    assert [evaluation.count for evaluation in plan.evaluations] == [8, 0]
+    assert plan.weights == 0xAAAA
     data = [cycle["wd"] for cycle in plan.cycles if cycle["we"]]
     assert all(earlier != later for earlier, later in zip(data[:16], data[1:16]))
