@@ -13,7 +13,9 @@ T ?=
 
 .PHONY: all test unit signoff main-job mac sweep logic decks budget model column dac datasheet review crossings closed_latch flow clean
 
-all: $(NETLISTS) build/dinqa_ctrl.spice build/extracted/dinqa_column.spice build/extracted/dinqa_cdac.spice
+DRAWN := dinqa_column dinqa_cdac
+
+all: $(NETLISTS) build/dinqa_ctrl.spice $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/lvs/%.spice) $(DRAWN:%=build/extracted/%.spice)
 
 # leaf schematics
 build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
@@ -33,38 +35,26 @@ build/dinqa_ctrl.spice: build/dinqa_ctrl.json dinqa/gates.py
 flow: build/dinqa_ctrl.v build/dinqa_ctrl.spice
 	$(PYTHON) -m dinqa.flow --out build/flow
 
-# drawn column, its LVS schematic and its extraction
+# drawn blocks, their LVS schematics and their extractions
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-COLUMN_LEAVES := $(addprefix build/xschem/,dinqa_bitcell.spice dinqa_rowdriver.spice dinqa_precharge.spice)
+leaves_dinqa_column := $(addprefix build/xschem/,dinqa_bitcell.spice dinqa_rowdriver.spice dinqa_precharge.spice)
+leaves_dinqa_cdac := $(addprefix build/xschem/,dinqa_dacdriver.spice dinqa_precharge.spice)
+config_dinqa_column := column
+config_dinqa_cdac := dac
 
-build/layout/dinqa_column.gds: layout/dinqa_column.tcl layout/dinqa_rows.tcl
+build/layout/%.gds: layout/%.tcl layout/dinqa_rows.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/dinqa_column.log 2>&1
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@
 
-build/lvs/dinqa_column.spice: spice/dinqa_column.spice $(COLUMN_LEAVES)
+.SECONDEXPANSION:
+build/lvs/%.spice: spice/%.spice $$(leaves_$$*)
 	@mkdir -p build/lvs
-	cat $(COLUMN_LEAVES) $< > $@
+	cat $(leaves_$*) $< > $@
 
-build/extracted/dinqa_column.spice: build/layout/dinqa_column.gds build/lvs/dinqa_column.spice signoff/column.toml
-	signoff extract signoff/column.toml dinqa_column
-
-# drawn DAC, its LVS schematic and its extraction
-DAC_LEAVES := $(addprefix build/xschem/,dinqa_dacdriver.spice dinqa_precharge.spice)
-
-build/layout/dinqa_cdac.gds: layout/dinqa_cdac.tcl layout/dinqa_rows.tcl
-	@mkdir -p build/layout
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/dinqa_cdac.log 2>&1
-	@test -s $@
-
-build/lvs/dinqa_cdac.spice: spice/dinqa_cdac.spice $(DAC_LEAVES)
-	@mkdir -p build/lvs
-	cat $(DAC_LEAVES) $< > $@
-
-build/extracted/dinqa_cdac.spice: build/layout/dinqa_cdac.gds build/lvs/dinqa_cdac.spice signoff/dac.toml
-	signoff extract signoff/dac.toml dinqa_cdac
+build/extracted/%.spice: build/layout/%.gds build/lvs/%.spice signoff/$$(config_$$*).toml
+	signoff extract signoff/$(config_$*).toml $*
 
 # the sweep deck is generated and committed
 decks:
