@@ -137,7 +137,7 @@ REVIEW_CORNERS := ss ff
 CROSSINGS := ss_hot ff_low_supply fs_high_supply sf_high_supply ss_passives_low ff_passives_high
 
 REVIEW_LOGS := $(foreach corner,$(REVIEW_CORNERS),$(foreach bench,kickback comparator dac_levels,$(REVIEW_OUT)/$(bench)_$(corner).log))
-CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,bitcell comparator dac_levels sweep,$(CROSSINGS_OUT)/$(bench)_$(corner).log))
+CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,bitcell comparator dac_levels dac sweep,$(CROSSINGS_OUT)/$(bench)_$(corner).log))
 
 # a run's command goes beside its log; a run that fails still leaves its log for the table
 define simulate
@@ -158,6 +158,9 @@ $(CROSSINGS_OUT)/comparator_%.log: benches/comparator.sp $(ANALOG)
 
 $(REVIEW_OUT)/dac_levels_%.log: benches/dac_levels.sp dinqa/levels.py $(ANALOG)
 	$(call simulate,dac_levels $(corner_$*))
+
+$(CROSSINGS_OUT)/dac_%.log: benches/dac.sp dinqa/levels.py $(ANALOG)
+	$(call simulate,dac $(corner_$*))
 
 $(CROSSINGS_OUT)/dac_levels_%.log: benches/dac_levels.sp dinqa/levels.py $(ANALOG)
 	$(call simulate,dac_levels $(corner_$*))

@@ -13,7 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGURATIONS = ("signoff/dinqa.limits.toml", "signoff/dinqa.toml", "benches/crossings.toml")
+CONFIGURATIONS = ("signoff/dinqa.limits.toml", "signoff/dinqa.toml", "signoff/dac.limits.toml", "benches/crossings.toml")
 LEVELS = ("0.03125", "0.5", "0.96875")
 
 # Shares of the architecture's error budget, in LSB = VDD/32, that the review runs are held to.
@@ -25,6 +25,7 @@ SHOWN = {
     "bitcell": ["snm_mv"],
     "comparator": ["offset_mv"],
     "dac_levels": ["even_worst_lsb", "odd_worst_lsb", "distance_31_lsb", "margin_lsb", "decision_errors"],
+    "dac": ["level_error_lsb"],
     "sweep": ["count_errors", "column_error_lsb", "lowest_plate_v", "lowest_plate_rst_n_v", "energy_pj"],
 }
 LINE_FIGURES = ("even_worst_lsb", "odd_worst_lsb", "distance_31_lsb")

@@ -108,3 +108,21 @@ Runs, each with what signoff says it simulated; cells it does not name as schema
 22. `signoff sim benches/crossings.toml comparator --corner ff_passives_high --at vdd=1.98 --at temp=125 --samples 0 --at level=0.03125,0.5,0.96875 --out build/crossings/comparator_ff_passives_high -j 1` (Schematic of dinqa_comparator)
 23. `signoff sim benches/crossings.toml dac_levels --corner ff_passives_high --at vdd=1.98 --at temp=125 --out build/crossings/dac_levels_ff_passives_high -j 1` (Schematic of dinqa_comparator, sky130_fd_sc_hd__dlrtp_1, dinqa_dacdriver, dinqa_precharge)
 24. `signoff sim benches/crossings.toml sweep --corner ff_passives_high --at vdd=1.98 --at temp=125 --samples 0 --at fclk_mhz=50 --out build/crossings/sweep_ff_passives_high -j 1` (Schematic of dinqa_comparator, dinqa_dacdriver, dinqa_precharge)
+
+## The drawn DAC at the crossings
+
+The DAC's own bench (`make -j 3 build/crossings/dac_CASE.log` for the six crossings, then `python3 -m dinqa.review crossings` over their logs) ran on the extracted DAC after it was drawn, with the comparator's open input switch as load. Its row, dac_level_error, holds the worst level at 0.5 LSB; every crossing is within it, the worst level being 31 each time.
+
+| figure | ff, 1.62 V, 125 C | ff, 1.98 V, 125 C, R and C high | fs, 1.98 V, -40 C | sf, 1.98 V, -40 C | ss, 1.62 V, 125 C | ss, 1.62 V, -40 C, R and C low |
+|---|---|---|---|---|---|---|
+| dac.level_error_lsb | 0.287 | 0.212 | 0.248 | 0.233 | 0.222 | 0.291 |
+| dac run | 1 | 2 | 3 | 4 | 5 | 6 |
+
+Runs, each with what signoff says it simulated; cells it does not name as schematics are extracted:
+
+1. `signoff sim benches/crossings.toml dac --corner ff --at vdd=1.62 --at temp=125 --out build/crossings/dac_ff_low_supply -j 1` (Schematic of dinqa_comparator)
+2. `signoff sim benches/crossings.toml dac --corner ff_passives_high --at vdd=1.98 --at temp=125 --out build/crossings/dac_ff_passives_high -j 1` (Schematic of dinqa_comparator)
+3. `signoff sim benches/crossings.toml dac --corner fs --at vdd=1.98 --at temp=-40 --out build/crossings/dac_fs_high_supply -j 1` (Schematic of dinqa_comparator)
+4. `signoff sim benches/crossings.toml dac --corner sf --at vdd=1.98 --at temp=-40 --out build/crossings/dac_sf_high_supply -j 1` (Schematic of dinqa_comparator)
+5. `signoff sim benches/crossings.toml dac --corner ss --at vdd=1.62 --at temp=125 --out build/crossings/dac_ss_hot -j 1` (Schematic of dinqa_comparator)
+6. `signoff sim benches/crossings.toml dac --corner ss_passives_low --at vdd=1.62 --at temp=-40 --out build/crossings/dac_ss_passives_low -j 1` (Schematic of dinqa_comparator)
