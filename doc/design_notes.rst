@@ -557,6 +557,57 @@ run from that file counted its wait in the queue, which at eight runs at a time 
 sign-off. The core-time table now takes a run's start from the creation of its log, which
 ngspice opens as it starts, and its end from the log's last change.
 
+Energy of the logic
+-------------------
+The logic drew 2.99 pJ of VDDD an evaluation at tt in a copy of the breakdown deck with each of
+its cells on a supply branch of its own, DAC extracted and column from its schematic (kept in no
+bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - pJ
+   * - state flops
+     - 0.744
+   * - state decodes, next state and latch enables
+     - 0.714
+   * - SAR latches
+     - 0.273
+   * - DAC drives
+     - 0.249
+   * - X latches
+     - 0.225
+   * - activation latch and XB drivers
+     - 0.199
+   * - comparator controls
+     - 0.199
+   * - write port clock gate and registers
+     - 0.122
+   * - precharge controls
+     - 0.093
+   * - BUSY and DONE
+     - 0.084
+   * - COUNT
+     - 0.084
+
+A state flop draws about 16 fJ in a cycle in which its data holds and about 57 fJ in one in
+which it toggles and drives the decodes, so the steady clocks are about 0.26 pJ of an evaluation
+and the rest follows the data. CLK is driven from outside VDDD, and a gate that passes it on
+brings its load onto VDDD. Clocking each state bit only in the states that it leaves, through
+an OR of CLK and a hold term decoded from the state, drew 3.120 pJ of VDDD against 3.088 pJ
+(sweep at tt), so it was not kept.
+
+The top state bit is stored inverted, so all three state flops reset low and map to dfrtp_1
+rather than dfstp_1. The state flops then draw 0.046 pJ less and the gates that abc finds
+around them 0.04 pJ less. The sweep at tt draws 10.097 pJ (VDDA 7.101 pJ, VDDD 2.997 pJ)
+against 10.197 pJ, with no count error and a decode margin of 0.924 LSB, and the sweep at ss
+decodes every count with 0.926 LSB. The flow's slacks are 0.000 ns setup at both corners and
+0.469 ns and 0.116 ns hold at slow and fast, make logic passes in Icarus and Verilator, and
+the tie bench at ss gives 1.201 ns of slack and 1.567 ns of setup. The remaining VDDD is the
+switching of the X and activation latches, the SAR latches and the controls of the analog blocks
+into their fixed loads, which neither the clock tree nor the cell sizes reach.
+
 The logic in the OpenROAD flow
 ------------------------------
 ``make flow``, and the sign-off's command bench flow, run ``python3 -m dinqa.flow``. It takes

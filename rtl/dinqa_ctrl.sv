@@ -60,11 +60,18 @@ module dinqa_ctrl (
       default:       state_next = STATE_DONE;
     endcase
 
+  // The top bit is stored inverted, so every state flop resets low and maps
+  // to dfrtp_1 rather than dfstp_1. The flop and the decodes that abc finds
+  // around it then draw less from VDDD.
+  logic [2:0] state_stored;
+
   always_ff @(posedge CLK or negedge RST_N)
     if (!RST_N)
-      state <= STATE_DONE;
+      state_stored <= 3'b000;
     else
-      state <= state_next;
+      state_stored <= state_next ^ 3'b100;
+
+  assign state = state_stored ^ 3'b100;
 
   // state decodes
   assign in_reset = state == STATE_RESET;
