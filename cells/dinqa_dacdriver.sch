@@ -19,7 +19,7 @@ C {iopin.sym} -600 40 0 0 {name=p12 lab=VDDA}
 C {iopin.sym} -600 80 0 0 {name=p13 lab=VSS}
 T {one driver per unit group, units 8, 4, 2, 1 and 1} 0 -200 0 0 0.2 0.2 {}
 T {PGATE and NGATE are driven apart, so the plate stage never conducts through while NGATE rises slowly.} 0 -160 0 0 0.2 0.2 {}
-T {The limiter, gate on VSS, sets the slow NGATE rise at RESET and RST_N, and its length scales as one over the units.} 0 -120 0 0 0.2 0.2 {}
+T {The limiter, gate on VSS, sets the slow NGATE rise at the release in DONE and at RST_N; the 8-unit and 4-unit groups, which move VDAC most, have the slowest.} 0 -120 0 0 0.2 0.2 {}
 T {FASTB low bypasses it, so a split group lowered in a conversion falls as fast as a main group rises.} 0 -80 0 0 0.2 0.2 {}
 T {8 units} 0 0 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -58,18 +58,18 @@ C {lab_pin.sym} 20 1070 0 1 {name=lM6d sig_type=std_logic lab=NGATE3}
 C {lab_pin.sym} 20 1130 0 1 {name=lM6s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1100 0 1 {name=lM6b sig_type=std_logic lab=VSS}
 T {plate nmos off at once} 90 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=M7 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=M7 L=0.15 W=4.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1300 0 0 {name=lM7g sig_type=std_logic lab=PGATE3}
 C {lab_pin.sym} 20 1270 0 1 {name=lM7d sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 1330 0 1 {name=lM7s sig_type=std_logic lab=P3}
 C {lab_pin.sym} 20 1300 0 1 {name=lM7b sig_type=std_logic lab=VDDA}
-T {1.0 per unit, rise within 2 ns} 90 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=M8 L=0.15 W=6.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {0.6 per unit, settles in 3.4 ns at ss against 10 ns to firing} 90 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=M8 L=0.15 W=4.08 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1500 0 0 {name=lM8g sig_type=std_logic lab=NGATE3}
 C {lab_pin.sym} 20 1470 0 1 {name=lM8d sig_type=std_logic lab=P3}
 C {lab_pin.sym} 20 1530 0 1 {name=lM8s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1500 0 1 {name=lM8b sig_type=std_logic lab=VSS}
-T {0.85 per unit, holds an idle plate} 90 1490 0 0 0.2 0.2 {}
+T {0.51 per unit, holds an idle plate} 90 1490 0 0 0.2 0.2 {}
 T {4 units} 1000 0 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 100 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 100 0 0 {name=lM9g sig_type=std_logic lab=IN2}
@@ -107,18 +107,18 @@ C {lab_pin.sym} 1020 1070 0 1 {name=lM14d sig_type=std_logic lab=NGATE2}
 C {lab_pin.sym} 1020 1130 0 1 {name=lM14s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 1100 0 1 {name=lM14b sig_type=std_logic lab=VSS}
 T {plate nmos off at once} 1090 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1300 0 0 {name=M15 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1300 0 0 {name=M15 L=0.15 W=2.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1300 0 0 {name=lM15g sig_type=std_logic lab=PGATE2}
 C {lab_pin.sym} 1020 1270 0 1 {name=lM15d sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1020 1330 0 1 {name=lM15s sig_type=std_logic lab=P2}
 C {lab_pin.sym} 1020 1300 0 1 {name=lM15b sig_type=std_logic lab=VDDA}
-T {1.0 per unit, rise within 2 ns} 1090 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=M16 L=0.15 W=3.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {0.6 per unit, settles in 3.4 ns at ss against 10 ns to firing} 1090 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=M16 L=0.15 W=2.04 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1500 0 0 {name=lM16g sig_type=std_logic lab=NGATE2}
 C {lab_pin.sym} 1020 1470 0 1 {name=lM16d sig_type=std_logic lab=P2}
 C {lab_pin.sym} 1020 1530 0 1 {name=lM16s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 1500 0 1 {name=lM16b sig_type=std_logic lab=VSS}
-T {0.85 per unit, holds an idle plate} 1090 1490 0 0 0.2 0.2 {}
+T {0.51 per unit, holds an idle plate} 1090 1490 0 0 0.2 0.2 {}
 T {2 units} 2000 0 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 100 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 100 0 0 {name=lM17g sig_type=std_logic lab=IN1}
@@ -156,18 +156,18 @@ C {lab_pin.sym} 2020 1070 0 1 {name=lM22d sig_type=std_logic lab=NGATE1}
 C {lab_pin.sym} 2020 1130 0 1 {name=lM22s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 1100 0 1 {name=lM22b sig_type=std_logic lab=VSS}
 T {plate nmos off at once} 2090 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1300 0 0 {name=M23 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1300 0 0 {name=M23 L=0.15 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 1300 0 0 {name=lM23g sig_type=std_logic lab=PGATE1}
 C {lab_pin.sym} 2020 1270 0 1 {name=lM23d sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2020 1330 0 1 {name=lM23s sig_type=std_logic lab=P1}
 C {lab_pin.sym} 2020 1300 0 1 {name=lM23b sig_type=std_logic lab=VDDA}
-T {1.0 per unit, rise within 2 ns} 2090 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=M24 L=0.15 W=1.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {0.6 per unit, settles in 3.4 ns at ss against 10 ns to firing} 2090 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=M24 L=0.15 W=1.02 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 1500 0 0 {name=lM24g sig_type=std_logic lab=NGATE1}
 C {lab_pin.sym} 2020 1470 0 1 {name=lM24d sig_type=std_logic lab=P1}
 C {lab_pin.sym} 2020 1530 0 1 {name=lM24s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 1500 0 1 {name=lM24b sig_type=std_logic lab=VSS}
-T {0.85 per unit, holds an idle plate} 2090 1490 0 0 0.2 0.2 {}
+T {0.51 per unit, holds an idle plate} 2090 1490 0 0 0.2 0.2 {}
 T {1 unit} 3000 0 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 100 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2980 100 0 0 {name=lM25g sig_type=std_logic lab=IN0}
@@ -205,18 +205,18 @@ C {lab_pin.sym} 3020 1070 0 1 {name=lM30d sig_type=std_logic lab=NGATE0}
 C {lab_pin.sym} 3020 1130 0 1 {name=lM30s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3020 1100 0 1 {name=lM30b sig_type=std_logic lab=VSS}
 T {plate nmos off at once} 3090 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 1300 0 0 {name=M31 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1300 0 0 {name=M31 L=0.15 W=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2980 1300 0 0 {name=lM31g sig_type=std_logic lab=PGATE0}
 C {lab_pin.sym} 3020 1270 0 1 {name=lM31d sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 3020 1330 0 1 {name=lM31s sig_type=std_logic lab=P0}
 C {lab_pin.sym} 3020 1300 0 1 {name=lM31b sig_type=std_logic lab=VDDA}
-T {1.0 per unit, rise within 2 ns} 3090 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1500 0 0 {name=M32 L=0.15 W=0.85 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {0.6 per unit, settles in 3.4 ns at ss against 10 ns to firing} 3090 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1500 0 0 {name=M32 L=0.15 W=0.51 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2980 1500 0 0 {name=lM32g sig_type=std_logic lab=NGATE0}
 C {lab_pin.sym} 3020 1470 0 1 {name=lM32d sig_type=std_logic lab=P0}
 C {lab_pin.sym} 3020 1530 0 1 {name=lM32s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3020 1500 0 1 {name=lM32b sig_type=std_logic lab=VSS}
-T {0.85 per unit, holds an idle plate} 3090 1490 0 0 0.2 0.2 {}
+T {0.51 per unit, holds an idle plate} 3090 1490 0 0 0.2 0.2 {}
 T {1 unit} 4000 0 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 100 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3980 100 0 0 {name=lM33g sig_type=std_logic lab=INX}
@@ -254,15 +254,15 @@ C {lab_pin.sym} 4020 1070 0 1 {name=lM38d sig_type=std_logic lab=NGATEX}
 C {lab_pin.sym} 4020 1130 0 1 {name=lM38s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4020 1100 0 1 {name=lM38b sig_type=std_logic lab=VSS}
 T {plate nmos off at once} 4090 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 1300 0 0 {name=M39 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 1300 0 0 {name=M39 L=0.15 W=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3980 1300 0 0 {name=lM39g sig_type=std_logic lab=PGATEX}
 C {lab_pin.sym} 4020 1270 0 1 {name=lM39d sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 4020 1330 0 1 {name=lM39s sig_type=std_logic lab=PX}
 C {lab_pin.sym} 4020 1300 0 1 {name=lM39b sig_type=std_logic lab=VDDA}
-T {1.0 per unit, rise within 2 ns} 4090 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 1500 0 0 {name=M40 L=0.15 W=0.85 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {0.6 per unit, settles in 3.4 ns at ss against 10 ns to firing} 4090 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 1500 0 0 {name=M40 L=0.15 W=0.51 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3980 1500 0 0 {name=lM40g sig_type=std_logic lab=NGATEX}
 C {lab_pin.sym} 4020 1470 0 1 {name=lM40d sig_type=std_logic lab=PX}
 C {lab_pin.sym} 4020 1530 0 1 {name=lM40s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4020 1500 0 1 {name=lM40b sig_type=std_logic lab=VSS}
-T {0.85 per unit, holds an idle plate} 4090 1490 0 0 0.2 0.2 {}
+T {0.51 per unit, holds an idle plate} 4090 1490 0 0 0.2 0.2 {}

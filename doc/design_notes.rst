@@ -608,6 +608,66 @@ the tie bench at ss gives 1.201 ns of slack and 1.567 ns of setup. The remaining
 switching of the X and activation latches, the SAR latches and the controls of the analog blocks
 into their fixed loads, which neither the clock tree nor the cell sizes reach.
 
+Energy with the DAC drawn
+-------------------------
+Drawing the DAC took the energy row from 9.474 pJ to 10.197 pJ at tt (signoff sim sweep at tt,
+column extracted, DAC schematic and then extracted), over the 10 pJ limit: VDDA rose by 0.66 pJ
+and VDDD by 0.06 pJ. On its own supply branch the DAC went from 2.82 pJ to 3.29 pJ (breakdown
+bench at tt, schematic column), still under its 3.5 pJ line. A copy of the DAC's own bench with
+each conversion's VDDA charge integrated, run on edited copies of the DAC's extraction, gives
+the share of each part of the wiring (pJ a conversion, comparator load on a branch of its own):
+
+.. list-table::
+   :header-rows: 1
+
+   * - DAC extraction
+     - pJ
+   * - as drawn
+     - 3.204
+   * - without the bottom plates' coupling to every net but VDAC
+     - 2.811
+   * - without the plate drivers' gate wiring
+     - 2.980
+   * - without the gate wiring's coupling to the plates alone
+     - 3.047
+   * - plate stage at 0.75 of its width
+     - 3.128
+   * - plate stage at 0.6 of its width
+     - 3.082
+   * - plate stage at 0.5 of its width
+     - 3.054
+
+The plates' coupling to the supplies below them matches the column's (about 5.5 fF a row) and is
+part of the replica, and the gate lines of the 8-unit and 4-unit groups cross four and two rows
+under the plates. Neither has a short fix. The plate stage was sized at 1.0 um of PMOS and
+0.85 um of NMOS a unit for speed, and VDAC settled in 2.74 ns at ss against the 10 ns before the
+comparator fires at 50 MHz. Two levers were taken, each measured by the sweep at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - energy, pJ
+     - VDDA, pJ
+     - VDDD, pJ
+   * - DAC drawn
+     - 10.197
+     - 7.109
+     - 3.088
+   * - top state bit stored inverted (logic, above)
+     - 10.097
+     - 7.101
+     - 2.997
+   * - plate stage at 0.6 um of PMOS and 0.51 um of NMOS a unit
+     - 9.813
+     - 6.752
+     - 3.061
+
+With the smaller plate stage VDAC settles in 2.12 ns at tt and 3.43 ns at ss (sweep at ss:
+every count right, decode margin 0.926 LSB), the DAC's own row is unchanged (0.217 LSB at ss to
+0.283 LSB at ff), and the sweep at tt decodes every count with 0.924 LSB of margin. The stretch
+row at 100 MHz loses speed at ss, where VDAC now settles after more than a quarter cycle.
+
 The logic in the OpenROAD flow
 ------------------------------
 ``make flow``, and the sign-off's command bench flow, run ``python3 -m dinqa.flow``. It takes

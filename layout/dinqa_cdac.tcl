@@ -171,10 +171,10 @@ proc group {first count name ws length net} {
             fast $net $slot_x
             if {$count > 1} { mcon [expr {$::ngate_x + 0.065}] $::in_y }
             origin $slot_x $y
-            driver $ws $length 2.0 1.7 5.90 3.395 [lindex $::bit_x 1]
+            driver $ws $length 1.2 1.02 5.90 3.395 [lindex $::bit_x 1]
         } else {
             origin $slot_x $y
-            fingers 2.0 1.7 5.90
+            fingers 1.2 1.02 5.90
         }
         plate 5.90 $riser_x
     }
@@ -223,7 +223,7 @@ proc shared {i name spare net} {
     foreach x [list $slot_x $spare_x] tab [list 3.395 [expr {$spare_x + 3.10}]] \
             vss [list [lindex $::bit_x 1] $::vss_x] {
         origin $x $y
-        driver 0.42 4.0 1.0 0.85 2.1 $tab $vss
+        driver 0.42 4.0 0.6 0.51 2.1 $tab $vss
         set line [expr {$x + 2.1}]
         plate 2.1 $line
         origin 0 $y
