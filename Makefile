@@ -58,7 +58,7 @@ build/extracted/%.spice: build/layout/%.gds build/lvs/%.spice signoff/$$(config_
 
 # the sweep deck is generated and committed
 decks:
-	for plan in sweep writes model_sweep closed_latch breakdown column; do $(PYTHON) -m dinqa.stimulus $$plan > benches/$$plan.sp; done
+	for plan in sweep writes model_low model_high closed_latch breakdown column; do $(PYTHON) -m dinqa.stimulus $$plan > benches/$$plan.sp; done
 	$(PYTHON) -m dinqa.levels deck > benches/dac_levels.sp
 	$(PYTHON) -m dinqa.levels linearity > benches/dac_linearity.sp
 	$(PYTHON) -m dinqa.levels conversion > benches/dac.sp
@@ -77,8 +77,9 @@ cores_dinqa := $(CORES)
 signoff: all
 	$(MAKE) --no-print-directory -k -j 3 --output-sync=target $(CONFIGS:%=verdict-%)
 
+# signoff's own makes (the flow, the faults' builds) must not join this make's job server
 verdict-%: all
-	signoff run signoff/$*.toml -j $(cores_$*)
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run signoff/$*.toml -j $(cores_$*)
 
 # the README's main job, once for real: the defaults' count, and a bad argument refused
 main-job: all
@@ -195,7 +196,7 @@ closed_latch: all $(CLOSED_LATCH_LOGS)
 MODEL_OUT ?= build/model
 BREAKDOWN ?= build/breakdown/tt
 MODEL_CORNERS := tt ss ff sf fs
-MODEL_INPUTS := benches/model_sweep.sp benches/column.sp benches/comparator.sp dinqa/model.py dinqa/measure.py dinqa/shares.py $(WHOLE)
+MODEL_INPUTS := benches/model_low.sp benches/model_high.sp benches/column.sp benches/comparator.sp dinqa/model.py dinqa/measure.py dinqa/shares.py $(WHOLE)
 
 model: all
 	@$(PYTHON) -m dinqa.model check --corner '$(CORNER)'

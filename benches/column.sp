@@ -226,7 +226,7 @@ iunit 0 unit dc 0 ac 1
 .control
 set num_threads=1
 set filetype=binary
-tran 0.1n 3100n
+tran 0.25n 3100n
 write column.raw
 ac lin 1 1meg 1meg
 let cl_total_ff = imag(1/v(cl))/(2*pi*1e6)*1e15

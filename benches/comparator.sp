@@ -1,10 +1,10 @@
 dinqa comparator offset against a slow differential ramp
 
 .param vdd=1.8 level=0.5
-* A differential ramp of +-25 mV at 0.5 mV a decision, five times the 5 mV sigma limit. A
+* A differential ramp of +-25 mV at 1 mV a decision, five times the 5 mV sigma limit. A
 * sample whose offset lies beyond it fails the run.
 .param span=50m
-.param tfirst=30n tlast=2050n
+.param tfirst=30n tlast=1030n
 .param vcm={level*vdd}
 
 vsupply vdda 0 {vdd}
@@ -43,13 +43,13 @@ cdec dec 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 2050n
+tran 1n 1030n
 wrdata comparator.dat v(inp) v(inn) v(clkc) v(dec)
 
-* supply energy of one decision, over the 101 clock periods that start at the first firing
-meas tran supply_charge integ i(vsupply) from=30n to=2050n
-meas tran supply_volts avg v(vdda) from=30n to=2050n
-let decision_energy_fj = -supply_charge * supply_volts / 101 * 1e15
+* supply energy of one decision, over the 51 clock periods that start at the first firing
+meas tran supply_charge integ i(vsupply) from=30n to=1030n
+meas tran supply_volts avg v(vdda) from=30n to=1030n
+let decision_energy_fj = -supply_charge * supply_volts / 51 * 1e15
 print decision_energy_fj
 .endc
 

@@ -141,6 +141,9 @@ def figures(out):
     }, slacks
 
 
+PARENT_MAKE = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
+
+
 def run_flow(out, cores):
     if not NETLIST.is_file():
         raise ReportError(f"{NETLIST.relative_to(ROOT)} is missing; run make first")
@@ -153,8 +156,10 @@ def run_flow(out, cores):
         if (out / folder).exists():
             shutil.rmtree(out / folder)
 
-    # Yosys's abc can hang under a long TMPDIR
-    environment = dict(os.environ, WORK_HOME=str(out), DINQA_ROOT=str(ROOT), NUM_CORES=str(cores), TMPDIR="/tmp")
+    # Yosys's abc can hang under a long TMPDIR. The flow's Makefile is not safe in parallel, so a
+    # parent make's job server and flags must not reach it.
+    environment = {name: value for name, value in os.environ.items() if name not in PARENT_MAKE}
+    environment |= {"WORK_HOME": str(out), "DINQA_ROOT": str(ROOT), "NUM_CORES": str(cores), "TMPDIR": "/tmp"}
     command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}"]
     with open(out / "flow.log", "w") as log:
         status = subprocess.run(command, cwd=out, env=environment, stdout=log, stderr=subprocess.STDOUT,

@@ -468,16 +468,26 @@ def noise_block(folder, integration):
     return float(math.sqrt(integrate.trapezoid(density ** 2 * weight, frequency)))
 
 
-def sweep_block(vectors):
-    figures, rows, trials = measure.sweep_figures(vectors, stimulus.model_plan())
-    counts = {count: code for count, code, *_ in rows}
+SWEEPS = ("model_low", "model_high")
+
+
+def sweep_block(runs):
+    """The transistor codes of counts 0 to 16 from the model's two sweeps, each (vectors, plan)."""
+    counts, trials, margins, errors, wrong = {}, {}, [], [], 0
+    for vectors, plan in runs:
+        figures, rows, taken = measure.sweep_figures(vectors, plan)
+        counts |= {count: code for count, code, *_ in rows}
+        trials |= {count: steps for count, steps in taken}
+        margins.append(figures["decode_margin_lsb"])
+        errors.append(figures["column_error_lsb"])
+        wrong += figures["count_errors"]
     if sorted(counts) != list(range(ROWS + 1)):
-        raise ModelError(f"the sweep ran counts {sorted(counts)}, not 0 to {ROWS}")
+        raise ModelError(f"the sweeps ran counts {sorted(counts)}, not 0 to {ROWS}")
     return {"codes": [counts[count] for count in range(ROWS + 1)],
-            "trials": {count: taken for count, taken in trials},
-            "decode_margin_lsb": figures["decode_margin_lsb"],
-            "column_error_lsb": figures["column_error_lsb"],
-            "count_errors": figures["count_errors"]}
+            "trials": trials,
+            "decode_margin_lsb": min(margins),
+            "column_error_lsb": max(errors),
+            "count_errors": wrong}
 
 
 # netlist facts
@@ -940,7 +950,7 @@ def block_runs(header, netlist, netlist_text, vdd):
         cases.append((label.replace(" ", "_"), [f"let base{index} = {device}", f"alter {device} = base{index} + {sigma[label]:.6g}"],
                       [f"alter {device} = base{index}"]))
     runs = {
-        "sweep": Run("sweep", bench_deck("model_sweep", header, netlist, cells)),
+        **{name: Run(name, bench_deck(name, header, netlist, cells)) for name in SWEEPS},
         "column": Run("column", bench_deck("column", header, netlist, cells)),
         "dac": Run("dac", dac_deck(header, netlist, vdd, dac_unit_size(netlist_text))),
     }
@@ -976,7 +986,8 @@ def run_bench(folder, header, netlist, corner, vdd, temp, jobs):
         for firing in FIRINGS:
             bisections[firing][level] = bisection_block(runs[f"{firing}_{tag}"].log, ["nominal", *sigma])
         noise[level] = noise_block(folder / f"noise_{tag}", ramps[level][1])
-    sweep = sweep_block(read_raw(folder / "sweep" / "model_sweep.raw"))
+    plans = (stimulus.model_low_plan(), stimulus.model_high_plan())
+    sweep = sweep_block([(read_raw(folder / name / f"{name}.raw"), plan) for name, plan in zip(SWEEPS, plans)])
     p = fit(corner, vdd, temp, column, dac, ramps, bisections, sigma, noise, netlist_text, header_text)
     p.labels = {"column": "extracted", "dac": "extracted"}
     rows = compare(p, sweep["codes"], sweep["trials"])

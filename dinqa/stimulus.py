@@ -122,15 +122,30 @@ def sweep_plan():
     return plan
 
 
-def model_plan():
-    """Counts 0 to 16 on a word of all ones: the codes that the model is compared with, and no more."""
-    plan = Plan()
-    plan.reset()
-    plan.write_word(0xFFFF)
-    plan.idle()
-    for count in range(ROWS + 1):
-        plan.evaluate(activations(0xFFFF, count))
-    return plan
+def model_plans():
+    """Counts 0 to 8 on eight rows of ones and counts 9 to 16 on sixteen, each count on its lowest
+    rows: the codes that the model is compared with, as two short sweeps that the model bench runs
+    side by side. Rows that a sweep never writes are never activated in it."""
+    low, high = Plan(), Plan()
+    low.reset()
+    low.write_word(0x00FF, range(8))
+    low.idle()
+    for count in range(9):
+        low.evaluate((1 << count) - 1)
+    high.reset()
+    high.write_word(0xFFFF)
+    high.idle()
+    for count in range(9, ROWS + 1):
+        high.evaluate((1 << count) - 1)
+    return low, high
+
+
+def model_low_plan():
+    return model_plans()[0]
+
+
+def model_high_plan():
+    return model_plans()[1]
 
 
 def writes_plan():
@@ -353,7 +368,7 @@ def _column_pwl(plan, pin):
     return pwl_source(pin, words)
 
 
-def column_deck(plan, step="0.1n"):
+def column_deck(plan, step="0.25n"):
     ports = " ".join([*COLUMN_PINS[:-2], "pre", "preb", "cl", "vdda", "0"])
     lines = [
         "Dinqa column alone: counts 0 to 16 with the comparator's open switch as load",
@@ -413,7 +428,8 @@ def column_deck(plan, step="0.1n"):
 PLANS = {
     "sweep": (sweep_plan, "Dinqa sweep: counts 0 to 16 through dinqa_top"),
     "writes": (writes_plan, "Dinqa writes: complementary writes read back as two counts"),
-    "model_sweep": (model_plan, "Dinqa model sweep: counts 0 to 16 on one word of weights, for the model's comparison"),
+    "model_low": (model_low_plan, "Dinqa model sweep: counts 0 to 8, for the model's comparison"),
+    "model_high": (model_high_plan, "Dinqa model sweep: counts 9 to 16, for the model's comparison"),
     "closed_latch": (closed_latch_plan, "Dinqa closed latch: the sweep's writes and counts 0 to 3"),
 }
 

@@ -150,3 +150,28 @@ def test_command_fails_without_the_flow(tmp_path):
 def test_bad_arguments_exit_with_status_2(tmp_path, arguments, environment):
     result = run_command("--out", tmp_path, "--reports-only", *arguments, **environment)
     assert result.returncode == 2
+
+
+def test_the_flow_runs_without_a_parent_makes_job_server(tmp_path, monkeypatch):
+    netlist, flow_home = tmp_path / "dinqa_ctrl.v", tmp_path / "orfs"
+    netlist.write_text("module dinqa_ctrl; endmodule\n")
+    flow_home.mkdir()
+    (flow_home / "Makefile").write_text("all:\n")
+    monkeypatch.setattr(flow, "NETLIST", netlist)
+    monkeypatch.setattr(flow, "check_same_cells", lambda *paths: None)
+    monkeypatch.setenv("FLOW_HOME", str(flow_home))
+    monkeypatch.setenv("MAKEFLAGS", "-j4 --jobserver-auth=3,4")
+    monkeypatch.setenv("MAKELEVEL", "2")
+    seen = {}
+
+    class Done:
+        returncode = 0
+
+    def run(command, cwd, env, stdout, stderr, stdin):
+        seen.update(env)
+        return Done()
+
+    monkeypatch.setattr(flow.subprocess, "run", run)
+    flow.run_flow(tmp_path / "out", 1)
+    assert "MAKEFLAGS" not in seen and "MAKELEVEL" not in seen
+    assert seen["NUM_CORES"] == "1" and seen["TMPDIR"] == "/tmp"

@@ -254,3 +254,17 @@ def test_dac_of_two_unit_sizes_is_refused():
                                           "Xpm37 VDAC pm3 sky130_fd_pr__cap_mim_m3_1 w=5 l=2.5")
     with pytest.raises(ModelError, match="2 sizes"):
         model.dac_unit_size(text)
+
+
+def test_sweep_block_joins_the_two_sweeps(monkeypatch):
+    def figures(vectors, plan):
+        rows = [(count, 2 * count, count, 1, 0.0, 0.0, 0.0, False) for count in vectors]
+        return ({"decode_margin_lsb": 0.9 if vectors[0] else 0.8, "column_error_lsb": 0.2 if vectors[0] else 0.3,
+                 "count_errors": 0}, rows, [(count, [count]) for count in vectors])
+
+    monkeypatch.setattr(model.measure, "sweep_figures", figures)
+    result = model.sweep_block([(list(range(9)), None), (list(range(9, 17)), None)])
+    assert result["codes"] == [2 * count for count in range(17)]
+    assert result["decode_margin_lsb"] == 0.8 and result["column_error_lsb"] == 0.3
+    with pytest.raises(ModelError, match="not 0 to 16"):
+        model.sweep_block([(list(range(9)), None)])

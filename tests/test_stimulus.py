@@ -95,3 +95,13 @@ def test_writes_plan_reads_the_ones_and_the_zeros_apart():
     assert plan.weights == 0xAAAA
     data = [cycle["wd"] for cycle in plan.cycles if cycle["we"]]
     assert all(earlier != later for earlier, later in zip(data[:16], data[1:16]))
+
+
+def test_model_sweeps_split_the_counts_and_read_only_written_rows():
+    low, high = stimulus.model_plans()
+    assert [evaluation.count for evaluation in low.evaluations] == list(range(9))
+    assert [evaluation.count for evaluation in high.evaluations] == list(range(9, 17))
+    for plan in (low, high):
+        written = {sum(cycle[f"waddr{bit}"] << bit for bit in range(4)) for cycle in plan.cycles if cycle["we"]}
+        assert all(evaluation.x >> row & 1 == 0 for evaluation in plan.evaluations for row in range(16) if row not in written)
+    assert abs(low.length - high.length) <= 1

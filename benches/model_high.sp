@@ -1,4 +1,4 @@
-Dinqa model sweep: counts 0 to 16 on one word of weights, for the model's comparison
+Dinqa model sweep: counts 9 to 16, for the model's comparison
 * written by python3 -m dinqa.stimulus; edit the plan there, not this file
 .param fclk_mhz=50
 .param tclk={1/(fclk_mhz*1e6)}
@@ -27,46 +27,39 @@ vstart start_in 0 pwl(0 0 {19.6*tclk} 0 {19.6*tclk+tedge} {vdd} {20.6*tclk} {vdd
 + {44.6*tclk} {vdd} {44.6*tclk+tedge} 0 {51.6*tclk} 0 {51.6*tclk+tedge} {vdd} {52.6*tclk} {vdd}
 + {52.6*tclk+tedge} 0 {59.6*tclk} 0 {59.6*tclk+tedge} {vdd} {60.6*tclk} {vdd} {60.6*tclk+tedge} 0
 + {67.6*tclk} 0 {67.6*tclk+tedge} {vdd} {68.6*tclk} {vdd} {68.6*tclk+tedge} 0 {75.6*tclk} 0
-+ {75.6*tclk+tedge} {vdd} {76.6*tclk} {vdd} {76.6*tclk+tedge} 0 {83.6*tclk} 0 {83.6*tclk+tedge} {vdd}
-+ {84.6*tclk} {vdd} {84.6*tclk+tedge} 0 {91.6*tclk} 0 {91.6*tclk+tedge} {vdd} {92.6*tclk} {vdd}
-+ {92.6*tclk+tedge} 0 {99.6*tclk} 0 {99.6*tclk+tedge} {vdd} {100.6*tclk} {vdd} {100.6*tclk+tedge} 0
-+ {107.6*tclk} 0 {107.6*tclk+tedge} {vdd} {108.6*tclk} {vdd} {108.6*tclk+tedge} 0 {115.6*tclk} 0
-+ {115.6*tclk+tedge} {vdd} {116.6*tclk} {vdd} {116.6*tclk+tedge} 0 {123.6*tclk} 0 {123.6*tclk+tedge} {vdd}
-+ {124.6*tclk} {vdd} {124.6*tclk+tedge} 0 {131.6*tclk} 0 {131.6*tclk+tedge} {vdd} {132.6*tclk} {vdd}
-+ {132.6*tclk+tedge} 0 {139.6*tclk} 0 {139.6*tclk+tedge} {vdd} {140.6*tclk} {vdd} {140.6*tclk+tedge} 0
-+ {147.6*tclk} 0 {147.6*tclk+tedge} {vdd} {148.6*tclk} {vdd} {148.6*tclk+tedge} 0)
++ {75.6*tclk+tedge} {vdd} {76.6*tclk} {vdd} {76.6*tclk+tedge} 0)
 rstart start_in start {rsource}
-vx15 x15_in 0 pwl(0 0 {147.6*tclk} 0 {147.6*tclk+tedge} {vdd})
+vx15 x15_in 0 pwl(0 0 {75.6*tclk} 0 {75.6*tclk+tedge} {vdd})
 rx15 x15_in x15 {rsource}
-vx14 x14_in 0 pwl(0 0 {139.6*tclk} 0 {139.6*tclk+tedge} {vdd})
+vx14 x14_in 0 pwl(0 0 {67.6*tclk} 0 {67.6*tclk+tedge} {vdd})
 rx14 x14_in x14 {rsource}
-vx13 x13_in 0 pwl(0 0 {131.6*tclk} 0 {131.6*tclk+tedge} {vdd})
+vx13 x13_in 0 pwl(0 0 {59.6*tclk} 0 {59.6*tclk+tedge} {vdd})
 rx13 x13_in x13 {rsource}
-vx12 x12_in 0 pwl(0 0 {123.6*tclk} 0 {123.6*tclk+tedge} {vdd})
+vx12 x12_in 0 pwl(0 0 {51.6*tclk} 0 {51.6*tclk+tedge} {vdd})
 rx12 x12_in x12 {rsource}
-vx11 x11_in 0 pwl(0 0 {115.6*tclk} 0 {115.6*tclk+tedge} {vdd})
+vx11 x11_in 0 pwl(0 0 {43.6*tclk} 0 {43.6*tclk+tedge} {vdd})
 rx11 x11_in x11 {rsource}
-vx10 x10_in 0 pwl(0 0 {107.6*tclk} 0 {107.6*tclk+tedge} {vdd})
+vx10 x10_in 0 pwl(0 0 {35.6*tclk} 0 {35.6*tclk+tedge} {vdd})
 rx10 x10_in x10 {rsource}
-vx9 x9_in 0 pwl(0 0 {99.6*tclk} 0 {99.6*tclk+tedge} {vdd})
+vx9 x9_in 0 pwl(0 0 {27.6*tclk} 0 {27.6*tclk+tedge} {vdd})
 rx9 x9_in x9 {rsource}
-vx8 x8_in 0 pwl(0 0 {91.6*tclk} 0 {91.6*tclk+tedge} {vdd})
+vx8 x8_in 0 pwl(0 0 {19.6*tclk} 0 {19.6*tclk+tedge} {vdd})
 rx8 x8_in x8 {rsource}
-vx7 x7_in 0 pwl(0 0 {83.6*tclk} 0 {83.6*tclk+tedge} {vdd})
+vx7 x7_in 0 pwl(0 0 {19.6*tclk} 0 {19.6*tclk+tedge} {vdd})
 rx7 x7_in x7 {rsource}
-vx6 x6_in 0 pwl(0 0 {75.6*tclk} 0 {75.6*tclk+tedge} {vdd})
+vx6 x6_in 0 pwl(0 0 {19.6*tclk} 0 {19.6*tclk+tedge} {vdd})
 rx6 x6_in x6 {rsource}
-vx5 x5_in 0 pwl(0 0 {67.6*tclk} 0 {67.6*tclk+tedge} {vdd})
+vx5 x5_in 0 pwl(0 0 {19.6*tclk} 0 {19.6*tclk+tedge} {vdd})
 rx5 x5_in x5 {rsource}
-vx4 x4_in 0 pwl(0 0 {59.6*tclk} 0 {59.6*tclk+tedge} {vdd})
+vx4 x4_in 0 pwl(0 0 {19.6*tclk} 0 {19.6*tclk+tedge} {vdd})
 rx4 x4_in x4 {rsource}
-vx3 x3_in 0 pwl(0 0 {51.6*tclk} 0 {51.6*tclk+tedge} {vdd})
+vx3 x3_in 0 pwl(0 0 {19.6*tclk} 0 {19.6*tclk+tedge} {vdd})
 rx3 x3_in x3 {rsource}
-vx2 x2_in 0 pwl(0 0 {43.6*tclk} 0 {43.6*tclk+tedge} {vdd})
+vx2 x2_in 0 pwl(0 0 {19.6*tclk} 0 {19.6*tclk+tedge} {vdd})
 rx2 x2_in x2 {rsource}
-vx1 x1_in 0 pwl(0 0 {35.6*tclk} 0 {35.6*tclk+tedge} {vdd})
+vx1 x1_in 0 pwl(0 0 {19.6*tclk} 0 {19.6*tclk+tedge} {vdd})
 rx1 x1_in x1 {rsource}
-vx0 x0_in 0 pwl(0 0 {27.6*tclk} 0 {27.6*tclk+tedge} {vdd})
+vx0 x0_in 0 pwl(0 0 {19.6*tclk} 0 {19.6*tclk+tedge} {vdd})
 rx0 x0_in x0 {rsource}
 vwe we_in 0 pwl(0 0 {2.6*tclk} 0 {2.6*tclk+tedge} {vdd} {18.6*tclk} {vdd} {18.6*tclk+tedge} 0)
 rwe we_in we {rsource}
@@ -117,11 +110,11 @@ cbusy busy 0 5f
 * Steps of at most 0.25 ns: with 0.5 ns a closed SAR latch flipped within one step while the
 * comparator hung on equal inputs. Tighter reltol, trtol or chgtol at 0.5 ns held it too, at a higher cost.
 .options klu method=gear
-.tran 0.25n {157*tclk}
+.tran 0.25n {85*tclk}
 .control
 set num_threads=1
 set filetype=binary
 run
-write model_sweep.raw
+write model_high.raw
 .endc
 .end

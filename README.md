@@ -121,7 +121,7 @@ On a fresh machine, from a clone of this repository:
 | main job: install, build and run one evaluation | `bash .ci/setup && make mac` |
 | tests: install, build, unit tests and the whole sign-off | `bash .ci/run` |
 
-`.ci/setup` installs make from Debian and numpy, scipy and pytest from PyPI, and checks for the tools
+`.ci/setup` installs make from Debian and numpy, scipy, pytest and matplotlib from PyPI, and checks for the tools
 that come with the machine image: ngspice 45, xschem, Yosys, Magic, netgen, KLayout, OpenROAD
 with the ORFS flow under `$FLOW_HOME`, the SKY130
 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is
@@ -131,15 +131,17 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `sig
 
 | target | what it does |
 |---|---|
-| `make` | netlists the xschem leaves into `build/xschem/`, synthesises `dinqa_ctrl` with Yosys to sky130_fd_sc_hd and writes its SPICE netlist of kit cells to `build/dinqa_ctrl.spice` |
-| `make mac W=0xA5C3 X=0x0FF0 CORNER=tt VDD=1.8 T=27` | writes the weights through the bit lines, runs one evaluation in ngspice, and prints the true count, the code, the decoded count and the column voltage |
-| `make sweep CORNER=ff` | runs counts 0 to 16 once each and prints a table with the column error and energy |
+| `make` | netlists the xschem leaves into `build/xschem/`, synthesises `dinqa_ctrl` with Yosys to sky130_fd_sc_hd and writes its SPICE netlist of kit cells to `build/dinqa_ctrl.spice`, and draws, netlists and extracts the column and the DAC into `build/layout/`, `build/lvs/` and `build/extracted/` |
+| `make mac W=0xA5C3 X=0x0FF0 CORNER=tt VDD=1.8 T=27` | writes the weights through the bit lines, runs one evaluation in ngspice on the extracted column and DAC, and prints the true count, the code, the decoded count and the column voltage; each run has a folder of its own under `build/mac/` |
+| `make sweep CORNER=ff` | runs counts 0 to 16 once each and prints a table with the column error and energy, in a folder of its own under `build/sweep/` |
 | `make logic` | runs the logic's self-checking testbench in Icarus and Verilator and its reset test in Icarus, with the run folders in `build/logic/`, and prints the failed checks and the unknown outputs |
-| `make test` | builds everything, runs the unit tests, `signoff run signoff/column.toml` and `signoff run signoff/dinqa.toml`, and prints `signoff/pending` |
+| `make test` | builds everything, runs the unit tests, then side by side `signoff run` on signoff/column.toml, signoff/dac.toml and signoff/dinqa.toml, each whole with its own verdict, and one `make mac` with its defaults whose count is checked, with a bad argument refused with exit status 2 (`make main-job`); then prints the core time of every bench and `signoff/pending` |
 | `make flow` | takes dinqa_ctrl through the kit's stock OpenROAD flow on sky130hd in `build/flow/` and prints the worst setup and hold slack over the slow and fast corners and the violations left by the router |
 | `make column` | draws dinqa_column with Magic into `build/layout/`, runs `signoff run signoff/column.toml` (KLayout and Magic DRC, netgen LVS, capacitance extraction, the column bench at every corner) and prints the column's area and CL's wiring capacitance |
+| `make dac` | draws dinqa_cdac the same way, runs `signoff run signoff/dac.toml` (DRC, LVS against `spice/dinqa_cdac.spice`, extraction, the DAC's own bench at every corner, the planted plate-bus fault) and prints VDAC beside CL from the two extractions |
 | `make -j 2 review`, `make -j 2 crossings` | the design review's runs at ss and ff and the crossing runs, outside CI, one log a run under `build/review/` and `build/crossings/` (or REVIEW_OUT, CROSSINGS_OUT), then their tables |
-| `make decks` | writes the generated benches (sweep, writes, breakdown, column, dac_levels, dac_linearity) from `dinqa/stimulus.py` and `dinqa/levels.py` |
+| `make closed_latch` | the sweep's writes and counts 0 to 3 at ff, 1.98 V, 125 C with the passives high, where a closed SAR latch flips numerically, at the sweep's transient settings and with reltol=7e-4; any new step or tolerance setting is checked on it |
+| `make decks` | writes the generated benches (sweep, writes, model_low, model_high, closed_latch, breakdown, column, dac_levels, dac_linearity, dac) from `dinqa/stimulus.py` and `dinqa/levels.py` |
 | `make model CORNER=ss` | runs the model bench at the corner into `build/model/CORNER/` (block runs of about 6 min of one core beside the transistor sweep of about 9 min that the model is compared with, two threads) and prints the model against the transistors per count, each count's yield over 10,000 mismatch draws, and the model's figures |
 | `make -j 5 budget` | runs the model bench at the five corners on one thread each (about 14 min of one core a corner, and 42.5 min with `make -j 2 budget`; a corner whose run is newer than its inputs is kept), prints the error budget with each corner's figure beside each share, then the energy breakdown from the breakdown bench's output (BREAKDOWN, default `build/breakdown/tt`), running the breakdown bench there first when it is missing or stale |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from finished sign-off, breakdown and model runs, which it names in its first line; it starts no simulation, MODEL_RUNS=none leaves the model out, and a missing, garbled or stale run stops it with exit status 1 |
@@ -154,11 +156,11 @@ out-of-range VDD or T stops with exit status 2 before anything is simulated.
 |---|---|
 | `cells/` | xschem leaf schematics: dinqa_bitcell, dinqa_precharge, dinqa_rowdriver, dinqa_dacdriver (typed out by `cells/dinqa_dacdriver.py`), dinqa_comparator |
 | `spice/` | hand-written levels above them: dinqa_column, dinqa_cdac and dinqa_top |
-| `layout/` | the Magic Tcl script that draws dinqa_column |
+| `layout/` | the Magic Tcl scripts that draw dinqa_column and dinqa_cdac, over the procs that both share (`dinqa_rows.tcl`) |
 | `rtl/` | dinqa_ctrl in SystemVerilog, its self-checking testbench and its reset test |
 | `synth/` | the Yosys script |
 | `flow/` | the ORFS configuration, the SDC and the two Tcl steps that the flow runs for dinqa_ctrl |
-| `benches/` | ngspice decks run by signoff: sweep, writes, breakdown, column, dac_levels and dac_linearity (generated), comparator, resolution, tie, kickback, bitcell; `breakdown_top.spice`, dinqa_top with each block on a supply branch of its own; `crossings.toml`, the configuration of the review and crossing runs |
-| `dinqa/` | Python: stimulus plans and deck writers, measurements, the DAC's loads from the column's extraction, the comparator's offset shares, the review tables, the SPICE writer for the logic, the OpenROAD flow's runner, `make mac`, the error and noise model, and the datasheet with its plots |
-| `signoff/` | the two sign-off configurations (the whole circuit and the drawn column), the locked limits and the pending list |
-| `doc/` | the datasheet and its plots, the design review table, the crossing runs, the design notes, and the layout's picture with the script that draws it |
+| `benches/` | ngspice decks run by signoff: sweep, writes, model_low, model_high, closed_latch, breakdown, column, dac_levels, dac_linearity and dac (generated), comparator, resolution, tie, kickback, bitcell; `breakdown_top.spice`, dinqa_top with each block on a supply branch of its own; `crossings.toml`, the configuration of the review and crossing runs |
+| `dinqa/` | Python: stimulus plans and deck writers, measurements, the two lines side by side from their extractions, the comparator's offset shares, the review tables, the SPICE writer for the logic, the OpenROAD flow's runner, `make mac`, the core time of a sign-off run, the error and noise model, and the datasheet with its plots |
+| `signoff/` | the three sign-off configurations (the whole circuit, the drawn column and the drawn DAC), the locked limits, the drawn blocks' own limits and the pending list |
+| `doc/` | the datasheet and its plots, the design review table, the crossing runs, the design notes, and the layouts' pictures with the script that draws them |
