@@ -375,9 +375,14 @@ offset flipped 11 to 19 times on one ramp. The comparator bench sets reltol=1e-4
 Comparator offset outside the ramp
 ----------------------------------
 The first ramp spanned +-20 mV. At 31/32 of the supply one of the fifty mismatch samples never
-changed its decision, so the row had no value. The ramp now spans +-40 mV at the same 0.5 mV a
-decision, and that sample's offset is 22.8 mV; the sigma at 31/32 over fifty samples is
-8.4 mV (signoff sim comparator at tt, schematic).
+changed its decision, so the row had no value. The ramp then spanned +-40 mV at the same 0.5 mV a
+decision, and that sample's offset was 22.8 mV; the sigma at 31/32 over fifty samples was
+8.4 mV (signoff sim comparator at tt, schematic). Once the comparator met its row, every one of
+the 150 samples lay within 10.5 mV (the datasheet's offset plot, sign-off run of bbcaf49), and
+the 150 runs were about a tenth of CI's core time. The ramp now spans +-25 mV, five times the
+row's 5 mV, at 1 mV a decision: 51 decisions in place of 161, 3.3 s a run against 12 s (nominal
+sample at tt). The 1 mV steps add about 0.29 mV rms to each sample's offset, which raises a
+sigma of 4.7 mV by 0.01 mV. A sample beyond the ramp still fails the run.
 
 DAC energy above its budget line
 --------------------------------
@@ -667,6 +672,14 @@ With the smaller plate stage VDAC settles in 2.12 ns at tt and 3.43 ns at ss (sw
 every count right, decode margin 0.926 LSB), the DAC's own row is unchanged (0.217 LSB at ss to
 0.283 LSB at ff), and the sweep at tt decodes every count with 0.924 LSB of margin. The stretch
 row at 100 MHz loses speed at ss, where VDAC now settles after more than a quarter cycle.
+
+The flow raced under a parallel make
+-----------------------------------
+With the configurations side by side, make test runs signoff under make -j, and the ORFS flow
+that the flow bench starts inherited that make's job server. Its Makefile is not safe in
+parallel, and the first CI run stopped at the floorplan with "No rule to make target" for
+2_1_floorplan.sdc, so the three logic rows had no value. The flow runner now removes the parent
+make's flags from the flow's environment, and make test starts signoff without them.
 
 The logic in the OpenROAD flow
 ------------------------------
