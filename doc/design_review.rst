@@ -304,10 +304,11 @@ outside CI; their tables, with each run's command, are in the crossing runs docu
        the whole circuit's longest sweeps started late.
      - serious
      - The configurations run side by side, each whole. The comparator's ramp spans
-       +-25 mV in place of +-40 mV at the same 0.5 mV a decision, the model bench's transistor
-       sweep writes one word (157 cycles against 174), and the writes bench reads its 16 rows
-       as two counts in place of 16 one-hot evaluations (53 cycles against 165). make test
-       prints the core time of every bench.
+       +-25 mV at 1 mV a decision in place of +-40 mV at 0.5 mV, the model bench's transistor
+       codes come from two sweeps of 85 cycles run side by side in place of the sweep's 174,
+       the writes bench reads its 16 rows as two counts in place of 16 one-hot evaluations
+       (53 cycles against 165), and the column bench steps at most 0.25 ns. make test prints
+       the core time of every bench.
      - CI's wall time and the core time by bench in the README. The read-back keeps its power:
        within each count every row expects the same bit, so each wrong row moves that count
        by one and none can hide another.
