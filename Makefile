@@ -67,12 +67,13 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each whole and with its own verdict. The whole circuit's
-# sweeps are the long pole, so it gets every core and the drawn blocks two each.
+# runs queue in the order of its rows, so its last long sweeps started late with one run a core;
+# with half as many runs again as cores they all start sooner and share the cores to the end.
 CONFIGS := column dac dinqa
 CORES := $(shell nproc)
 cores_column := 2
 cores_dac := 2
-cores_dinqa := $(CORES)
+cores_dinqa := $(shell echo $$(( $(CORES) * 3 / 2 )))
 
 signoff: all
 	$(MAKE) --no-print-directory -k -j 3 --output-sync=target $(CONFIGS:%=verdict-%)
@@ -96,7 +97,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	status=0; \
 	$(MAKE) --no-print-directory -k -j 4 --output-sync=target $(CONFIGS:%=verdict-%) main-job || status=1; \
-	echo "core time by bench:"; $(PYTHON) -m dinqa.cputime $(CONFIGS:%=build/signoff/%) || status=1; \
+	echo "run time by bench:"; $(PYTHON) -m dinqa.cputime $(CONFIGS:%=build/signoff/%) || status=1; \
 	echo "signoff/pending:"; grep -v '^\s*$$' signoff/pending; exit $$status
 
 mac: all

@@ -1,12 +1,12 @@
-"""Core time of a whole sign-off run, by bench, read from signoff's run folders.
+"""Run time of a whole sign-off run, by bench, read from signoff's run folders.
 
 python3 -m dinqa.cputime build/signoff/column build/signoff/dac build/signoff/dinqa
 
 signoff writes NAME.log.cmd when it queues a tool and creates NAME.log when the tool starts, so a
 tool's run lasts from the log's creation to its last change. Every tool that signoff starts here
-runs on one thread, so this is its core time as long as the machine is not oversubscribed. The
-model bench runs two ngspice processes at once and prints their CPU time itself, which is taken
-instead.
+runs on one thread, so this is its core time when it has a core to itself, and more when runs
+share the cores. The model bench runs two ngspice processes at once and prints their CPU time
+itself, which is taken instead.
 """
 
 import argparse
@@ -93,7 +93,7 @@ def runs(root):
 
 
 def table(roots):
-    """Markdown rows of configuration, bench, runs, core-min and longest run, longest bench first,
+    """Markdown rows of configuration, bench, runs, run-min and longest run, longest bench first,
     then the total."""
     rows, total = [], 0.0
     for root in roots:
@@ -102,7 +102,7 @@ def table(roots):
             rows.append((sum(seconds), config, name, len(seconds), max(seconds)))
             total += sum(seconds)
     rows.sort(key=lambda row: (-row[0], row[1], row[2]))
-    lines = ["| configuration | bench | runs | core-min | longest run, min |", "|---|---|---|---|---|"]
+    lines = ["| configuration | bench | runs | run-min | longest run, min |", "|---|---|---|---|---|"]
     lines += [f"| {config} | {name} | {count} | {seconds / 60:.1f} | {longest / 60:.1f} |"
               for seconds, config, name, count, longest in rows]
     lines.append(f"| all | | {sum(row[3] for row in rows)} | {total / 60:.1f} | |")

@@ -135,7 +135,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `sig
 | `make mac W=0xA5C3 X=0x0FF0 CORNER=tt VDD=1.8 T=27` | writes the weights through the bit lines, runs one evaluation in ngspice on the extracted column and DAC, and prints the true count, the code, the decoded count and the column voltage; each run has a folder of its own under `build/mac/` |
 | `make sweep CORNER=ff` | runs counts 0 to 16 once each and prints a table with the column error and energy, in a folder of its own under `build/sweep/` |
 | `make logic` | runs the logic's self-checking testbench in Icarus and Verilator and its reset test in Icarus, with the run folders in `build/logic/`, and prints the failed checks and the unknown outputs |
-| `make test` | builds everything, runs the unit tests, then side by side `signoff run` on signoff/column.toml, signoff/dac.toml and signoff/dinqa.toml, each whole with its own verdict, and one `make mac` with its defaults whose count is checked, with a bad argument refused with exit status 2 (`make main-job`); then prints the core time of every bench and `signoff/pending` |
+| `make test` | builds everything, runs the unit tests, then side by side `signoff run` on signoff/column.toml, signoff/dac.toml and signoff/dinqa.toml, each whole with its own verdict, and one `make mac` with its defaults whose count is checked, with a bad argument refused with exit status 2 (`make main-job`); then prints the run time of every bench and `signoff/pending` |
 | `make flow` | takes dinqa_ctrl through the kit's stock OpenROAD flow on sky130hd in `build/flow/` and prints the worst setup and hold slack over the slow and fast corners and the violations left by the router |
 | `make column` | draws dinqa_column with Magic into `build/layout/`, runs `signoff run signoff/column.toml` (KLayout and Magic DRC, netgen LVS, capacitance extraction, the column bench at every corner) and prints the column's area and CL's wiring capacitance |
 | `make dac` | draws dinqa_cdac the same way, runs `signoff run signoff/dac.toml` (DRC, LVS against `spice/dinqa_cdac.spice`, extraction, the DAC's own bench at every corner, the planted plate-bus fault) and prints VDAC beside CL from the two extractions |
