@@ -555,12 +555,13 @@ both views (the schematic and the layout's unit), so LVS matches and the extract
 dac_linearity to 0.238 LSB at tt against 0.125 LSB (signoff sim dac_linearity at tt on the
 patched copy; 0.008 LSB without it).
 
-Core time from signoff's run folders
-------------------------------------
+Run time from signoff's run folders
+-----------------------------------
 signoff writes a tool's command file when it queues the run, not when the run starts. Timing a
 run from that file counted its wait in the queue, which at eight runs at a time is most of a
-sign-off. The core-time table now takes a run's start from the creation of its log, which
-ngspice opens as it starts, and its end from the log's last change.
+sign-off. The bench table now takes a run's start from the creation of its log, which ngspice
+opens as it starts, and its end from the log's last change. Runs share the cores, so these
+times add up to more than the CPU time of the sign-off, which the shell's own count gives.
 
 Energy of the logic
 -------------------

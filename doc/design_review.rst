@@ -308,8 +308,8 @@ outside CI; their tables, with each run's command, are in the crossing runs docu
        codes come from two sweeps of 85 cycles run side by side in place of the sweep's 174,
        the writes bench reads its 16 rows as two counts in place of 16 one-hot evaluations
        (53 cycles against 165), and the column bench steps at most 0.25 ns. make test prints
-       the core time of every bench.
-     - CI's wall time and the core time by bench in the README. The read-back keeps its power:
+       the run time of every bench.
+     - CI's wall time, its CPU and the run time by bench in the README. The read-back keeps its power:
        within each count every row expects the same bit, so each wrong row moves that count
        by one and none can hide another.
    * - 31

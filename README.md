@@ -43,74 +43,105 @@ with FASTB high. Every unit on both lines is a 5.0 um x 5.0 um cap_mim_m3_1.
 ## Results
 
 Every row of the specification and of the design review is met in the sign-off run of this
-version (`bash .ci/run` on a clean clone with an empty HOME: SIGNOFF PASS column, SIGNOFF PASS
-dinqa). The compute column is drawn (`layout/dinqa_column.tcl`), checked and extracted, and every
-sweep simulates its extracted netlist inside dinqa_top. The DAC, the comparator and the leaves
-of the converter are schematics netlisted from xschem; the DAC's wiring load is split from the
-column's extraction in the build. The logic is simulated as the kit's standard cells on their
-transistors. `doc/datasheet.md`, written by `make datasheet` from that run, holds every row at
-every corner, the error and energy budgets and the plots.
+design (`bash .ci/run` on a clean clone of 8a2c6ab with an empty HOME: SIGNOFF PASS dac,
+SIGNOFF PASS column, SIGNOFF PASS dinqa; the figures below are from the run on aa4153f, whose
+circuits, decks and configurations are the same). The compute column and the DAC are drawn,
+checked and extracted, and every sweep simulates both extractions inside dinqa_top. The
+comparator and the leaves of the converter are schematics netlisted from xschem, and the logic
+is simulated as the kit's standard cells on their transistors. signoff calls a row "met on the
+schematic" wherever any block of its bench is a schematic, here the comparator.
+`doc/datasheet.md` was written by `make datasheet` from the sign-off run of bbcaf49, before the
+DAC was drawn, and names that run; it has not been regenerated for the drawn DAC.
 
 ![dinqa_column as drawn](doc/dinqa_column.png)
+![dinqa_cdac as drawn](doc/dinqa_cdac.png)
 
-The drawn column (`signoff run signoff/column.toml`): 13.04 um x 127.95 um, 1668.5 um2; zero
-errors in the kit's KLayout rules and in Magic's full rules; netgen LVS matched; CL's extracted
-wiring 28.55 fF, of which 20.61 fF couples to the rows' plates; column error of the extracted
-column alone 0.220 LSB (ss) to 0.287 LSB (ff) against 0.5 LSB.
+The drawn blocks, each from its own configuration (`signoff run signoff/column.toml` and
+`signoff/dac.toml`, extracted layout):
 
-The whole circuit, extracted column, from the sign-off run (signoff sim sweep at the corner
-gives the same figures; tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.62 V 125 C,
-fs 1.62 V -40 C):
+| block | size | DRC (KLayout, Magic full rules) | LVS | line wiring | own row, five corners |
+|---|---|---|---|---|---|
+| dinqa_column | 13.04 um x 127.95 um, 1668.5 um2 | 0 errors | matched | CL 28.55 fF, 20.61 fF to the row plates | column_error 0.220 (ss) to 0.287 LSB (ff), limit 0.5 |
+| dinqa_cdac | 13.04 um x 127.955 um, 1668.5 um2 | 0 errors | matched, 114 devices | VDAC 28.37 fF, 20.10 fF to the group plates | dac_level_error 0.217 (ss) to 0.283 LSB (ff), limit 0.5 |
+
+The DAC is the column's layout mirrored, as it will stand beside the column in the macro: the
+same 7.0 um row pitch, 5.0 um units with the same plate joins, the same met4 strap, dummy rows
+and precharge pair, and two met2 lines on VSS where the column runs BL and BLB. The two rows that
+hold the 1-unit groups stand their units 1.56 um apart (the kit's capm.11). The drive inputs
+enter on met1 at the outer edge as the column's row lines do, and VDAC leaves on met4 at the
+foot. The two lines side by side, from the two extractions (`make dac`, which runs
+`python3 -m dinqa.replica`; units from the kit's typical MIM figures, a model, not a simulation):
+
+| figure | CL | VDAC | VDAC - CL |
+|---|---|---|---|
+| units, fF | 1721.6 | 1721.6 | 0 |
+| wiring to bottom plates, fF | 20.614 | 20.104 | -0.510 |
+| wiring to static nets, fF | 7.936 | 8.262 | +0.326 |
+| plate coupling per unit, fF | 0.644 | 0.628 | -0.016 |
+| static difference at counts 1, 8 and 15, LSB | | | -0.0004, -0.0030, -0.0056 |
+
+The two shared rows couple 0.99 fF to VDAC against 1.29 fF for a row of the column, so each of
+their units carries 0.15 fF less; that moves a level by 0.0025 LSB at most. The 8-unit and 4-unit
+groups' plate buses add 0.002 to 0.004 fF a unit. VDAC's static nets include 0.14 fF of the
+drivers' gate nets, which the column has no counterpart for.
+
+The whole circuit with the column and the DAC extracted, from the sign-off run (tt 1.8 V 27 C,
+ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.62 V 125 C, fs 1.62 V -40 C):
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | count_typical, count_exact: counts decoded wrongly at 50 MHz | 0 | 0 | 0 | 0 | 0 | 0 |
 | count_mismatch: the same in each of 5 samples at tt | 0 | 0 | | | | |
-| column_error | 0.5 LSB | 0.247 | 0.220 | 0.287 | 0.243 | 0.254 |
-| decode_margin | 0.375 LSB | 0.942 | 0.946 | 0.935 | 0.945 | 0.939 |
-| decode_margin_mismatch, 5 samples at tt | 0.375 LSB | 0.940 to 0.943 | | | | |
-| energy per evaluation | 10 pJ at tt | 9.47 (VDDA 6.45, VDDD 3.02) | 7.63 | 15.23 | 7.92 | 7.31 |
-| plate_floor | -0.3 V | -0.171 | -0.129 | -0.220 | -0.149 | -0.116 |
-| plate_floor_rst_n | -0.3 V | -0.095 | -0.059 | -0.130 | -0.082 | -0.067 |
-| VDAC settling, printed | | 1.67 ns | 2.74 ns | 1.32 ns | 1.97 ns | 1.94 ns |
+| column_error | 0.5 LSB | 0.248 | 0.221 | 0.288 | 0.243 | 0.255 |
+| decode_margin, DAC extracted | 0.375 LSB | 0.924 | 0.926 | 0.912 | 0.914 | 0.929 |
+| decode_margin before the DAC was drawn (sign-off run of bbcaf49) | | 0.942 | 0.946 | 0.935 | 0.945 | 0.939 |
+| decode_margin_mismatch, 5 samples at tt | 0.375 LSB | 0.909 to 0.925 | | | | |
+| energy per evaluation, pJ | 10 pJ at tt | 9.81 (VDDA 6.75, VDDD 3.06) | 7.93 | 15.12 | 8.16 | 7.63 |
+| plate_floor | -0.3 V | -0.162 | -0.128 | -0.199 | -0.131 | -0.128 |
+| plate_floor_rst_n | -0.3 V | -0.097 | -0.071 | -0.129 | -0.081 | -0.072 |
+| VDAC settling, printed | | 2.12 ns | 3.43 ns | 1.53 ns | 2.53 ns | 2.37 ns |
 | count_100mhz (stretch) | 0 | 0 | 1 | 0 | 0 | 0 |
-| energy_5pj (stretch) | 5 pJ | 9.47 | | | | |
+| energy_5pj (stretch) | 5 pJ | 9.81 | | | | |
 
-The stretch rows are not met: one count decodes wrongly at 100 MHz at ss, and the energy is
-9.47 pJ against 5 pJ. VDAC settles within the 2.5 ns quarter cycle of 100 MHz at tt, ff, sf and
-fs, and in 2.74 ns at ss.
+The decode margin lost 0.02 to 0.03 LSB over the version before, almost all of it with the new
+mapping of the state flops (0.954 LSB at tt with the DAC drawn and the old logic, 0.924 LSB with
+the new, signoff sim sweep at tt); its cause within the logic's timing was not traced. Drawing the DAC took the energy at tt from 9.47 pJ to
+10.20 pJ. Its wiring added 0.47 pJ on the DAC's own branch, mostly the plates' coupling to the
+supplies below them and the plate drivers' gate lines. Two levers brought it back: the top state
+bit of the logic stored inverted (0.10 pJ) and the DAC's plate stage at 0.6 um of PMOS and
+0.51 um of NMOS a unit in place of 1.0 and 0.85 um (0.28 pJ). VDAC then settles in 3.43 ns at
+ss against the 10 ns before the comparator fires, and the stretch row at 100 MHz still fails
+one count at ss, as before. The design notes give each step with its run.
 
 Block and logic rows:
 
 | row | limit | figure |
 |---|---|---|
-| comparator_offset, 50 samples at tt, 1/32, 1/2, 31/32 of VDD (schematic) | 5 mV | 4.69, 3.04, 4.02 mV |
+| comparator_offset, 50 samples at tt, 1/32, 1/2, 31/32 of VDD (schematic) | 5 mV | 4.65, 3.07, 3.97 mV |
 | resolution, ss (schematic) | 8 ns | 6.38 ns |
 | tie_slack, tie_setup, exact ties at every corner (schematic) | 0 ns, 0.57 ns | 1.20 ns, 1.57 ns at ss |
 | hold_snm, ss 1.62 V (schematic) | 200 mV | 714 mV at -40 C, 659 mV at 125 C |
 | write_readback, ff 1.98 V -40 C | 0 | 0 rows |
-| dac_linearity, every corner (schematic DAC) | 0.125 LSB | 0.005 LSB at worst |
+| dac_linearity, every corner (DAC extracted) | 0.125 LSB | 0.009 LSB at worst (fs) |
 | model_agreement, tt and ss | 1 LSB | 0 and 0 |
 | logic_bench, logic_reset | 0 | 0, 0 |
-| logic_setup_slack, logic_hold_slack, logic_route_violations | 0 ns, 0 ns, 0 | 0.000 ns, 0.114 ns, 0 |
+| logic_setup_slack, logic_hold_slack, logic_route_violations | 0 ns, 0 ns, 0 | 0.000 ns, 0.116 ns, 0 |
 
 The setup slack of the routed logic reads 0 because the SAR latches borrow within their limit
 (design notes). LVS of the routed logic is not run, because the flow's own `make lvs` fails as
-installed. Four planted faults are caught: a bitcell wiring slip by hold_snm, a missing plate via
-by the column's LVS, a DAC unit of the wrong size by dac_linearity, and an index slip in the DAC
+installed. Five planted faults are caught: a bitcell wiring slip by hold_snm, a missing plate via
+by the column's LVS, a DAC group's plate bus run into the next group by the DAC's LVS, a DAC unit
+drawn and typed at half its size by dac_linearity (0.238 LSB at tt), and an index slip in the DAC
 drive by the logic bench.
 
-`signoff/pending` lists what is not built: the DAC's layout. The design review's findings and
-the runs that cover them are in `doc/design_review.rst`; the runs at the crossings of process,
-supply, temperature and passives are in `doc/crossings.md` (rerun on this design; at ff with the
-passives high one count decodes wrongly at the 0.25 ns step and right at 0.1 ns); failures met on
-the way are in `doc/design_notes.rst`.
+`signoff/pending` is empty: every row of the specification is built and met. The design
+review's findings and the runs that cover them are in `doc/design_review.rst`; the runs at the
+crossings of process, supply, temperature and passives are in `doc/crossings.md`; failures met
+on the way are in `doc/design_notes.rst`.
 
-CI time: `bash .ci/run` on a clean clone of this version with an empty HOME took 41 min 33 s on
-eight cores (229 min of CPU): set-up, build, 319 unit tests, `signoff run signoff/column.toml`
-and `signoff run signoff/dinqa.toml`, with the model at tt and ss, the flow and four planted
-faults. A second run, on the version with the generated datasheet and 322 unit tests, took
-44 min 11 s while other runs shared the machine, with the same verdicts.
+## CI time
+
+CI_TIME_SECTION
 
 ## Setting up and running
 
@@ -161,6 +192,6 @@ out-of-range VDD or T stops with exit status 2 before anything is simulated.
 | `synth/` | the Yosys script |
 | `flow/` | the ORFS configuration, the SDC and the two Tcl steps that the flow runs for dinqa_ctrl |
 | `benches/` | ngspice decks run by signoff: sweep, writes, model_low, model_high, closed_latch, breakdown, column, dac_levels, dac_linearity and dac (generated), comparator, resolution, tie, kickback, bitcell; `breakdown_top.spice`, dinqa_top with each block on a supply branch of its own; `crossings.toml`, the configuration of the review and crossing runs |
-| `dinqa/` | Python: stimulus plans and deck writers, measurements, the two lines side by side from their extractions, the comparator's offset shares, the review tables, the SPICE writer for the logic, the OpenROAD flow's runner, `make mac`, the core time of a sign-off run, the error and noise model, and the datasheet with its plots |
+| `dinqa/` | Python: stimulus plans and deck writers, measurements, the two lines side by side from their extractions, the comparator's offset shares, the review tables, the SPICE writer for the logic, the OpenROAD flow's runner, `make mac`, the run time of each bench of a sign-off run, the error and noise model, and the datasheet with its plots |
 | `signoff/` | the three sign-off configurations (the whole circuit, the drawn column and the drawn DAC), the locked limits, the drawn blocks' own limits and the pending list |
 | `doc/` | the datasheet and its plots, the design review table, the crossing runs, the design notes, and the layouts' pictures with the script that draws them |
