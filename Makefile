@@ -67,13 +67,13 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each whole and with its own verdict. The whole circuit's
-# runs queue in the order of its rows, so its last long sweeps started late with one run a core;
-# with half as many runs again as cores they all start sooner and share the cores to the end.
+# sweeps are the long pole, so it gets every core and the drawn blocks two each. Half as many
+# runs again as cores made CI no shorter, since its runs queue in the order of its rows.
 CONFIGS := column dac dinqa
 CORES := $(shell nproc)
 cores_column := 2
 cores_dac := 2
-cores_dinqa := $(shell echo $$(( $(CORES) * 3 / 2 )))
+cores_dinqa := $(CORES)
 
 signoff: all
 	$(MAKE) --no-print-directory -k -j 3 --output-sync=target $(CONFIGS:%=verdict-%)

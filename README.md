@@ -42,10 +42,11 @@ with FASTB high. Every unit on both lines is a 5.0 um x 5.0 um cap_mim_m3_1.
 
 ## Results
 
-Every row of the specification and of the design review is met in the sign-off run of this
-design (`bash .ci/run` on a clean clone of 8a2c6ab with an empty HOME: SIGNOFF PASS dac,
-SIGNOFF PASS column, SIGNOFF PASS dinqa; the figures below are from the run on aa4153f, whose
-circuits, decks and configurations are the same). The compute column and the DAC are drawn,
+Every row of the specification and of the design review is met in the sign-off runs of this
+design (`bash .ci/run` on clean clones of aa4153f and 8a2c6ab with an empty HOME, attempts 2
+and 3 below: SIGNOFF PASS dac, SIGNOFF PASS column, SIGNOFF PASS dinqa, with the same figures in
+both). This version runs the configurations as aa4153f did and changes no circuit, deck or
+configuration after it; the figures below are from that run. The compute column and the DAC are drawn,
 checked and extracted, and every sweep simulates both extractions inside dinqa_top. The
 comparator and the leaves of the converter are schematics netlisted from xschem, and the logic
 is simulated as the kit's standard cells on their transistors. signoff calls a row "met on the
@@ -134,14 +135,92 @@ by the column's LVS, a DAC group's plate bus run into the next group by the DAC'
 drawn and typed at half its size by dac_linearity (0.238 LSB at tt), and an index slip in the DAC
 drive by the logic bench.
 
-`signoff/pending` is empty: every row of the specification is built and met. The design
+`signoff/pending` holds one row, ci_time: CI's wall time against the specification's 30 min aim
+(below). Every row of the specification is built and met. The design
 review's findings and the runs that cover them are in `doc/design_review.rst`; the runs at the
 crossings of process, supply, temperature and passives are in `doc/crossings.md`; failures met
 on the way are in `doc/design_notes.rst`.
 
 ## CI time
 
-CI_TIME_SECTION
+`bash .ci/run` sets up the machine, builds everything, runs the unit tests, then `make test`
+runs the three configurations and the main job side by side. Each figure below is from a clean
+clone with an empty HOME on this machine's eight cores, with nothing else running; CPU is the
+user and system time of all that `.ci/run` started, from the shell's `times`.
+
+| run | wall time | CPU | verdicts |
+|---|---|---|---|
+| the version before (62bf4ab), configurations one after another, DAC not drawn, as the architecture's CI time section records it | 33.5 min | 222 core-min | PASS column, PASS dinqa |
+| attempt 1 (abf330a) | 31 min 56 s | 223.6 core-min | PASS dac, PASS column, FAIL dinqa (flow) |
+| attempt 2 (aa4153f) | 32 min 9 s | 210.4 core-min | PASS dac, PASS column, PASS dinqa |
+| attempt 3 (8a2c6ab) | 32 min 40 s | 236.5 core-min | PASS dac, PASS column, PASS dinqa |
+
+Attempt 1 brought the configurations side by side, the comparator's ramp to +-25 mV, the writes
+bench's read-back to two counts and the model bench's transistor sweep to one word of weights.
+Under the parallel make, the ORFS flow inherited make's job server and raced its own Makefile,
+so the logic rows had no value (design notes). Attempt 2 mended that, split the model's sweep into
+two short ones run side by side, put the comparator's ramp at 1 mV a decision and the column
+bench's step at 0.25 ns. Its whole-circuit runs queued one a core in the order of the rows, so
+the last 100 MHz sweep started 22.7 min into the run and ended the run. Attempt 3 gave that
+configuration half as many runs again as cores. Its runs then shared the cores from the start,
+the 100 MHz sweeps still started 20 min in, behind the model and the logic rows, and the
+contention cost 26 more core-min, so the configuration is back to one run a core as in attempt 2.
+
+The specification aims CI at 30 min. Three attempts missed it, the best by 2 min 9 s, and the
+miss stands as a row of signoff/pending. The CPU total fell below the 222 core-min of the version
+before, with the DAC drawn and its configuration added. The whole circuit's rows alone ask for
+about 200 core-min of simulation, 25 min on eight cores with perfect packing, and they queue in
+the order of the locked rows, so the 100 MHz sweeps start last.
+
+Run time by bench in attempt 2:
+
+| configuration | bench | runs | run-min | longest run, min |
+|---|---|---|---|---|
+| dinqa | sweep | 15 | 160.1 | 12.3 |
+| dinqa | model | 2 | 31.5 | 16.2 |
+| dinqa | comparator | 150 | 9.1 | 0.1 |
+| dinqa | tie | 25 | 7.5 | 0.4 |
+| dinqa | flow | 1 | 5.1 | 5.1 |
+| dinqa | writes | 1 | 4.5 | 4.5 |
+| column | column | 5 | 3.3 | 0.7 |
+| dac | dac | 5 | 2.5 | 0.5 |
+| dinqa | faults | 12 | 1.6 | 0.4 |
+| dinqa | resolution | 1 | 0.8 | 0.8 |
+| dinqa | logic | 1 | 0.6 | 0.6 |
+| dinqa | dac_linearity | 5 | 0.5 | 0.1 |
+| column | drc | 1 | 0.1 | 0.1 |
+| dac | drc | 1 | 0.1 | 0.1 |
+| column | faults | 2 | 0.1 | 0.0 |
+| dac | faults | 2 | 0.0 | 0.0 |
+| dinqa | bitcell | 2 | 0.0 | 0.0 |
+| dinqa | cells | 2 | 0.0 | 0.0 |
+| column | cells | 1 | 0.0 | 0.0 |
+| dac | cells | 1 | 0.0 | 0.0 |
+| all | | 235 | 227.4 | |
+
+Each run's time is read from its log, from its creation to its last change
+(`python3 -m dinqa.cputime`, printed by `make test`). Every run is one thread, but the runs share
+the cores, so a run's time is more than its CPU time and the sum exceeds the CPU above. The model
+bench prints its ngspice CPU time itself.
+
+The sweep's CPU time per simulated microsecond and per clock cycle, each a `signoff sim` run on
+one thread with two to six other runs sharing the machine, so the times compare only roughly:
+
+| sweep | simulated | time | s per us | s per cycle |
+|---|---|---|---|---|
+| before the DAC was drawn, tt, 50 MHz | 3.48 us, 174 cycles | 574 s | 165 | 3.30 |
+| before the DAC was drawn, tt, 100 MHz | 1.74 us, 174 cycles | 492 s | 283 | 2.83 |
+| DAC drawn, tt, 50 MHz | 3.48 us, 174 cycles | 576 s | 165 | 3.31 |
+| DAC drawn, new state flops and plate stage, tt, 50 MHz | 3.48 us, 174 cycles | 548 s | 157 | 3.15 |
+| the same at ss | 3.48 us, 174 cycles | 621 s | 178 | 3.57 |
+| the model's sweep of one word, tt (ngspice CPU) | 3.14 us, 157 cycles | 531 s | 169 | 3.38 |
+| the model's two sweeps, tt (ngspice CPU) | 2 x 1.70 us, 2 x 85 cycles | 257 s, 253 s | 150 | 3.00 |
+| the writes bench, ff, 1.98 V, -40 C | 1.06 us, 53 cycles | 195 s | 184 | 3.69 |
+
+In attempt 2 a sweep at tt took 661 s and one at ss 679 s with every core busy. The sweep's
+step of at most 0.25 ns stays: the closed-latch case (`make closed_latch`) shows that reltol=7e-4
+holds the latch for about 9 % more Newton iterations, and the 0.1 ns cap for 44 % more, while a
+flip of this kind can only turn a right count wrong.
 
 ## Setting up and running
 
