@@ -45,7 +45,7 @@ def main():
             ("p", small, 0.15, "FASTB", ngate, pull, "VDDA", "bypass in a conversion"),
             ("n", small, 0.15, pin, ngate, "VSS", "VSS", "plate nmos off at once"),
             ("p", 0.6 * units, 0.15, pgate, plate, "VDDA", "VDDA", "0.6 per unit, settles in 3.4 ns at ss against 10 ns to firing"),
-            ("n", 0.51 * units, 0.15, ngate, plate, "VSS", "VSS", "0.51 per unit, holds an idle plate"),
+            ("n", 0.51 * units, 0.15, ngate, plate, "VSS", "VSS", "0.51 per unit, scaled with the PMOS, a lowered group settles as fast"),
         ]
         for row, (kind, width, length, gate, drain, source, body, note) in enumerate(rows):
             number += 1

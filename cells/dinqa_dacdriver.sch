@@ -69,7 +69,7 @@ C {lab_pin.sym} -20 1500 0 0 {name=lM8g sig_type=std_logic lab=NGATE3}
 C {lab_pin.sym} 20 1470 0 1 {name=lM8d sig_type=std_logic lab=P3}
 C {lab_pin.sym} 20 1530 0 1 {name=lM8s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1500 0 1 {name=lM8b sig_type=std_logic lab=VSS}
-T {0.51 per unit, holds an idle plate} 90 1490 0 0 0.2 0.2 {}
+T {0.51 per unit, scaled with the PMOS, a lowered group settles as fast} 90 1490 0 0 0.2 0.2 {}
 T {4 units} 1000 0 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 100 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 100 0 0 {name=lM9g sig_type=std_logic lab=IN2}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 980 1500 0 0 {name=lM16g sig_type=std_logic lab=NGATE2}
 C {lab_pin.sym} 1020 1470 0 1 {name=lM16d sig_type=std_logic lab=P2}
 C {lab_pin.sym} 1020 1530 0 1 {name=lM16s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 1500 0 1 {name=lM16b sig_type=std_logic lab=VSS}
-T {0.51 per unit, holds an idle plate} 1090 1490 0 0 0.2 0.2 {}
+T {0.51 per unit, scaled with the PMOS, a lowered group settles as fast} 1090 1490 0 0 0.2 0.2 {}
 T {2 units} 2000 0 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 100 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 100 0 0 {name=lM17g sig_type=std_logic lab=IN1}
@@ -167,7 +167,7 @@ C {lab_pin.sym} 1980 1500 0 0 {name=lM24g sig_type=std_logic lab=NGATE1}
 C {lab_pin.sym} 2020 1470 0 1 {name=lM24d sig_type=std_logic lab=P1}
 C {lab_pin.sym} 2020 1530 0 1 {name=lM24s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 1500 0 1 {name=lM24b sig_type=std_logic lab=VSS}
-T {0.51 per unit, holds an idle plate} 2090 1490 0 0 0.2 0.2 {}
+T {0.51 per unit, scaled with the PMOS, a lowered group settles as fast} 2090 1490 0 0 0.2 0.2 {}
 T {1 unit} 3000 0 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 100 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2980 100 0 0 {name=lM25g sig_type=std_logic lab=IN0}
@@ -216,7 +216,7 @@ C {lab_pin.sym} 2980 1500 0 0 {name=lM32g sig_type=std_logic lab=NGATE0}
 C {lab_pin.sym} 3020 1470 0 1 {name=lM32d sig_type=std_logic lab=P0}
 C {lab_pin.sym} 3020 1530 0 1 {name=lM32s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3020 1500 0 1 {name=lM32b sig_type=std_logic lab=VSS}
-T {0.51 per unit, holds an idle plate} 3090 1490 0 0 0.2 0.2 {}
+T {0.51 per unit, scaled with the PMOS, a lowered group settles as fast} 3090 1490 0 0 0.2 0.2 {}
 T {1 unit} 4000 0 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 100 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3980 100 0 0 {name=lM33g sig_type=std_logic lab=INX}
@@ -265,4 +265,4 @@ C {lab_pin.sym} 3980 1500 0 0 {name=lM40g sig_type=std_logic lab=NGATEX}
 C {lab_pin.sym} 4020 1470 0 1 {name=lM40d sig_type=std_logic lab=PX}
 C {lab_pin.sym} 4020 1530 0 1 {name=lM40s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4020 1500 0 1 {name=lM40b sig_type=std_logic lab=VSS}
-T {0.51 per unit, holds an idle plate} 4090 1490 0 0 0.2 0.2 {}
+T {0.51 per unit, scaled with the PMOS, a lowered group settles as fast} 4090 1490 0 0 0.2 0.2 {}

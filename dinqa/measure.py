@@ -411,9 +411,9 @@ def tie_timing(time, gates, vinp, vinn, clkc, waves, outputs, tie_volts=1e-4):
 
 
 def tie_margins(timing):
-    """(DEC's lead, slack) of one tie in seconds, from a tie_timing result.
+    """(DEC's setup, slack) of one tie in seconds, from a tie_timing result.
 
-    The lead runs from the later of DEC and its complement reaching a rail to where the SAR latch
+    The setup runs from the later of DEC and its complement reaching a rail to where the SAR latch
     closes; the slack from the later of DEC and the SAR latch's output reaching a rail to the same.
     """
     return timing["done"] - max(timing["dec"], timing["decb"]), timing["done"] - max(timing["dec"], timing["sar"])
@@ -496,8 +496,8 @@ def main(argv=None):
             for timing in results:
                 for name in ("dec", "decb", "sar"):
                     print(f"{name}_rail_ns = {timing[name] * 1e9:.6g}")
-                lead, slack = tie_margins(timing)
-                print(f"dec_lead_ns = {lead * 1e9:.6g}")
+                setup, slack = tie_margins(timing)
+                print(f"dec_setup_ns = {setup * 1e9:.6g}")
                 print(f"slack_ns = {slack * 1e9:.6g}")
             figures = {}
         else:

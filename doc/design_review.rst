@@ -158,7 +158,7 @@ outside CI; their tables, with each run's command, are in the crossing runs docu
        closing as the state leaves it, so DEC has the reset half and a flop delay after the
        edge to settle.
      - Rows tie_slack and tie_setup at every corner, exact ties at 1/16, 3/8, 7/16, 1/2 and
-       15/16 of VDD: DEC leads the latch's closing by 1.57 ns at ss against the cell's 0.57 ns
+       15/16 of VDD: DEC settles 1.57 ns before the latch closes at ss against the cell's 0.57 ns
        Liberty setup, 3.8 ns or more at the other corners (signoff sim tie, schematic); the
        logic bench checks that a latch is open in its trial's high half and the lower ones
        closed.

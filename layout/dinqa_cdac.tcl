@@ -238,7 +238,8 @@ proc shared {i name spare net} {
     }
 }
 
-# split half at the foot, main half above
+# split half at the foot, main half above; the plate stage is 0.6 um of PMOS and 0.51 um of
+# NMOS a unit, as in dinqa_dacdriver
 group 0 4 DS3 0.84 3.0 FASTB
 group 4 2 DS2 0.42 4.0 FASTB
 group 6 1 DS1 0.42 4.0 FASTB

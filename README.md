@@ -63,7 +63,7 @@ The drawn blocks, each from its own configuration (`signoff run signoff/column.t
 | block | size | DRC (KLayout, Magic full rules) | LVS | line wiring | own row, five corners |
 |---|---|---|---|---|---|
 | dinqa_column | 13.04 um x 127.95 um, 1668.5 um2 | 0 errors | matched | CL 28.55 fF, 20.61 fF to the row plates | column_error 0.220 (ss) to 0.287 LSB (ff), limit 0.5 |
-| dinqa_cdac | 13.04 um x 127.955 um, 1668.5 um2 | 0 errors | matched, 114 devices | VDAC 28.37 fF, 20.10 fF to the group plates | dac_level_error 0.217 (ss) to 0.283 LSB (ff), limit 0.5 |
+| dinqa_cdac | 13.04 um x 127.955 um, 1668.5 um2 | 0 errors | matched (signoff: 114 devices, 15 ports) | VDAC 28.37 fF, 20.10 fF to the group plates | dac_level_error 0.217 (ss) to 0.283 LSB (ff), limit 0.5 |
 
 The DAC is the column's layout mirrored, as it will stand beside the column in the macro: the
 same 7.0 um row pitch, 5.0 um units with the same plate joins, the same met4 strap, dummy rows
