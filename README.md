@@ -42,11 +42,9 @@ with FASTB high. Every unit on both lines is a 5.0 um x 5.0 um cap_mim_m3_1.
 
 ## Results
 
-Every row of the specification and of the design review is met in the sign-off runs of this
-design (`bash .ci/run` on clean clones of aa4153f and 8a2c6ab with an empty HOME, attempts 2
-and 3 below: SIGNOFF PASS dac, SIGNOFF PASS column, SIGNOFF PASS dinqa, with the same figures in
-both). This version runs the configurations as aa4153f did and changes no circuit, deck or
-configuration after it; the figures below are from that run. The compute column and the DAC are drawn,
+Every row of the specification and of the design review is met in the sign-off run of this
+version (`bash .ci/run` on a clean clone of 2204974 with an empty HOME: SIGNOFF PASS dac,
+SIGNOFF PASS column, SIGNOFF PASS dinqa). Its figures equal those of attempts 2 and 3 below. The compute column and the DAC are drawn,
 checked and extracted, and every sweep simulates both extractions inside dinqa_top. The
 comparator and the leaves of the converter are schematics netlisted from xschem, and the logic
 is simulated as the kit's standard cells on their transistors. signoff calls a row "met on the
@@ -154,6 +152,7 @@ user and system time of all that `.ci/run` started, from the shell's `times`.
 | attempt 1 (abf330a) | 31 min 56 s | 223.6 core-min | PASS dac, PASS column, FAIL dinqa (flow) |
 | attempt 2 (aa4153f) | 32 min 9 s | 210.4 core-min | PASS dac, PASS column, PASS dinqa |
 | attempt 3 (8a2c6ab) | 32 min 40 s | 236.5 core-min | PASS dac, PASS column, PASS dinqa |
+| this version (2204974), run as attempt 2 | 34 min 24 s | 224.1 core-min | PASS dac, PASS column, PASS dinqa |
 
 Attempt 1 brought the configurations side by side, the comparator's ramp to +-25 mV, the writes
 bench's read-back to two counts and the model bench's transistor sweep to one word of weights.
@@ -168,7 +167,8 @@ contention cost 26 more core-min, so the configuration is back to one run a core
 
 The specification aims CI at 30 min. Three attempts missed it, the best by 2 min 9 s, and the
 miss stands as a row of signoff/pending. The CPU total fell below the 222 core-min of the version
-before, with the DAC drawn and its configuration added. The whole circuit's rows alone ask for
+before in attempt 2, with the DAC drawn and its configuration added, but the run of this version
+took 224.1 core-min for the same work, so the fall is within the spread between runs. The whole circuit's rows alone ask for
 about 200 core-min of simulation, 25 min on eight cores with perfect packing, and they queue in
 the order of the locked rows, so the 100 MHz sweeps start last.
 
