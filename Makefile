@@ -15,7 +15,7 @@ T ?=
 
 DRAWN := dinqa_column dinqa_cdac
 
-all: $(NETLISTS) build/dinqa_ctrl.spice $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/lvs/%.spice) $(DRAWN:%=build/extracted/%.spice)
+all: $(NETLISTS) build/dinqa_ctrl.spice build/routed/done $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/lvs/%.spice) $(DRAWN:%=build/extracted/%.spice)
 
 # leaf schematics
 build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
@@ -31,9 +31,22 @@ build/dinqa_ctrl.v build/dinqa_ctrl.json &: rtl/dinqa_ctrl.sv $(wildcard synth/*
 build/dinqa_ctrl.spice: build/dinqa_ctrl.json dinqa/gates.py
 	$(PYTHON) -m dinqa.gates $< -o $@
 
-# the logic through the kit's stock OpenROAD flow, in build/flow
-flow: build/dinqa_ctrl.v build/dinqa_ctrl.spice
-	$(PYTHON) -m dinqa.flow --out build/flow
+# The logic through the kit's stock OpenROAD flow, in build/flow. Every bench of the whole
+# circuit simulates what it routes, with each net's extracted wiring at the corner's RC setting.
+FLOW_RESULT := build/flow/results/sky130hd/dinqa_ctrl/base/6_final.v
+ROUTED_CONFIGS := signoff/dinqa.limits.toml benches/crossings.toml
+CORES := $(shell nproc)
+
+$(FLOW_RESULT): build/dinqa_ctrl.v $(wildcard flow/*) dinqa/flow.py
+	$(PYTHON) -m dinqa.flow --out build/flow --cores $(CORES) > build/flow.log || { cat build/flow.log; exit 1; }
+
+build/routed/done: $(FLOW_RESULT) build/dinqa_ctrl.json dinqa/routed.py dinqa/gates.py $(ROUTED_CONFIGS)
+	rm -rf build/routed
+	$(PYTHON) -m dinqa.routed build/flow $(ROUTED_CONFIGS) --synthesised build/dinqa_ctrl.json --out build/routed
+	touch $@
+
+flow: $(FLOW_RESULT)
+	$(PYTHON) -m dinqa.flow --out build/flow --reports-only
 
 # drawn blocks, their LVS schematics and their extractions
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -70,7 +83,6 @@ unit:
 # sweeps are the long pole, so it gets every core and the drawn blocks two each. Half as many
 # runs again as cores made CI no shorter, since its runs queue in the order of its rows.
 CONFIGS := column dac dinqa
-CORES := $(shell nproc)
 cores_column := 2
 cores_dac := 2
 cores_dinqa := $(CORES)
@@ -125,7 +137,7 @@ CROSSINGS_OUT ?= build/crossings
 SIMULATE := signoff sim benches/crossings.toml
 LEVELS := --at level=0.03125,0.5,0.96875
 ANALOG := $(NETLISTS) build/extracted/dinqa_column.spice build/extracted/dinqa_cdac.spice
-WHOLE := $(ANALOG) build/dinqa_ctrl.spice spice/dinqa_top.spice
+WHOLE := $(ANALOG) build/routed/done spice/dinqa_top.spice
 
 corner_ss := --corner ss
 corner_ff := --corner ff

@@ -104,7 +104,8 @@ cbusy busy 0 5f
 .save v(xtop.xcolumn.xrow14_u) v(xtop.xcolumn.xrow15_u) v(xtop.xcolumn.xrow0.u) v(xtop.xcolumn.xrow1.u) v(xtop.xcolumn.xrow2.u) v(xtop.xcolumn.xrow3.u) v(xtop.xcolumn.xrow4.u) v(xtop.xcolumn.xrow5.u)
 .save v(xtop.xcolumn.xrow6.u) v(xtop.xcolumn.xrow7.u) v(xtop.xcolumn.xrow8.u) v(xtop.xcolumn.xrow9.u) v(xtop.xcolumn.xrow10.u) v(xtop.xcolumn.xrow11.u) v(xtop.xcolumn.xrow12.u) v(xtop.xcolumn.xrow13.u)
 .save v(xtop.xcolumn.xrow14.u) v(xtop.xcolumn.xrow15.u) v(xtop.xcdac.ps3) v(xtop.xcdac.ps2) v(xtop.xcdac.ps1) v(xtop.xcdac.ps0) v(xtop.xcdac.psx) v(xtop.xcdac.pm3)
-.save v(xtop.xcdac.pm2) v(xtop.xcdac.pm1) v(xtop.xcdac.pm0) v(xtop.xcdac.pmx)
+.save v(xtop.xcdac.pm2) v(xtop.xcdac.pm1) v(xtop.xcdac.pm0) v(xtop.xcdac.pmx) i(v.xtop.xctrl.vsupply_synthesised) i(v.xtop.xctrl.vsupply_inputs) i(v.xtop.xctrl.vsupply_outputs) i(v.xtop.xctrl.vsupply_clock)
+.save i(v.xtop.xctrl.vsupply_hold) i(v.xtop.xctrl.vsupply_repair)
 * KLU halves the time of this mostly digital netlist. Gear integration: with the
 * trapezoidal rule, coarse steps through a comparator decision rang and flipped closed latches.
 * Steps of at most 0.25 ns: with 0.5 ns a closed SAR latch flipped within one step while the

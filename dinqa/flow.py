@@ -2,13 +2,16 @@
 
 python3 -m dinqa.flow [--out FOLDER] [--cores N] takes build/dinqa_ctrl.v through the kit's
 stock ORFS flow on sky130hd with flow/config.mk and prints the worst setup and hold slack over
-the slow and fast corners and the violations left by the router as `name = value` lines.
+the slow and fast corners and the violations left by the router as `name = value` lines. With
+--simulated (under signoff, $SIGNOFF_NETLIST), the dinqa_ctrl in that netlist must be the one that
+this run routed, with the wiring that it extracted.
 
 LVS of the routed logic is not run. The flow's own `make lvs` fails as installed on sky130hd,
 because its KLayout deck cannot read a resistor of the cells' CDL.
 """
 
 import argparse
+import json
 import os
 import re
 import shutil
@@ -16,10 +19,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+from dinqa import gates, routed
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 NETLIST = ROOT / "build" / "dinqa_ctrl.v"
-SPICE = ROOT / "build" / "dinqa_ctrl.spice"
+SYNTHESISED = ROOT / "build" / "dinqa_ctrl.json"
 FOLDERS = ("logs", "objects", "reports", "results")
 STAGES = "sky130hd/dinqa_ctrl/base"
 CORNERS = ("slow", "fast")
@@ -79,7 +84,7 @@ def spice_lines(path, including=()):
     if path in including:
         raise ReportError(f"{path} includes itself")
     lines = []
-    for line in re.sub(r"\n\s*\+", " ", read_report(path)).splitlines():
+    for line in logical_lines(read_report(path)):
         words = line.split()
         if words[:1] and words[0].lower() == ".include" and len(words) > 1:
             lines += spice_lines(path.parent / words[1].strip("\"'"), including + (path,))
@@ -88,39 +93,50 @@ def spice_lines(path, including=()):
     return lines
 
 
-def spice_cells(lines, name):
-    """{cell: count} in one subcircuit, without the buffers and tie cell that the SPICE writer adds."""
-    counts, inside, found = {}, False, False
+def logical_lines(text):
+    return re.sub(r"\n\s*\+", " ", text).splitlines()
+
+
+def subcircuit(lines, name):
+    """The lines of one .subckt, from its header to its .ends, each with its words single-spaced."""
+    block = None
     for line in lines:
         words = line.split()
         keyword = words[0].lower() if words else ""
         if keyword == ".subckt" and words[1:2] == [name]:
-            inside = found = True
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("x") and not words[0].startswith(("Xbuffer_", "Xtie")):
-            counts[words[-1]] = counts.get(words[-1], 0) + 1
-    if not found:
+            if block is not None:
+                raise ReportError(f"the netlist holds .subckt {name} twice")
+            block = []
+        if block is not None and (not block or block[-1] != ".ends"):
+            if words and not words[0].startswith("*"):
+                block.append(" ".join(words))
+    if block is None:
         raise ReportError(f"the simulated netlist has no .subckt {name}")
-    return counts
+    if block[-1].lower() != ".ends":
+        raise ReportError(f".subckt {name} has no .ends")
+    return block
 
 
-def verilog_cells(text):
-    counts = {}
-    for cell in re.findall(r"^\s*(sky130_fd_sc_hd__\w+)\s+\S+\s*\(", text, re.M):
-        counts[cell] = counts.get(cell, 0) + 1
-    if not counts:
-        raise ReportError("the gate-level netlist holds no kit cell")
-    return counts
-
-
-def check_same_cells(spice, verilog):
-    """The flow must place the cells that the transistor benches simulate."""
-    simulated, placed = spice_cells(spice_lines(spice), "dinqa_ctrl"), verilog_cells(read_report(verilog))
-    if simulated != placed:
-        differing = sorted(cell for cell in simulated.keys() | placed.keys() if simulated.get(cell) != placed.get(cell))
-        counts = ", ".join(f"{cell} {simulated.get(cell, 0)} against {placed.get(cell, 0)}" for cell in differing)
-        raise ReportError(f"{spice} and {verilog} hold other cells: {counts}")
+def check_simulated(spice, out, cap):
+    """The transistor benches must simulate the netlist that this run of the flow routed, with the
+    wiring that it extracted at the corner's RC setting."""
+    simulated = subcircuit(spice_lines(spice), routed.DESIGN)
+    results = out / "results" / STAGES
+    try:
+        design = routed.verilog_design(results / "6_final.v", Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / routed.LIBERTY)
+        order = list(gates.top_module(json.loads(read_report(SYNTHESISED)), routed.DESIGN)[1]["ports"])
+        spef = routed.spef_path(out, cap)
+        text = routed.routed_spice(design, order, gates.load_kit(), routed.read_spef(read_report(spef)),
+                                   f"6_final.v with {spef.name}")
+    except (routed.RoutedError, gates.NetlistError, ValueError, KeyError) as error:
+        raise ReportError(f"the routed netlist cannot be written as SPICE: {error}") from None
+    built = subcircuit(logical_lines(text), routed.DESIGN)
+    if simulated != built:
+        differing = next((index for index, pair in enumerate(zip(simulated, built)) if pair[0] != pair[1]),
+                         min(len(simulated), len(built)))
+        shown = lambda lines: lines[differing] if differing < len(lines) else "the end"
+        raise ReportError(f"{spice} simulates another dinqa_ctrl than the flow routed: line {differing + 1} "
+                          f"is {shown(simulated)!r} against {shown(built)!r}")
 
 
 def read_report(path):
@@ -147,7 +163,6 @@ PARENT_MAKE = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
 def run_flow(out, cores):
     if not NETLIST.is_file():
         raise ReportError(f"{NETLIST.relative_to(ROOT)} is missing; run make first")
-    check_same_cells(Path(os.environ.get("SIGNOFF_NETLIST") or SPICE), NETLIST)
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise ReportError("FLOW_HOME does not hold the ORFS flow")
@@ -184,7 +199,13 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, help="work folder (default $SIGNOFF_DIR, else build/flow)")
     parser.add_argument("--cores", type=cores_argument, help="threads for the flow (default $NUM_CORES, else 1)")
     parser.add_argument("--reports-only", action="store_true", help="read the reports of an earlier run")
+    parser.add_argument("--simulated", type=Path, default=os.environ.get("SIGNOFF_NETLIST") or None,
+                        help="a netlist that must hold the routed dinqa_ctrl (default $SIGNOFF_NETLIST)")
+    parser.add_argument("--capacitors", default=os.environ.get("SIGNOFF_CAP") or "typ",
+                        help="RC setting of the simulated wiring: high, low or typ (default $SIGNOFF_CAP, else typ)")
     arguments = parser.parse_args(argv)
+    if arguments.capacitors not in routed.EXTRACTIONS:
+        parser.error(f"capacitors {arguments.capacitors!r}: use one of {', '.join(routed.EXTRACTIONS)}")
     out = arguments.out or Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow")
     try:
         cores = arguments.cores or cores_argument(os.environ.get("NUM_CORES") or "1")
@@ -196,6 +217,8 @@ def main(argv=None):
         if not arguments.reports_only:
             run_flow(out, cores)
         values, slacks = figures(out)
+        if arguments.simulated:
+            check_simulated(arguments.simulated, out, arguments.capacitors)
     except (ReportError, OSError) as error:
         print(f"dinqa.flow: {error}", file=sys.stderr)
         return 1

@@ -18,6 +18,10 @@ GROUND = "VSS"
 POWER_PINS = {"VPWR": SUPPLY, "VPB": SUPPLY, "VGND": GROUND, "VNB": GROUND}
 BUFFER_CELL = "sky130_fd_sc_hd__buf_1"
 TIE_CELL = "sky130_fd_sc_hd__conb_1"
+# the supply branch of the cells that synthesis placed
+SYNTHESISED = "synthesised"
+# a pin of a routed net that reaches two ports
+JOIN_OHMS = 1
 LINE_LENGTH = 100
 
 
@@ -162,12 +166,23 @@ class Names:
         return name
 
 
-def write_subcircuit(name, module, kit, source=""):
+def write_subcircuit(name, module, kit, source="", loads=None, supplies=None, joined="buffer"):
+    """The module as one .subckt. loads maps a net to its wire capacitance in farads, lumped at the
+    net; supplies maps a cell to a group whose VPWR and VPB come through a zero-volt source of its
+    own, vsupply_GROUP, so that a bench can read each group's current. Output ports that share a
+    net are joined by a buffer, or by a wire of JOIN_OHMS where the layout joins them so."""
+    if joined not in ("buffer", "wire"):
+        raise NetlistError(f"outputs are joined by a buffer or a wire, not {joined!r}")
+    loads, supplies = loads or {}, supplies or {}
     ports = port_bits(module)
     cells = read_cells(module, kit)
     names = Names([SUPPLY, GROUND])
     for _, spice_name, _ in ports:
         names.claim(spice_name)
+    for group in set(supplies.values()) | ({SYNTHESISED} if supplies else set()):
+        if not re.fullmatch(r"[a-z]+", group):
+            raise NetlistError(f"supply group {group!r} is not a lower-case word")
+        names.claim(supply_node(group))
 
     # drivers and loads of each net
     nets = {}
@@ -185,7 +200,7 @@ def write_subcircuit(name, module, kit, source=""):
     instances = []
     for index, (kind, cell_name, hidden, directions, bound) in enumerate(cells):
         instance = instance_names.fresh(f"X{index:0{width}d}" if hidden else "X" + plain_name(cell_name))
-        instances.append((kind, instance, bound))
+        instances.append((kind, instance, bound, supplies.get(cell_name)))
         for pin, bit in bound.items():
             if directions[pin] == "output":
                 net(bit)["drivers"].append(f"{instance}.{pin}")
@@ -222,29 +237,52 @@ def write_subcircuit(name, module, kit, source=""):
         node_of[bit] = node
         buffers += [(node, output) for output in group["outputs"] if output != node]
 
+    # the tie cell and the port buffers that this writer adds go with the synthesised cells
+    added = SYNTHESISED if supplies else None
+
+    def power(group):
+        return {pin: supply_node(group) if group and net == SUPPLY else net for pin, net in POWER_PINS.items()}
+
     lines = []
     if any(isinstance(bit, str) for bit in nets):
         nodes = {"HI": node_of.get("constant 1") or names.fresh("tie_high"),
-                 "LO": node_of.get("constant 0") or names.fresh("tie_low"), **POWER_PINS}
-        lines.append(instance_line(instance_names.fresh("Xtie"), [nodes[pin] for pin in kit[TIE_CELL]], TIE_CELL))
-    for kind, instance, bound in instances:
+                 "LO": node_of.get("constant 0") or names.fresh("tie_low"), **power(added)}
+        lines.insert(0, instance_line(instance_names.fresh("Xtie"), [nodes[pin] for pin in kit[TIE_CELL]], TIE_CELL))
+    groups = sorted({group for *_, group in instances if group} | ({added} if added and (buffers or lines) else set()))
+    lines[:0] = [f"vsupply_{group} {SUPPLY} {supply_node(group)} 0" for group in groups]
+    for kind, instance, bound, group in instances:
         nodes = []
         for pin in kit[kind]:
             if pin in POWER_PINS:
-                nodes.append(POWER_PINS[pin])
+                nodes.append(power(group)[pin])
             elif pin in bound:
                 nodes.append(node_of[bound[pin]])
             else:
                 nodes.append(names.fresh(plain_name(f"open_{instance}_{pin}")))
         lines.append(instance_line(instance, nodes, kind))
     for node, output in buffers:
-        connections = {"A": node, "X": output, **POWER_PINS}
+        if joined == "wire":
+            lines.append(f"rjoin_{output} {node} {output} {JOIN_OHMS}")
+            continue
+        connections = {"A": node, "X": output, **power(added)}
         lines.append(instance_line(instance_names.fresh(f"Xbuffer_{output}"),
                                    [connections[pin] for pin in kit[BUFFER_CELL]], BUFFER_CELL))
+    unknown = [bit for bit in loads if bit not in node_of]
+    if unknown:
+        raise NetlistError(f"a wire load is given for {len(unknown)} nets that the module does not have")
+    for bit, farads in loads.items():
+        if farads < 0:
+            raise NetlistError(f"net {node_of[bit]} has a negative wire load")
+        if farads > 0:
+            lines.append(f"cwire_{node_of[bit]} {node_of[bit]} {GROUND} {farads * 1e15:.6g}f")
 
     header = wrap([".subckt", name] + [spice_name for _, spice_name, _ in ports] + [SUPPLY, GROUND])
     title = f"* {name}, kit cells from {source}" if source else f"* {name}, kit cells"
     return "\n".join([title] + header + lines + [".ends", ""])
+
+
+def supply_node(group):
+    return f"{SUPPLY.lower()}_{group}"
 
 
 def instance_line(instance, nodes, cell):
@@ -261,13 +299,15 @@ def wrap(words):
     return lines
 
 
-def convert(text, kit, top=None, source=""):
+def convert(text, kit, top=None, source="", group=None):
+    """The JSON netlist as SPICE; group puts every cell on one supply branch of that name."""
     try:
         design = json.loads(text)
     except json.JSONDecodeError as error:
         raise NetlistError(f"garbled JSON: {error}") from None
     name, module = top_module(design, top)
-    return write_subcircuit(name, module, kit, source)
+    supplies = {cell: group for cell in field(module, "cells", dict, "the module")} if group else None
+    return write_subcircuit(name, module, kit, source, supplies=supplies)
 
 
 def main(argv=None):
@@ -279,7 +319,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         kit = load_kit(arguments.kit_spice)
-        text = convert(arguments.netlist.read_text(), kit, arguments.top, arguments.netlist.as_posix())
+        text = convert(arguments.netlist.read_text(), kit, arguments.top, arguments.netlist.as_posix(), SYNTHESISED)
     except (NetlistError, OSError, UnicodeDecodeError) as error:
         print(f"dinqa.gates: {error}", file=sys.stderr)
         return 1

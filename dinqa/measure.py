@@ -140,7 +140,7 @@ def plate_names(vectors):
     return stimulus.PLATES
 
 
-SUPPLY_VECTORS = ["time", "v(clk)", "v(vdda)", "v(vdda_in)", "v(vddd_in)", "i(vvdda)", "i(vvddd)"]
+SUPPLY_VECTORS = ["time", "v(clk)", "v(vdda)", "v(vddd)", "v(vdda_in)", "v(vddd_in)", "i(vvdda)", "i(vvddd)"]
 
 
 def plan_edges(vectors, plan, need):
@@ -215,6 +215,10 @@ def sweep_figures(vectors, plan):
         "lowest_plate_v": lowest(edges[plan.evaluations[0].edge], time[-1]),
         "vdac_settling_ns": max(settling) * 1e9,
     }
+    windows = [(edges[evaluation.edge], edges[evaluation.edge + stimulus.CYCLES_PER_EVALUATION])
+               for evaluation in plan.evaluations if not evaluation.aborted]
+    groups = logic_energy(vectors, time, windows, figures["energy_vddd_pj"])
+    figures |= {f"energy_vddd_{group}_pj": value for group, value in groups.items()}
     resets = crossings(time, vectors["v(rst_n)"], vdd / 2, rising=False)
     aborted = [evaluation for evaluation in plan.evaluations if evaluation.aborted]
     if aborted:
@@ -223,6 +227,24 @@ def sweep_figures(vectors, plan):
             raise MeasurementError("RST_N never falls during the evaluation that it should cut")
         figures["lowest_plate_rst_n_v"] = lowest(after[0], after[0] + 2 * period)
     return figures, rows, trials
+
+
+# the logic's branches and VDDD differ by the decoupling and the supply resistor alone
+BRANCH_SUM_TOLERANCE = 0.02
+
+
+def logic_energy(vectors, time, windows, vddd_pj):
+    """{group: energy in pJ} of the logic's supply branches, averaged over the windows. Their sum
+    must be the energy drawn from VDDD, so a group that the netlist has and the run lacks fails."""
+    present = {group: name for group, name in zip(stimulus.LOGIC_GROUPS, stimulus.LOGIC_BRANCHES) if name in vectors}
+    if not present:
+        raise MeasurementError("the run has no supply branch of the logic")
+    power = {group: vectors["v(vddd)"] * vectors[name] for group, name in present.items()}
+    groups = {group: np.mean([energy(time, power[group], start, stop) for start, stop in windows]) * 1e12
+              for group in present}
+    if abs(sum(groups.values()) - vddd_pj) > BRANCH_SUM_TOLERANCE * abs(vddd_pj):
+        raise MeasurementError(f"the logic's branches draw {sum(groups.values()):.3f} pJ against {vddd_pj:.3f} pJ from VDDD")
+    return groups
 
 
 def breakdown_figures(vectors, plan):
@@ -241,6 +263,8 @@ def breakdown_figures(vectors, plan):
     figures = {f"{name}_pj": mean[name] for name in (*stimulus.BREAKDOWN_BRANCHES, "logic")}
     figures["rest_of_vdda_pj"] = mean["vdda"] - sum(mean[name] for name in stimulus.BREAKDOWN_BRANCHES)
     figures["total_pj"] = mean["vdda"] + mean["logic"]
+    groups = logic_energy(vectors, time, windows, mean["logic"])
+    figures |= {f"logic_{group}_pj": value for group, value in groups.items()}
     return figures
 
 

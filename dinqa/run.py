@@ -81,11 +81,12 @@ def model_lines(process, passives):
     return lines
 
 
-def build_files():
+def build_files(corner):
+    """The netlists of one corner: the logic as routed, with the wiring extracted at its RC setting."""
     cells = [ROOT / "build" / "xschem" / f"{leaf}.spice" for leaf in LEAVES]
     drawn = [ROOT / "build" / "extracted" / f"{block}.spice" for block in DRAWN]
     kit = [Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")]
-    files = kit + cells + drawn + [ROOT / "build" / "dinqa_ctrl.spice"]
+    files = kit + cells + drawn + [ROOT / "build" / "routed" / "extracted" / corner / "dinqa_ctrl.spice"]
     missing = [str(path) for path in files if not path.is_file()]
     if missing:
         raise UsageError(f"not built: {', '.join(missing)}; run make first")
@@ -105,7 +106,7 @@ def simulate(plan, name, corner, vdd, temp, passives, folder):
     body = stimulus.deck(plan, f"Dinqa {name} at {corner}, {vdd:g} V, {temp:g} C", f"{name}.raw", includes=levels)
     title, rest = body.split("\n", 1)
     header = [*model_lines(corner, passives), f".temp {temp:g}", f".param vdd={vdd:g}",
-              *(f".include {path}" for path in build_files())]
+              *(f".include {path}" for path in build_files(corner))]
     (folder / f"{name}.sp").write_text("\n".join([title, *header, rest]))
     (folder / f"{name}.raw").unlink(missing_ok=True)
     (folder / ".spiceinit").write_text("\n".join(STARTUP) + "\n")
@@ -136,7 +137,7 @@ def main(argv=None):
             plan = stimulus.mac_plan(weights, x)
         else:
             plan = stimulus.sweep_plan()
-        build_files()
+        build_files(corner)
     except UsageError as error:
         print(f"make {arguments.target}: {error}", file=sys.stderr)
         return 2

@@ -220,10 +220,16 @@ SCHEMATIC_PLATES = [f"v(xtop.xcolumn.xrow{row}.u)" for row in range(ROWS)]
 DAC_PLATES = [f"v(xtop.xcdac.p{half}{group})" for half in "sm" for group in ("3", "2", "1", "0", "x")]
 
 
+# The logic's cells sit on supply branches by what they are for, each a zero-volt source from VDDD.
+# A netlist that lacks a group has no such source, and ngspice drops its name.
+LOGIC_GROUPS = ("synthesised", "inputs", "outputs", "clock", "hold", "repair")
+LOGIC_BRANCHES = [f"i(v.xtop.xctrl.vsupply_{group})" for group in LOGIC_GROUPS]
+
+
 def probes():
     return ["v(clk)", "v(vdda)", "v(vddd)", "v(vdda_in)", "v(vddd_in)", "i(vvdda)", "i(vvddd)", "v(rst_n)",
             "v(xtop.cl)", "v(xtop.vdac)", *(f"v({pin})" for pin in OUTPUT_PINS), *PLATES, *SCHEMATIC_PLATES,
-            *DAC_PLATES]
+            *DAC_PLATES, *LOGIC_BRANCHES]
 
 
 LEVELS = ("../spice/dinqa_column.spice", "../spice/dinqa_cdac.spice", "../spice/dinqa_top.spice")

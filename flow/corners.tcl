@@ -1,6 +1,7 @@
-# slow with max RC, fast with min RC, from the kit's calibre rules
+# slow with max RC, fast with min RC, from the kit's calibre rules; the nominal set is for the
+# transistor benches alone
 set rules $::env(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A
-foreach {corner extreme} {slow max fast min} {
+foreach extreme {max min nom} {
   extract_parasitics -ext_model_file $rules.$extreme.calibre
   write_spef $::env(RESULTS_DIR)/6_final_$extreme.spef
 }

@@ -5,11 +5,12 @@ from pathlib import Path
 
 import pytest
 
-from dinqa import flow
+from dinqa import flow, gates, routed
 from dinqa.flow import ReportError
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
+LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / routed.LIBERTY
 
 
 def case(name):
@@ -41,11 +42,62 @@ def test_router_violations_and_antenna_nets_add_up(tmp_path):
     assert values["route_violations"] == 3
 
 
-def test_simulated_cells_are_counted_inside_dinqa_ctrl():
-    counts = flow.spice_cells(flow.spice_lines(CASES / "flow_cells.spice"), "dinqa_ctrl")
-    assert counts == {"sky130_fd_sc_hd__nand2_1": 1, "sky130_fd_sc_hd__inv_1": 1}
-    assert flow.verilog_cells(case("flow_cells.v")) == counts
-    flow.check_same_cells(CASES / "flow_cells.spice", CASES / "flow_cells.v")
+def routed_run(folder, monkeypatch):
+    """A flow folder whose final netlist and nominal extraction are the small cases."""
+    results = folder / "results" / flow.STAGES
+    results.mkdir(parents=True, exist_ok=True)
+    (results / "6_final.v").write_text(case("flow_final.v"))
+    (results / "6_final_nom.spef").write_text(case("flow_final.spef"))
+    monkeypatch.setattr(flow, "SYNTHESISED", CASES / "flow_synthesised.json")
+
+
+def simulated_view(folder):
+    design = routed.verilog_design(folder / "results" / flow.STAGES / "6_final.v", LIBERTY)
+    return routed.routed_spice(design, ["Y", "A"], gates.load_kit(), routed.read_spef(case("flow_final.spef")),
+                               "6_final.v with 6_final_nom.spef")
+
+
+def test_simulated_netlist_equal_to_the_routed_one_passes(tmp_path, monkeypatch):
+    routed_run(tmp_path, monkeypatch)
+    simulated = tmp_path / "cells.spice"
+    simulated.write_text("* the bench's cells\n" + simulated_view(tmp_path))
+    flow.check_simulated(simulated, tmp_path, "typ")
+    assert "cwire_net1 net1 VSS 2.5f" in simulated.read_text()
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("cwire_net1 net1 VSS 2.5f", "cwire_net1 net1 VSS 5f"), "line 7 is 'cwire_net1 net1 VSS 5f' against 'cwire_net1 net1 VSS 2.5f'"),
+    (lambda text: text.replace("cwire_Y Y VSS 4f\n", ""), "'.ends' against 'cwire_Y Y VSS 4f'"),
+    (lambda text: text.replace("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"), "inv_2"),
+    (lambda text: text.replace(".subckt dinqa_ctrl", ".subckt other"), "no .subckt dinqa_ctrl"),
+    (lambda text: text + text, "twice"),
+])
+def test_simulated_netlist_other_than_the_routed_one_fails(tmp_path, monkeypatch, edit, message):
+    routed_run(tmp_path, monkeypatch)
+    simulated = tmp_path / "cells.spice"
+    simulated.write_text(edit(simulated_view(tmp_path)))
+    with pytest.raises(ReportError, match=message):
+        flow.check_simulated(simulated, tmp_path, "typ")
+
+
+def test_simulated_wiring_follows_the_capacitor_setting(tmp_path, monkeypatch):
+    routed_run(tmp_path, monkeypatch)
+    simulated = tmp_path / "cells.spice"
+    simulated.write_text(simulated_view(tmp_path))
+    with pytest.raises(ReportError, match="6_final_max.spef"):
+        flow.check_simulated(simulated, tmp_path, "high")
+    spef = tmp_path / "results" / flow.STAGES / "6_final_max.spef"
+    spef.write_text(case("flow_final.spef").replace("*D_NET *1 0.001", "*D_NET *1 0.0012"))
+    with pytest.raises(ReportError, match="'cwire_A A VSS 1f' against 'cwire_A A VSS 1.2f'"):
+        flow.check_simulated(simulated, tmp_path, "high")
+
+
+def test_simulated_netlists_that_cannot_be_read_fail(tmp_path, monkeypatch):
+    routed_run(tmp_path, monkeypatch)
+    with pytest.raises(ReportError, match="includes itself"):
+        flow.check_simulated(CASES / "flow_cells_loop.spice", tmp_path, "typ")
+    with pytest.raises(ReportError, match="cannot read"):
+        flow.check_simulated(CASES / "absent.spice", tmp_path, "typ")
 
 
 def figures(folder, corners, log, drc):
@@ -83,28 +135,6 @@ def test_bad_corner_reports_fail(text, message):
 def test_bad_router_reports_fail(log, drc, message):
     with pytest.raises(ReportError, match=message):
         flow.route_violations(case(log), drc)
-
-
-def test_other_cells_in_the_flow_fail(tmp_path):
-    verilog = tmp_path / "more.v"
-    verilog.write_text(case("flow_cells.v").replace("endmodule", "  sky130_fd_sc_hd__inv_1 _3_ (.A(Y), .Y());\nendmodule"))
-    with pytest.raises(ReportError, match="sky130_fd_sc_hd__inv_1 1 against 2"):
-        flow.check_same_cells(CASES / "flow_cells.spice", verilog)
-
-
-@pytest.mark.parametrize("spice, message", [
-    ("flow_cells_loop.spice", "includes itself"),
-    ("flow_cells.v", "no .subckt dinqa_ctrl"),
-    ("absent.spice", "cannot read"),
-])
-def test_bad_simulated_netlists_fail(spice, message):
-    with pytest.raises(ReportError, match=message):
-        flow.check_same_cells(CASES / spice, CASES / "flow_cells.v")
-
-
-def test_verilog_without_kit_cells_fails():
-    with pytest.raises(ReportError, match="no kit cell"):
-        flow.verilog_cells("module dinqa_ctrl(A);\n  input A;\nendmodule\n")
 
 
 def test_router_log_without_antenna_check_fails():
@@ -146,6 +176,8 @@ def test_command_fails_without_the_flow(tmp_path):
     (["--cores", "two"], {}),
     ([], {"NUM_CORES": "many"}),
     (["--unknown"], {}),
+    (["--capacitors", "medium"], {}),
+    ([], {"SIGNOFF_CAP": "None"}),
 ])
 def test_bad_arguments_exit_with_status_2(tmp_path, arguments, environment):
     result = run_command("--out", tmp_path, "--reports-only", *arguments, **environment)
@@ -158,7 +190,6 @@ def test_the_flow_runs_without_a_parent_makes_job_server(tmp_path, monkeypatch):
     flow_home.mkdir()
     (flow_home / "Makefile").write_text("all:\n")
     monkeypatch.setattr(flow, "NETLIST", netlist)
-    monkeypatch.setattr(flow, "check_same_cells", lambda *paths: None)
     monkeypatch.setenv("FLOW_HOME", str(flow_home))
     monkeypatch.setenv("MAKEFLAGS", "-j4 --jobserver-auth=3,4")
     monkeypatch.setenv("MAKELEVEL", "2")

@@ -1,3 +1,4 @@
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -93,6 +94,47 @@ def test_ports_on_one_net_get_buffers(kit):
     assert "Xbuffer_PAIR0 A VSS VSS VDDD VDDD PAIR0 sky130_fd_sc_hd__buf_1" in lines
 
 
+def test_ports_on_one_routed_net_are_joined_by_a_wire(kit):
+    design = json.loads((CASES / "gates_assign.json").read_text())
+    name, module = gates.top_module(design, None)
+    text = gates.write_subcircuit(name, module, kit, joined="wire")
+    assert "rjoin_Z Y Z 1" in text.splitlines()
+    assert "rjoin_ECHO A ECHO 1" in text.splitlines()
+    assert "buf_1" not in text
+
+
+def test_supply_groups_get_branches_of_their_own(kit):
+    design = json.loads((CASES / "gates_assign.json").read_text())
+    name, module = gates.top_module(design, None)
+    text = gates.write_subcircuit(name, module, kit, supplies={"$abc$7$nand": "clock", "$abc$7$inv": "synthesised"})
+    lines = text.splitlines()
+    assert lines[2:4] == ["vsupply_clock VDDD vddd_clock 0", "vsupply_synthesised VDDD vddd_synthesised 0"]
+    assert "X0 A B VSS VSS vddd_clock vddd_clock PAIR1 sky130_fd_sc_hd__nand2_1" in lines
+    assert "X1 PAIR1 VSS VSS vddd_synthesised vddd_synthesised Y sky130_fd_sc_hd__inv_1" in lines
+    assert "Xbuffer_Z Y VSS VSS vddd_synthesised vddd_synthesised Z sky130_fd_sc_hd__buf_1" in lines
+    assert "Xtie VSS VSS vddd_synthesised vddd_synthesised tie_high tie_low sky130_fd_sc_hd__conb_1" in lines
+
+
+def test_wire_loads_are_written_in_femtofarads(kit):
+    design = json.loads((CASES / "gates_assign.json").read_text())
+    name, module = gates.top_module(design, None)
+    lines = gates.write_subcircuit(name, module, kit, loads={5: 2.5e-15, 3: 0.0}).splitlines()
+    assert [line for line in lines if line.startswith("c")] == ["cwire_PAIR1 PAIR1 VSS 2.5f"]
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"loads": {99: 1e-15}}, "1 nets that the module does not have"),
+    ({"loads": {5: -1e-15}}, "negative wire load"),
+    ({"supplies": {"$abc$7$inv": "Clock tree"}}, "not a lower-case word"),
+    ({"joined": "solder"}, "not 'solder'"),
+])
+def test_bad_options_fail(kit, options, message):
+    design = json.loads((CASES / "gates_assign.json").read_text())
+    name, module = gates.top_module(design, None)
+    with pytest.raises(NetlistError, match=message):
+        gates.write_subcircuit(name, module, kit, **options)
+
+
 def test_constant_output_comes_from_a_tie_cell(kit):
     lines = cell_lines(spice(kit, "gates_assign.json"))
     assert "Xtie VSS VSS VDDD VDDD tie_high tie_low sky130_fd_sc_hd__conb_1" in lines
@@ -170,7 +212,9 @@ def test_command_writes_the_subcircuit(tmp_path):
     output = tmp_path / "flop.spice"
     result = run_command(CASES / "gates_dfrtp.json", "-o", output)
     assert result.returncode == 0, result.stderr
-    assert "X0 CLK D RST_N VSS VSS VDDD VDDD Q sky130_fd_sc_hd__dfrtp_1" in output.read_text()
+    text = output.read_text()
+    assert "vsupply_synthesised VDDD vddd_synthesised 0" in text
+    assert "X0 CLK D RST_N VSS VSS vddd_synthesised vddd_synthesised Q sky130_fd_sc_hd__dfrtp_1" in text
 
 
 @pytest.mark.parametrize("case", ["gates_missing_cell.json", "gates_garbled.json", "gates_open_input.json"])

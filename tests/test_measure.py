@@ -393,13 +393,15 @@ def test_noise_margin_needs_a_rising_sweep():
 
 # sweep
 
-def sweep_vectors(plan, code_of, column_of, vdda_amps=1e-3, vddd_amps=0.5e-3):
-    """Waveforms of a well-behaved dinqa_top playing plan."""
+def sweep_vectors(plan, code_of, column_of, vdda_amps=1e-3, vddd_amps=0.5e-3, logic_amps=None):
+    """Waveforms of a well-behaved dinqa_top playing plan. logic_amps gives the current of each
+    supply branch of the logic; by default the synthesised cells draw all of VDDD."""
     period, step = 20e-9, 0.1e-9
     time = np.arange(0, plan.length * period + step / 2, step)
     phase = (time / period) % 1
     clk = np.where((phase >= 0.5), VDD, 0.0)
     vectors = {"time": time, "v(clk)": clk, "v(vdda)": np.full_like(time, VDD), "v(vdda_in)": np.full_like(time, VDD),
+               "v(vddd)": np.full_like(time, VDD),
                "v(vddd_in)": np.full_like(time, VDD), "i(vvdda)": np.full_like(time, -vdda_amps),
                "i(vvddd)": np.full_like(time, -vddd_amps), "v(rst_n)": np.full_like(time, VDD),
                "v(xtop.cl)": np.zeros_like(time), "v(done)": np.zeros_like(time), "v(busy)": np.zeros_like(time)}
@@ -410,6 +412,8 @@ def sweep_vectors(plan, code_of, column_of, vdda_amps=1e-3, vddd_amps=0.5e-3):
         vectors[f"v(xtop.xcolumn.xrow{row}_u)"] = np.zeros_like(time)
     for name in stimulus.DAC_PLATES:
         vectors[name] = np.zeros_like(time)
+    for group, amps in (logic_amps or {"synthesised": vddd_amps}).items():
+        vectors[f"i(v.xtop.xctrl.vsupply_{group})"] = np.full_like(time, amps)
     vectors["v(xtop.vdac)"] = np.zeros_like(time)
     for evaluation in plan.evaluations:
         start = (evaluation.edge + 0.5) * period
@@ -663,6 +667,31 @@ def test_sweep_finds_the_lowest_plate_and_the_reset_dip():
     assert figures["count_errors"] == 0
 
 
+# the logic's supply branches
+
+def test_logic_groups_share_out_vddd():
+    plan = stimulus.mac_plan(0xFFFF, 0x00FF)
+    amps = {"synthesised": 0.3e-3, "clock": 0.15e-3, "outputs": 0.05e-3}
+    figures, _, _ = measure.sweep_figures(sweep_vectors(plan, lambda n: 2 * n, lambda n: n * VDD / 16, logic_amps=amps), plan)
+    # eight cycles of 20 ns at 1.8 V
+    assert figures["energy_vddd_synthesised_pj"] == pytest.approx(86.4, rel=1e-3)
+    assert figures["energy_vddd_clock_pj"] == pytest.approx(43.2, rel=1e-3)
+    assert figures["energy_vddd_outputs_pj"] == pytest.approx(14.4, rel=1e-3)
+    assert "energy_vddd_hold_pj" not in figures
+
+
+@pytest.mark.parametrize("amps, message", [
+    ({"synthesised": 0.3e-3, "clock": 0.15e-3}, "branches draw 129.600 pJ against 144.000 pJ"),
+    ({"synthesised": 0.3e-3, "clock": 0.3e-3}, "branches draw 172.800 pJ against 144.000 pJ"),
+    ({}, "no supply branch of the logic"),
+])
+def test_logic_groups_that_miss_part_of_vddd_fail(amps, message):
+    plan = stimulus.mac_plan(0xFFFF, 0x00FF)
+    vectors = sweep_vectors(plan, lambda n: 2 * n, lambda n: n * VDD / 16, logic_amps=amps or {"none": 0})
+    with pytest.raises(MeasurementError, match=message):
+        measure.sweep_figures(vectors, plan)
+
+
 # energy breakdown
 
 def breakdown_vectors(plan):
@@ -681,6 +710,7 @@ def test_breakdown_of_known_branch_currents():
     assert figures["logic_pj"] == pytest.approx(144, rel=1e-3)
     assert figures["rest_of_vdda_pj"] == pytest.approx(288 - 129.6, rel=1e-3)
     assert figures["total_pj"] == pytest.approx(432, rel=1e-3)
+    assert figures["logic_synthesised_pj"] == pytest.approx(144, rel=1e-3)
 
 
 def test_breakdown_without_a_branch_fails():

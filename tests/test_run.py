@@ -17,7 +17,7 @@ from dinqa import run
     ["sweep", "--corner", "xx"],
 ])
 def test_bad_arguments_stop_before_simulation(arguments, monkeypatch, capsys):
-    monkeypatch.setattr(run, "build_files", lambda: [])
+    monkeypatch.setattr(run, "build_files", lambda corner: [])
     monkeypatch.setattr(run, "simulate", lambda *args: pytest.fail("simulated despite a bad argument"))
     assert run.main(arguments) == 2
     assert "make " in capsys.readouterr().err
@@ -30,7 +30,7 @@ def test_good_arguments_reach_the_simulator(monkeypatch, capsys):
         calls.append((name, corner, vdd, temp, passives))
         raise run.SimulationDataError("stand-in")
 
-    monkeypatch.setattr(run, "build_files", lambda: [])
+    monkeypatch.setattr(run, "build_files", lambda corner: [])
     monkeypatch.setattr(run, "simulate", simulate)
     assert run.main(["mac", "--weights", "0xa5c3", "--activations", "0x0FF0", "--corner", "ff", "--temp", "-40"]) == 1
     assert calls == [("mac", "ff", 1.98, -40.0, "low")]
@@ -70,6 +70,7 @@ def test_each_run_gets_a_folder_of_its_own(tmp_path, monkeypatch):
 def test_build_files_name_both_drawn_blocks(tmp_path, monkeypatch):
     monkeypatch.setattr(run, "ROOT", tmp_path)
     with pytest.raises(run.UsageError) as error:
-        run.build_files()
+        run.build_files("ss")
     assert "extracted/dinqa_column.spice" in str(error.value)
     assert "extracted/dinqa_cdac.spice" in str(error.value)
+    assert "routed/extracted/ss/dinqa_ctrl.spice" in str(error.value)

@@ -1,2 +1,0 @@
-* The cells of bench flow
-.include "flow_cells_ctrl.spice"
