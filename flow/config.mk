@@ -13,9 +13,8 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib
 
-# The port buffers double the cell area; at 40 % detailed placement failed in CTS.
-export CORE_UTILIZATION = 20
-export PLACE_DENSITY = 0.6
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY = 0.7
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
 
@@ -25,12 +24,15 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(DINQA_ROOT)/flow/post_cts.tcl
 export POST_FINAL_REPORT_TCL = $(DINQA_ROOT)/flow/corners.tcl
 
-# The resizer's own choice of port buffer here is the delay cell clkdlybuf4s15_1, which puts
-# about 0.5 ns at ss on CLKC, inside the comparator's half period.
+# Only the user's pins get port buffers; the resizer's own choice would be the delay cell
+# clkdlybuf4s15_1. Buffers on the 51 outputs that face the analog blocks drew 1.3 pJ an evaluation.
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+export PRE_GLOBAL_PLACE_TCL = $(DINQA_ROOT)/flow/ports.tcl
+export POST_GLOBAL_PLACE_TCL = $(DINQA_ROOT)/flow/ports_released.tcl
 
-# The stock tree balances the nets behind the clock gate and the latch NORs against the
-# registers with chains of clkbuf_16, which made CLKC late against the SAR latches that DEC
-# must meet. One tree without balancing or dummy loads, of clkbuf_4.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
-  -buf_list sky130_fd_sc_hd__clkbuf_4
+# CLK reaches its sinks through one clkbuf_2, which CTS finds in place and leaves. Three clkbuf_4
+# in an H-tree drew 1.64 pJ an evaluation against 0.85 pJ, and the stock flow also built a tree
+# behind every gate with CLK at an input.
+export DINQA_CLOCK_ROOT = sky130_fd_sc_hd__clkbuf_2
+export PRE_CTS_TCL = $(DINQA_ROOT)/flow/clock_root.tcl
+export CTS_ARGS = -clk_nets CLK -no_insertion_delay -dont_use_dummy_load -buf_list $(DINQA_CLOCK_ROOT)
