@@ -24,9 +24,10 @@ Synthesis glitched the DAC drivers
 ----------------------------------
 abc's cover of the flattened logic glitched D3 and D1 low when a kept bit met the next state.
 The DAC drivers, D = reached and (trial or sar), and the word-line decoder are each mapped in a
-module of their own and flattened afterwards. Every latch gate ends in a NOR with CLK as a
-direct input, so no latch opens while CLK is high. read_slang folded the latch resets into the
-enables, so the script reads the RTL with read_verilog.
+module of their own and flattened afterwards. Every latch gate ends in a gate with CLK as a
+direct input, or the gated clock for the two bit-line latches, so no latch opens while CLK is
+high. read_slang folded the latch resets into the enables, so the script reads the RTL with
+read_verilog.
 
 Gated long PMOS in the slow drivers
 -----------------------------------

@@ -227,7 +227,10 @@ module dinqa_ctrl (
     data_q    <= WD;
   end
 
-  assign word_enable = write_q && !CLK;
+  // The word line and the bit-line latches take the gated clock, which is
+  // open in the high half after every cycle with write_q high, so they act as
+  // on CLK while CLK itself drives one gate less in every cycle.
+  assign word_enable = write_q && !gated_clock;
 
   dinqa_ctrl_rows rows (
     .enable  (word_enable),
@@ -244,13 +247,13 @@ module dinqa_ctrl (
   always_latch
     if (!RST_N)
       bit_line = 1'b0;
-    else if (!CLK && write_q)
+    else if (!gated_clock && write_q)
       bit_line = data_q;
 
   always_latch
     if (!RST_N)
       bit_line_b = 1'b0;
-    else if (!CLK && write_q)
+    else if (!gated_clock && write_q)
       bit_line_b = !data_q;
 
   assign BL  = bit_line;
@@ -284,9 +287,9 @@ module dinqa_ctrl_dac (
 endmodule
 
 // word line decoder
-// Kept apart so that CLK reaches the decoder through the one gate of
+// Kept apart so that the clock reaches the decoder through the one gate of
 // word_enable. Folded into the predecoders, it would toggle four cells in
-// every cycle.
+// every cycle of a write.
 (* keep_hierarchy *)
 module dinqa_ctrl_rows (
   input  logic        enable,
