@@ -150,7 +150,7 @@ def main(argv=None):
         print(f"make {arguments.target}: {error}", file=sys.stderr)
         return 1
 
-    print(f"{arguments.target} at {corner}, {vdd:g} V, {temp:g} C (column and DAC extracted, {folder.relative_to(ROOT)})")
+    print(f"{arguments.target} at {corner}, {vdd:g} V, {temp:g} C (column and DAC extracted, logic as routed, {folder.relative_to(ROOT)})")
     if arguments.target == "mac":
         count, code, decoded, _, column, error, _, wrong = rows[0]
         print(f"weights {arguments.weights}, activations {arguments.activations}")

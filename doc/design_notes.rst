@@ -675,6 +675,103 @@ every count right, decode margin 0.926 LSB), the DAC's own row is unchanged (0.2
 0.283 LSB at ff), and the sweep at tt decodes every count with 0.924 LSB of margin. The stretch
 row at 100 MHz loses speed at ss, where VDAC now settles after more than a quarter cycle.
 
+Energy with the logic as routed
+-------------------------------
+The energy row read 9.81 pJ at tt while the sweep simulated the synthesised netlist of
+dinqa_ctrl with ideal wires, and no bench simulated the block that the flow builds. The flow
+added 147 cells to the 136 synthesised ones (88 port buffers, 33 clkbuf_4 in eleven clock
+trees, 23 hold buffers, 3 repair buffers, and resized cells) and 668 fF of wiring, all on
+VDDD. In the synthesised netlist CLK and every input also reached their sinks straight from the
+bench's sources, so those pins were charged from outside VDDD. With the routed view in every
+bench (``signoff sim signoff/dinqa.toml sweep --corner tt``, as every figure of this note) the
+row read 14.55 pJ.
+
+Each step below was simulated on the routed netlist with its extracted wiring. The first four
+rows lead to the first attempt, the flow's settings as now configured, and the second attempt
+moves the write port's clock-low gate onto the gated clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - dinqa_ctrl
+     - energy, pJ
+     - VDDA, pJ
+     - VDDD, pJ
+     - VDDD by group, pJ
+   * - synthesised netlist, ideal wires
+     - 9.81
+     - 6.75
+     - 3.06
+     -
+   * - routed by the stock settings (283 cells)
+     - 14.55
+     - 6.76
+     - 7.79
+     - synthesised 3.10, clock 2.66, output buffers 1.61, repair 0.26, input buffers 0.12,
+       hold buffers 0.03
+   * - port buffers on the user's pins alone, a CLK-only tree of three clkbuf_4
+     - 12.79
+     - 6.74
+     - 6.05
+     - synthesised 3.65, clock 1.75, output buffers 0.32, repair 0.24
+   * - the same at 50 % utilisation in place of 20 %
+     - 12.60
+     - 6.80
+     - 5.80
+     - synthesised 3.56, clock 1.64, output buffers 0.30, repair 0.22
+   * - the same with ideal wires
+     - 11.65
+     - 6.77
+     - 4.89
+     - synthesised 3.03, clock 1.31, output buffers 0.30, repair 0.18
+   * - the tree of clkbuf_2
+     - 12.33
+     - 6.80
+     - 5.53
+     - synthesised 3.59, clock 1.30
+   * - attempt 1: one clkbuf_2 on CLK and no tree (198 cells)
+     - 11.92
+     - 6.87
+     - 5.04
+     - synthesised 3.57, clock 0.85, output buffers 0.32, repair 0.23, input buffers 0.05,
+       hold buffers 0.03
+   * - attempt 2: word line and bit-line latches on the gated clock (203 cells)
+     - 11.84
+     - 6.90
+     - 4.94
+     - synthesised 3.49, clock 0.81, output buffers 0.30, repair 0.27, input buffers 0.05,
+       hold buffers 0.03
+
+The third attempt went after cell sizes and wiring through the flow's settings, and each
+candidate was judged by its slacks and its extracted wiring before any sweep. buf_1 port buffers
+with a clkbuf_1 on CLK at 60 % utilisation missed setup at slow by 0.78 ns, and by 0.33 ns
+with the clkbuf_2 back, because the RST_N input buffer was then too weak for the path from
+RST_N to FASTB. buf_1 on the outputs alone, placed by a hook before global placement, was
+undone by the flow's own remove_buffers. The pins placed by side, the analog blocks' pins on the
+top and right and the user's on the bottom and left, took the wiring from 464 fF to 651 fF and
+missed setup by 0.022 ns. 55 % utilisation at a placement density of 0.8 gave 617 fF and
+-0.117 ns, 35 % at 0.9 gave 441 fF and -0.004 ns, and placement without its timing and
+routability modes 530 fF and -0.224 ns. None met the slack rows, so none was simulated.
+
+A copy of the second attempt's sweep deck that saves every net of the logic (kept in no bench)
+shows where its 4.94 pJ of VDDD goes. CLK's one net carries 32.3 fF, 20.5 fF of pins on its ten
+sinks and 11.7 fF of wire, and takes 0.85 pJ in the eight cycles. The three state flops draw
+about 40 fJ each in a cycle with their data held (the kit's Liberty at tt), 0.96 pJ. Charging
+the other nets of the logic, pins and wires, takes 1.85 pJ, 0.63 pJ of it wire, and the cells'
+internal nodes and the analog blocks' inputs the remaining 1.28 pJ. With VDDA at 6.90 pJ the
+row allows 3.10 pJ of VDDD. The clock net and the state flops alone take 1.81 pJ, and the three
+registers that step in every cycle and the ten sinks of CLK are the structure that the
+architecture names. Meeting the row would take 1.84 pJ, 59 %, out of all the rest of the
+logic's switching, where the levers above reach a few tenths of a pJ. The row therefore stands
+unmet at 11.84 pJ, with its three attempts, in signoff/pending.
+
+The routed view also slows the sweep. With 283 cells it took 30 min of one core at tt against
+13 min for the synthesised netlist, on a machine shared by four or five runs, and 21 min with
+the 203 cells of the second attempt. The 198 cells of the first attempt took 46 min. A copy of
+its deck over the first 60 cycles needed 11.9 Newton iterations a time point against 4.2 for the
+second attempt's netlist, with 22 % more time points, so the time depends on the routed netlist
+and is measured again whenever the flow changes it.
+
 The flow raced under a parallel make
 -----------------------------------
 With the configurations side by side, make test runs signoff under make -j, and the ORFS flow
@@ -685,14 +782,23 @@ make's flags from the flow's environment, and make test starts signoff without t
 
 The logic in the OpenROAD flow
 ------------------------------
-``make flow``, and the sign-off's command bench flow, run ``python3 -m dinqa.flow``. It takes
-``build/dinqa_ctrl.v`` through the kit's stock ORFS flow on sky130hd with ``flow/config.mk``
-and ``flow/dinqa_ctrl.sdc``, and first checks that this netlist holds the same cells as the
-SPICE netlist that the transistor benches simulate. Yosys's own synthesis in the flow is
-skipped, so the DAC drivers and the word-line decoder keep the cover of the project's script.
-The flow times two Liberty corners, slow (ss, 1.60 V, -40 C) with the kit's max RC rules and
-fast (ff, 1.95 V, 100 C) with its min RC rules, with a 5 % derate early and late on cells and
-nets. Port budgets count from the mean clock arrival at the registers.
+The build runs ``python3 -m dinqa.flow``, which takes ``build/dinqa_ctrl.v`` through the kit's
+stock ORFS flow on sky130hd with ``flow/config.mk`` and ``flow/dinqa_ctrl.sdc``.
+``python3 -m dinqa.routed`` then writes the final netlist (``6_final.v``) on the kit cells'
+transistors for every corner of the configurations, each net's extracted capacitance lumped at
+the net to VSS. The SPEF follows the corner's capacitor setting: the kit's nominal calibre RC
+rules at tt, sf and fs, max where capacitors are high and min where they are low. Two output
+pins that the router joins (PRE and RSTD, PREB and RSTDB) are joined by a 1 ohm wire. Every
+whole-circuit bench simulates this view, and ``-D logic_wires=ideal`` gives the same cells
+without wires. The sign-off's command bench flow runs the flow again in its own folder and fails
+unless the dinqa_ctrl that it is handed is line for line the netlist and wiring of its own run.
+The flow gives the same netlist on one thread and on eight.
+
+Yosys's own synthesis in the flow is skipped, so the DAC drivers and the word-line decoder keep
+the cover of the project's script. The flow times two Liberty corners, slow (ss, 1.60 V, -40 C)
+with the kit's max RC rules and fast (ff, 1.95 V, 100 C) with its min RC rules, with a 5 %
+derate early and late on cells and nets. Port budgets count from the mean clock arrival at the
+registers.
 
 ============================================= ====================================
 ports                                         constraint
@@ -710,43 +816,36 @@ the other column controls                     settle within 5 ns of either edge,
 
 The latches are timed with borrowing. DEC arrives while its SAR latch is open, so each SAR latch
 borrows, and OpenSTA gives a latch that borrows within its limit zero slack. The setup figure
-therefore reads 0 while DEC meets the latches and turns negative when it does not. At slow a
-rising DEC borrows 8.78 ns of the 9.31 ns that the latch allows, so the SAR latch closes
-0.53 ns after the latest DEC that the resolution row permits, its 0.60 ns Liberty setup
-included. OpenSTA infers a clock-gating check at the and2 of the clock gate and at each NOR
-that opens a latch with CLK. The clock gate's own latch feeds its and2 with the smallest hold
-margin of the design, 0.11 ns at fast. The clock tree is built through the gate and the NORs,
-with a subtree behind the and2 for its seven registers and one behind the NOR that opens the
-sixteen X latches.
+therefore reads 0 while DEC meets the latches and turns negative when it does not. OpenSTA
+infers a clock-gating check at the and2 of the clock gate and at each gate that opens a latch
+with CLK.
 
-Two stock settings had to change. With the stock tree, the nets behind the gate and the NORs
-were balanced against the registers with chains of clkbuf_16 (107 clock buffers, 2135 um2,
-against 1130 um2 of logic). That made CLKC late against the SAR latches, and the DEC check
-failed by 0.91 ns at slow. The resizer also buffered every port with the delay cell
-clkdlybuf4s15_1, which put 0.57 ns at slow on CLKC. These figures come from a run of
-``python3 -m dinqa.flow`` with those stock settings, which the project does not keep. The tree is
-now one unbalanced tree of clkbuf_4 without dummy loads, and the ports are buffered with
-buf_2.
+Three settings differ from the stock flow, each for the energy of the routed block (the failure
+note below). Only the user's pins are buffered, with buf_2: a hook holds the other nets
+dont-touch while the flow buffers its ports, so the controls of the analog blocks are driven by
+their own gates. The resizer's own choice of port buffer would have been the delay cell
+clkdlybuf4s15_1. A second hook puts one clkbuf_2 on CLK at the middle of its ten sinks before
+clock tree synthesis, which CTS, given CLK alone, then leaves as it is; the stock flow builds a
+tree behind every gate with CLK at an input. The core is at 50 % utilisation.
 
 ====================================================== ============= ============= ==========
 figure                                                 slow          fast          limit
 ====================================================== ============= ============= ==========
 worst setup slack                                      0.000 ns      0.000 ns      0 ns
-worst hold slack                                       0.459 ns      0.112 ns      0 ns
+worst hold slack                                       0.336 ns      0.094 ns      0 ns
 violations left by the router (DRC and antenna nets)   0                           0
 ====================================================== ============= ============= ==========
 
-These come from the routed layout, extracted with OpenRCX, in ``signoff sim signoff/dinqa.toml
-flow --corner tt``. The block is 77.16 um square with 2117 um2 of cells after the flow's port
-buffers, clock tree and hold buffers. The flow took 2 min 56 s of one core on a quiet machine.
-The bench runs on NUM_CORES threads, or on one where that is unset, because in CI it shares
-the cores with the simulations and its budget is 10 min of one core.
+These come from the routed layout, extracted with OpenRCX, in the build's run of the flow on
+eight threads. The block is 49.8 um square with 1700 um2 of 203 cells: 24 input and 12 output
+buffers, one clock buffer, 22 hold buffers on the user's inputs and six repair buffers. Its
+wiring totals 464 fF at the nominal RC rules. The flow took 1 min 17 s of one core in the
+sign-off's bench (``signoff sim signoff/dinqa.toml flow``) with other runs sharing the machine.
 
 LVS of the routed logic is not run. The flow's own ``make lvs`` fails as installed on sky130hd,
-because its KLayout deck cannot read a resistor of the cells' CDL. The routed netlist
-(``6_final.v``) differs from the simulated one by the port buffers, the clock tree, hold buffers
-and resized cells, and no check proves the two equal yet.
-=======
+because its KLayout deck cannot read a resistor of the cells' CDL. The simulated view is written
+from the flow's own final netlist and extraction, not from the layout.
+
 Logic bench
 -----------
 The command bench logic (``python3 -m dinqa.logic``, or ``make logic``) runs the self-checking
@@ -809,7 +908,7 @@ CPU, nearly all of it Verilator's build on two jobs. The same command on a copy 
 fault ``tests/faults/logic_main_group_index.patch`` gave failures = 13655. The bench simulates
 the RTL only, so a hazard of the mapped gates, such as DS falling for an instant at the edge
 after a kept bit, is outside it.
-=======
+
 Error and noise model
 ---------------------
 The model (dinqa/model.py) follows one conversion on both lines as charge. Before CONN

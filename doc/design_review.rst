@@ -8,7 +8,8 @@ calculation (rows 11 to 20). The split DAC and its timing were reviewed by one m
 from its netlists and the sweeps' waveforms (rows 21 to 24), and the smaller MIM unit and the
 comparator's input pairs by another (rows 25 to 28). The plan for the drawn converter was read
 against the drawn column by one more reader, by hand calculation and the kit's Magic rules
-(rows 29 and 30), and row 31 records a fault found in the main job. Each row gives the failing case, its severity, the fix and the
+(rows 29 and 30), and rows 31 and 32 record faults found in the main job and in the view
+that the energy row simulated. Each row gives the failing case, its severity, the fix and the
 test or run that covers it. "make review" and "make crossings" run the review's block benches
 outside CI; their tables, with each run's command, are in the crossing runs document
 (doc/crossings.md). Unless a row says otherwise, the column in these runs is the extracted one.
@@ -320,3 +321,9 @@ outside CI; their tables, with each run's command, are in the crossing runs docu
        of its own.
      - make test runs make mac once with its defaults and checks its decoded count, and an
        unknown corner's exit status 2 (make main-job).
+   * - 32
+     - The energy row simulated the synthesised logic; routed and wired, it drew 14.55 pJ at tt.
+     - serious
+     - Benches simulate the routed logic; user pins alone buffered, one clock buffer: 11.84 pJ,
+       pending.
+     - Sweep at tt; flow bench checks the view.

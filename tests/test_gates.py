@@ -94,9 +94,12 @@ def test_ports_on_one_net_get_buffers(kit):
     assert "Xbuffer_PAIR0 A VSS VSS VDDD VDDD PAIR0 sky130_fd_sc_hd__buf_1" in lines
 
 
+def assign_module():
+    return gates.top_module(json.loads((CASES / "gates_assign.json").read_text()), None)
+
+
 def test_ports_on_one_routed_net_are_joined_by_a_wire(kit):
-    design = json.loads((CASES / "gates_assign.json").read_text())
-    name, module = gates.top_module(design, None)
+    name, module = assign_module()
     text = gates.write_subcircuit(name, module, kit, joined="wire")
     assert "rjoin_Z Y Z 1" in text.splitlines()
     assert "rjoin_ECHO A ECHO 1" in text.splitlines()
@@ -104,8 +107,7 @@ def test_ports_on_one_routed_net_are_joined_by_a_wire(kit):
 
 
 def test_supply_groups_get_branches_of_their_own(kit):
-    design = json.loads((CASES / "gates_assign.json").read_text())
-    name, module = gates.top_module(design, None)
+    name, module = assign_module()
     text = gates.write_subcircuit(name, module, kit, supplies={"$abc$7$nand": "clock", "$abc$7$inv": "synthesised"})
     lines = text.splitlines()
     assert lines[2:4] == ["vsupply_clock VDDD vddd_clock 0", "vsupply_synthesised VDDD vddd_synthesised 0"]
@@ -116,8 +118,7 @@ def test_supply_groups_get_branches_of_their_own(kit):
 
 
 def test_wire_loads_are_written_in_femtofarads(kit):
-    design = json.loads((CASES / "gates_assign.json").read_text())
-    name, module = gates.top_module(design, None)
+    name, module = assign_module()
     lines = gates.write_subcircuit(name, module, kit, loads={5: 2.5e-15, 3: 0.0}).splitlines()
     assert [line for line in lines if line.startswith("c")] == ["cwire_PAIR1 PAIR1 VSS 2.5f"]
 
@@ -129,8 +130,7 @@ def test_wire_loads_are_written_in_femtofarads(kit):
     ({"joined": "solder"}, "not 'solder'"),
 ])
 def test_bad_options_fail(kit, options, message):
-    design = json.loads((CASES / "gates_assign.json").read_text())
-    name, module = gates.top_module(design, None)
+    name, module = assign_module()
     with pytest.raises(NetlistError, match=message):
         gates.write_subcircuit(name, module, kit, **options)
 
