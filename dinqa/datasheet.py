@@ -58,7 +58,7 @@ ENERGY_BUDGET = [
     ("comparator, input switches and SR latch", "comparator", 1.0, "comparator_pj", "dinqa_comparator"),
     ("row, precharge and write drivers", "row drivers", 0.5, "drivers_pj",
      "the sixteen row drivers (dinqa_rowdriver); the precharge and bit-line drivers are standard cells on VDDD"),
-    ("logic and its clock on VDDD", "logic", 2.0, "logic_pj", "every standard cell of dinqa_ctrl, on VDDD"),
+    ("logic and its clock on VDDD", "logic", 2.0, "logic_pj", "every cell of dinqa_ctrl, on VDDD"),
     ("reserve", "reserve", 1.5, None, ""),
     ("rest of VDDA", "rest of VDDA", None, "rest_of_vdda_pj", "VDDA less the four branches above"),
 ]
@@ -346,6 +346,49 @@ def extracted_cells(cells_file):
     return sorted({match[1] for line in lines if (match := EXTRACTED.match(line))})
 
 
+LOGIC_VIEWS = [
+    (re.compile(r"(^|/)build/routed/extracted/[^/]+/dinqa_ctrl\.spice$"), "routed"),
+    (re.compile(r"(^|/)build/routed/ideal/[^/]+/dinqa_ctrl\.spice$"), "routed without wires"),
+    (re.compile(r"(^|/)build/dinqa_ctrl\.spice$"), "synthesised"),
+]
+LOGIC_WORDS = {
+    "routed": "the logic as the flow routes it, with its extracted wiring",
+    "routed without wires": "the logic as the flow routes it, without its wiring",
+    "synthesised": "the logic as synthesised, with ideal wires",
+}
+# the logic's supply branches, as the sweep and the breakdown bench name them
+LOGIC_GROUPS = [
+    ("synthesised", "cells placed by synthesis, some resized by the flow"),
+    ("inputs", "port buffers of the user's inputs"),
+    ("outputs", "port buffers of the user's outputs"),
+    ("clock", "the clock buffer"),
+    ("hold", "hold buffers"),
+    ("repair", "buffers of the flow's timing repair"),
+]
+
+
+def logic_view(cells_file):
+    """Which view of dinqa_ctrl a bench's cells file includes, or None for a bench without it."""
+    text = Path(cells_file).read_text(errors="replace")
+    included = [match[1] for match in re.finditer(r'(?m)^\.include\s+"?([^"\s]*dinqa_ctrl\.spice)"?\s*$', text)]
+    if not included:
+        return None
+    if len(included) > 1:
+        raise DatasheetError(f"{cells_file}: dinqa_ctrl is included {len(included)} times")
+    for pattern, view in LOGIC_VIEWS:
+        if pattern.search(included[0]):
+            return view
+    raise DatasheetError(f"{cells_file}: {included[0]} is no view of dinqa_ctrl known to the datasheet")
+
+
+def netlist_of(cells_file):
+    """What a bench's cells file simulates: its extracted cells, or schematic, and the logic's view."""
+    cells = extracted_cells(cells_file)
+    view = logic_view(cells_file)
+    netlist = f"{', '.join(cells)} extracted" if cells else "schematic"
+    return f"{netlist}, logic {view}" if view else netlist
+
+
 def simulated(value, row):
     """What a value was simulated on: schematic, extracted cells, RTL or routed logic."""
     if value.netlist == "layout":
@@ -357,11 +400,10 @@ def simulated(value, row):
     if value.netlist != "schematic":
         raise DatasheetError(f"row {row.name}: unknown netlist '{value.netlist}'")
     folders = run_folders(value.run.folder / "spec" / row.bench, value.where)
-    kinds = {tuple(extracted_cells(folder / "cells.spice")) for folder in folders}
+    kinds = {netlist_of(folder / "cells.spice") for folder in folders}
     if len(kinds) != 1:
         raise DatasheetError(f"row {row.name} at {value.where}: its samples simulated different netlists")
-    cells = kinds.pop()
-    return f"{', '.join(cells)} extracted" if cells else "schematic"
+    return kinds.pop()
 
 
 # rows
@@ -489,8 +531,20 @@ def read_breakdown(folder, corner="tt"):
     parts = sum(value for name, value in figures.items() if name != "total_pj")
     if abs(parts - figures["total_pj"]) > 1e-3 * max(1.0, abs(figures["total_pj"])):
         raise DatasheetError(f"{bench / 'post.log'}: the parts add up to {parts:.4f} pJ, the total is {figures['total_pj']:.4f} pJ")
-    cells = extracted_cells(bench / "cells.spice")
-    return Breakdown(figures, f"{', '.join(cells)} extracted" if cells else "schematic", run)
+    groups = logic_groups(bench / "post.log", "logic_{}_pj", figures["logic_pj"])
+    return Breakdown(figures | groups, netlist_of(bench / "cells.spice"), run)
+
+
+def logic_groups(log, name, vddd_pj):
+    """The logic's supply branches that a log prints, which must add up to the logic's VDDD."""
+    printed = Path(log).read_text(errors="replace")
+    present = [name.format(group) for group, _ in LOGIC_GROUPS if re.search(rf"(?m)^\s*{name.format(group)}\s*=", printed)]
+    if not present:
+        return {}
+    groups = figures_printed(log, present)
+    if abs(sum(groups.values()) - vddd_pj) > 0.02 * abs(vddd_pj):
+        raise DatasheetError(f"{log}: the logic's branches add up to {sum(groups.values()):.4f} pJ against {vddd_pj:.4f} pJ")
+    return groups
 
 
 # error and noise model, whose output is read here and nowhere else
@@ -774,10 +828,11 @@ def document(inputs, figures):
         "Each figure is the worst at its corner, over the parameters and samples that its row names, from the",
         "runs named at the top. The simulated column says what each row ran on. Where it names dinqa_column and",
         "dinqa_cdac as extracted, the whole circuit ran on transistors with the extractions of the drawn column",
-        "and DAC, and the comparator and the leaf cells as schematics.",
-        "In those benches the logic runs as the kit's standard cells on their transistors. The sign-off tool says",
-        "\"on the schematic\" wherever any block of a bench is a schematic. The logic rows come from one run with",
-        "no process corner and stand in the tt column.",
+        "and DAC, and the comparator and the leaf cells as schematics. Where it adds \"logic routed\", the logic",
+        "ran as the flow routes it, its final netlist on the kit cells' transistors with each net's extracted",
+        "capacitance at the corner's RC setting. The sign-off tool says \"on the schematic\" wherever any block",
+        "of a bench is a schematic. The logic rows come from one run with no process corner and stand in the tt",
+        "column.",
         "",
         *results_section(inputs, corners),
         "",
@@ -876,6 +931,9 @@ def energy_section(inputs):
         measured = figures[name] if name else None
         over = f"{measured - budget:+.2f}" if name and budget is not None else ""
         rows.append([text, "" if budget is None else f"{budget:.1f}", "" if measured is None else f"{measured:.2f}", over, holds])
+        if name == "logic_pj":
+            rows += [[f"of the logic: {words}", "", f"{figures[f'logic_{group}_pj']:.2f}", "", f"the branch vsupply_{group}"]
+                     for group, words in LOGIC_GROUPS if f"logic_{group}_pj" in figures]
     rows.append(["total", f"{ENERGY_LIMIT_PJ:.1f}", f"{figures['total_pj']:.2f}",
                  f"{figures['total_pj'] - ENERGY_LIMIT_PJ:+.2f}", "VDDA and VDDD"])
     lines = [
@@ -896,16 +954,25 @@ def energy_section(inputs):
         lines += [f"The energy row of the results, simulated on {netlist_words(simulated(value, inputs.configuration.rows['energy']))}, "
                   f"reads {value.value:.2f} pJ, {supplies['energy_vdda_pj']:.2f} pJ from VDDA and "
                   f"{supplies['energy_vddd_pj']:.2f} pJ from VDDD."]
+        groups = logic_groups(log, "energy_vddd_{}_pj", supplies["energy_vddd_pj"])
+        if groups:
+            shares = [f"{words} {groups[f'energy_vddd_{group}_pj']:.2f} pJ" for group, words in LOGIC_GROUPS
+                      if f"energy_vddd_{group}_pj" in groups]
+            lines += [f"Of its VDDD, {', '.join(shares[:-1])} and {shares[-1]}." if len(shares) > 1 else f"Of its VDDD, {shares[0]}."]
     return lines + ["", *table(["consumer", "budget pJ", "measured pJ", "over pJ", "branch"], rows), ""]
 
 
 def netlist_words(netlist):
     """What a run simulated, in words for a sentence that begins "simulated on"."""
+    netlist, _, view = netlist.partition(", logic ")
+    if view and view not in LOGIC_WORDS:
+        raise DatasheetError(f"no words for the logic's view {view!r}")
+    logic = f", and {LOGIC_WORDS[view]}" if view else ""
     if netlist == "schematic":
-        return "the schematics"
+        return "the schematics" + logic
     if netlist.endswith(" extracted"):
-        return f"the extracted layout of {netlist[:-len(' extracted')]} and the schematics of the other analog blocks"
-    return netlist
+        return f"the extracted layout of {netlist[:-len(' extracted')]} and the schematics of the other analog blocks" + logic
+    return netlist + logic
 
 
 def figures_section(inputs, figures):
@@ -927,8 +994,8 @@ def figures_section(inputs, figures):
         "",
         "The drawn column, dinqa_column, as layout/dinqa_column.tcl draws it in Magic, rendered from its GDS by",
         f"`klayout -zz -rd cell=dinqa_column -r doc/layout_png.py`; a layout, not a simulation. In the {inputs.column_run.describe()}",
-        f"its area is {area:.1f} um2, {' and '.join(verdicts)}. The DAC and the comparator are not drawn yet,",
-        "and the logic is laid out by the OpenROAD flow alone.",
+        f"its area is {area:.1f} um2, {' and '.join(verdicts)}. The DAC is drawn the same way by layout/dinqa_cdac.tcl,",
+        "the comparator is not drawn yet, and the logic is laid out by the OpenROAD flow alone.",
         "",
     ]
     return lines

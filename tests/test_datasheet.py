@@ -121,7 +121,7 @@ def test_rows_are_collected_with_their_netlists(tmp_path):
     run = datasheet.read_run(make_run(tmp_path / "run"), "signoff")
     pending = {"datasheet_config:spec:model_agreement": "the model is not built yet"}
     results = {result.row.name: result for result in datasheet.collect(configuration(), [run], pending)}
-    assert results["column_error"].netlists == ["dinqa_column extracted"]
+    assert results["column_error"].netlists == ["dinqa_column extracted, logic routed"]
     assert results["comparator_offset"].netlists == ["schematic"]
     assert results["count_mismatch"].status == "missed on the schematic"
     assert results["model_agreement"].status == "not measured"
@@ -184,6 +184,41 @@ def test_cells_files_say_what_was_extracted(tmp_path):
         datasheet.extracted_cells(tmp_path / "cells.spice")
 
 
+@pytest.mark.parametrize("include, view", [
+    ('.include "/home/ci/build/routed/extracted/ss/dinqa_ctrl.spice"', "routed"),
+    ('.include "build/routed/ideal/tt/dinqa_ctrl.spice"', "routed without wires"),
+    ('.include build/dinqa_ctrl.spice', "synthesised"),
+    ("* no logic here", None),
+])
+def test_cells_files_say_how_the_logic_ran(tmp_path, include, view):
+    path = tmp_path / "cells.spice"
+    path.write_text(f"* The cells of bench sweep\n{include}\n* dinqa_column, extracted by Magic\n")
+    assert datasheet.logic_view(path) == view
+    expected = "dinqa_column extracted" + (f", logic {view}" if view else "")
+    assert datasheet.netlist_of(path) == expected
+
+
+@pytest.mark.parametrize("text, message", [
+    ('.include "build/other/dinqa_ctrl.spice"\n', "no view of dinqa_ctrl"),
+    ('.include "build/dinqa_ctrl.spice"\n.include "build/routed/ideal/tt/dinqa_ctrl.spice"\n', "included 2 times"),
+])
+def test_unknown_logic_views_fail(tmp_path, text, message):
+    path = tmp_path / "cells.spice"
+    path.write_text("* The cells of bench sweep\n" + text)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.logic_view(path)
+
+
+def test_logic_views_in_words():
+    assert datasheet.netlist_words("dinqa_column, dinqa_cdac extracted, logic routed") == (
+        "the extracted layout of dinqa_column, dinqa_cdac and the schematics of the other analog blocks, "
+        "and the logic as the flow routes it, with its extracted wiring")
+    assert datasheet.netlist_words("schematic, logic synthesised") == "the schematics, and the logic as synthesised, with ideal wires"
+    assert datasheet.netlist_words("schematic") == "the schematics"
+    with pytest.raises(DatasheetError, match="no words"):
+        datasheet.netlist_words("schematic, logic drawn by hand")
+
+
 def test_inputs_changed_since_the_run_are_found(tmp_path):
     (tmp_path / "deck.sp").write_text("* deck\n")
     (tmp_path / "cell.spice").write_text("* cell\n")
@@ -210,6 +245,27 @@ def test_breakdown_figures_are_read(tmp_path):
     assert breakdown.figures["dac_pj"] == 3.25
     assert breakdown.figures["total_pj"] == 9.125
     assert breakdown.netlist == "schematic"
+
+
+def test_breakdown_gives_the_logic_by_group(tmp_path):
+    breakdown = datasheet.read_breakdown(breakdown_run(tmp_path / "run", "datasheet_breakdown_groups.log"))
+    assert breakdown.figures["logic_clock_pj"] == 0.75
+    assert breakdown.figures["logic_outputs_pj"] == 0.5
+    assert "logic_hold_pj" not in breakdown.figures
+
+
+def test_breakdown_whose_groups_miss_the_logic_fails(tmp_path):
+    folder = breakdown_run(tmp_path / "run", "datasheet_breakdown_groups.log")
+    log = folder / "spec" / "breakdown" / "tt" / "post.log"
+    log.write_text(log.read_text().replace("logic_clock_pj = 0.75", "logic_clock_pj = 0.25"))
+    with pytest.raises(DatasheetError, match="branches add up to 2.2500 pJ against 2.7500 pJ"):
+        datasheet.read_breakdown(folder)
+    log.write_text(log.read_text().replace("logic_clock_pj = 0.25", "logic_clock_pj = 1.25"))
+    with pytest.raises(DatasheetError, match="branches add up to 3.2500 pJ"):
+        datasheet.read_breakdown(folder)
+    log.write_text(log.read_text().replace("logic_clock_pj = 1.25", "logic_clock_pj = none"))
+    with pytest.raises(DatasheetError, match="not a number"):
+        datasheet.read_breakdown(folder)
 
 
 def test_breakdown_whose_parts_miss_the_total_fails(tmp_path):

@@ -1,5 +1,5 @@
 * The cells of bench sweep
-.include "build/dinqa_ctrl.spice"
+.include "build/routed/extracted/tt/dinqa_ctrl.spice"
 * dinqa_column, extracted by Magic
 .subckt dinqa_column CL VDDA VSS
 .ends
