@@ -42,15 +42,17 @@ with FASTB high. Every unit on both lines is a 5.0 um x 5.0 um cap_mim_m3_1.
 
 ## Results
 
-Every row of the specification and of the design review is met in the sign-off run of this
-version (`bash .ci/run` on a clean clone of 2204974 with an empty HOME: SIGNOFF PASS dac,
-SIGNOFF PASS column, SIGNOFF PASS dinqa). Its figures equal those of attempts 2 and 3 below. The compute column and the DAC are drawn,
-checked and extracted, and every sweep simulates both extractions inside dinqa_top. The
-comparator and the leaves of the converter are schematics netlisted from xschem, and the logic
-is simulated as the kit's standard cells on their transistors. signoff calls a row "met on the
-schematic" wherever any block of its bench is a schematic, here the comparator.
-`doc/datasheet.md` was written by `make datasheet` from the sign-off run of bbcaf49, before the
-DAC was drawn, and names that run; it has not been regenerated for the drawn DAC.
+The sign-off run of this version (`bash .ci/run` on a clean clone of 3131aa8 with an empty HOME)
+ends SIGNOFF PASS dac, SIGNOFF PASS column and SIGNOFF OPEN dinqa. Every row of the
+specification and of the design review is met but the energy row, which reads 11.84 pJ at tt
+against 10 pJ and stands in signoff/pending after three recorded attempts (design notes, energy
+with the logic as routed). The compute column and the DAC are drawn, checked and extracted, and
+every sweep simulates both extractions inside dinqa_top. The logic is simulated as the flow routes
+it: the final netlist of the kit's OpenROAD flow on the standard cells' transistors, with each
+net's extracted capacitance at the corner's RC setting. The comparator and the leaves of the
+converter are schematics netlisted from xschem. signoff calls a row "met on the schematic"
+wherever any block of its bench is a schematic, here the comparator. `doc/datasheet.md` is
+written by `make datasheet` from this sign-off run and names the runs that it reads.
 
 ![dinqa_column as drawn](doc/dinqa_column.png)
 ![dinqa_cdac as drawn](doc/dinqa_cdac.png)
@@ -84,33 +86,33 @@ their units carries 0.15 fF less; that moves a level by 0.0025 LSB at most. The 
 groups' plate buses add 0.002 to 0.004 fF a unit. VDAC's static nets include 0.14 fF of the
 drivers' gate nets, which the column has no counterpart for.
 
-The whole circuit with the column and the DAC extracted, from the sign-off run (tt 1.8 V 27 C,
-ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.62 V 125 C, fs 1.62 V -40 C):
+The whole circuit with the column and the DAC extracted and the logic as routed, from the
+sign-off run (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.62 V 125 C, fs 1.62 V -40 C):
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | count_typical, count_exact: counts decoded wrongly at 50 MHz | 0 | 0 | 0 | 0 | 0 | 0 |
 | count_mismatch: the same in each of 5 samples at tt | 0 | 0 | | | | |
-| column_error | 0.5 LSB | 0.248 | 0.221 | 0.288 | 0.243 | 0.255 |
-| decode_margin, DAC extracted | 0.375 LSB | 0.924 | 0.926 | 0.912 | 0.914 | 0.929 |
-| decode_margin before the DAC was drawn (sign-off run of bbcaf49) | | 0.942 | 0.946 | 0.935 | 0.945 | 0.939 |
-| decode_margin_mismatch, 5 samples at tt | 0.375 LSB | 0.909 to 0.925 | | | | |
-| energy per evaluation, pJ | 10 pJ at tt | 9.81 (VDDA 6.75, VDDD 3.06) | 7.93 | 15.12 | 8.16 | 7.63 |
-| plate_floor | -0.3 V | -0.162 | -0.128 | -0.199 | -0.131 | -0.128 |
-| plate_floor_rst_n | -0.3 V | -0.097 | -0.071 | -0.129 | -0.081 | -0.072 |
-| VDAC settling, printed | | 2.12 ns | 3.43 ns | 1.53 ns | 2.53 ns | 2.37 ns |
+| column_error | 0.5 LSB | 0.248 | 0.221 | 0.288 | 0.243 | 0.254 |
+| decode_margin | 0.375 LSB | 0.904 | 0.910 | 0.883 | 0.900 | 0.915 |
+| decode_margin_mismatch, 5 samples at tt | 0.375 LSB | 0.901 to 0.929 | | | | |
+| energy per evaluation, pJ | 10 pJ at tt | 11.84, not met (VDDA 6.90, VDDD 4.94) | 9.60 | 17.57 | 9.76 | 9.07 |
+| plate_floor | -0.3 V | -0.158 | -0.132 | -0.202 | -0.130 | -0.126 |
+| plate_floor_rst_n | -0.3 V | -0.098 | -0.071 | -0.128 | -0.081 | -0.073 |
+| VDAC settling, printed | | 2.39 ns | 4.01 ns | 1.82 ns | 2.97 ns | 2.84 ns |
 | count_100mhz (stretch) | 0 | 0 | 1 | 0 | 0 | 0 |
-| energy_5pj (stretch) | 5 pJ | 9.81 | | | | |
+| energy_5pj (stretch) | 5 pJ | 11.84 | | | | |
 
-The decode margin lost 0.02 to 0.03 LSB over the version before, almost all of it with the new
-mapping of the state flops (0.954 LSB at tt with the DAC drawn and the old logic, 0.924 LSB with
-the new, signoff sim sweep at tt); its cause within the logic's timing was not traced. Drawing the DAC took the energy at tt from 9.47 pJ to
-10.20 pJ. Its wiring added 0.47 pJ on the DAC's own branch, mostly the plates' coupling to the
-supplies below them and the plate drivers' gate lines. Two levers brought it back: the top state
-bit of the logic stored inverted (0.10 pJ) and the DAC's plate stage at 0.6 um of PMOS and
-0.51 um of NMOS a unit in place of 1.0 and 0.85 um (0.28 pJ). VDAC then settles in 3.43 ns at
-ss against the 10 ns before the comparator fires, and the stretch row at 100 MHz still fails
-one count at ss, as before. The design notes give each step with its run.
+The energy is the charge drawn from VDDA and VDDD over the eight cycles of each evaluation, times
+the supply, averaged over the seventeen counts, with the logic as routed and wired. The sweep
+puts each group of the logic's cells on a supply branch of its own. At tt the cells placed by
+synthesis draw 3.49 pJ of VDDD, the clock buffer 0.81 pJ, the port buffers of the user's outputs
+and inputs 0.30 pJ and 0.05 pJ, the buffers of the flow's timing repair 0.27 pJ and its hold
+buffers 0.03 pJ. Of the 4.94 pJ, 0.85 pJ charges the one net of CLK (32 fF, ten sinks) and about
+0.96 pJ is the three state flops' own clock energy by the kit's Liberty, so the row would need
+1.84 pJ out of the rest of the logic's switching (design notes, energy with the logic as routed). Only the user's pins have port buffers, and CLK reaches its sinks through
+one clkbuf_2 with no tree. The port buffers on every pin and the eleven clock trees that the stock
+flow builds took the row to 14.55 pJ.
 
 Block and logic rows:
 
@@ -124,20 +126,21 @@ Block and logic rows:
 | dac_linearity, every corner (DAC extracted) | 0.125 LSB | 0.009 LSB at worst (fs) |
 | model_agreement, tt and ss | 1 LSB | 0 and 0 |
 | logic_bench, logic_reset | 0 | 0, 0 |
-| logic_setup_slack, logic_hold_slack, logic_route_violations | 0 ns, 0 ns, 0 | 0.000 ns, 0.116 ns, 0 |
+| logic_setup_slack, logic_hold_slack, logic_route_violations | 0 ns, 0 ns, 0 | 0.000 ns, 0.094 ns, 0 |
 
 The setup slack of the routed logic reads 0 because the SAR latches borrow within their limit
-(design notes). LVS of the routed logic is not run, because the flow's own `make lvs` fails as
-installed. Five planted faults are caught: a bitcell wiring slip by hold_snm, a missing plate via
-by the column's LVS, a DAC group's plate bus run into the next group by the DAC's LVS, a DAC unit
-drawn and typed at half its size by dac_linearity (0.238 LSB at tt), and an index slip in the DAC
-drive by the logic bench.
+(design notes). The flow bench fails unless the dinqa_ctrl that the whole-circuit benches
+simulate is line for line the netlist and wiring of its own run. LVS of the routed logic is not
+run, because the flow's own `make lvs` fails as installed. Five planted faults are caught: a
+bitcell wiring slip by hold_snm, a missing plate via by the column's LVS, a DAC group's plate bus
+run into the next group by the DAC's LVS, a DAC unit drawn and typed at half its size by
+dac_linearity, and an index slip in the DAC drive by the logic bench.
 
-`signoff/pending` holds one row, ci_time: CI's wall time against the specification's 30 min aim
-(below). Every row of the specification is built and met. The design
-review's findings and the runs that cover them are in `doc/design_review.rst`; the runs at the
-crossings of process, supply, temperature and passives are in `doc/crossings.md`; failures met
-on the way are in `doc/design_notes.rst`.
+`signoff/pending` holds two rows: the energy row with its best figure, and ci_time, CI's wall
+time against the specification's 30 min aim (below). The design review's findings and the runs
+that cover them are in `doc/design_review.rst`; the runs at the crossings of process, supply,
+temperature and passives are in `doc/crossings.md`; failures met on the way are in
+`doc/design_notes.rst`.
 
 ## CI time
 
@@ -146,81 +149,80 @@ runs the three configurations and the main job side by side. Each figure below i
 clone with an empty HOME on this machine's eight cores, with nothing else running; CPU is the
 user and system time of all that `.ci/run` started, from the shell's `times`.
 
-| run | wall time | CPU | verdicts |
-|---|---|---|---|
-| the version before (62bf4ab), configurations one after another, DAC not drawn, as the architecture's CI time section records it | 33.5 min | 222 core-min | PASS column, PASS dinqa |
-| attempt 1 (abf330a) | 31 min 56 s | 223.6 core-min | PASS dac, PASS column, FAIL dinqa (flow) |
-| attempt 2 (aa4153f) | 32 min 9 s | 210.4 core-min | PASS dac, PASS column, PASS dinqa |
-| attempt 3 (8a2c6ab) | 32 min 40 s | 236.5 core-min | PASS dac, PASS column, PASS dinqa |
-| this version (2204974), run as attempt 2 | 34 min 24 s | 224.1 core-min | PASS dac, PASS column, PASS dinqa |
+| run | logic simulated | wall time | CPU | verdicts |
+|---|---|---|---|---|
+| 62bf4ab, configurations one after another, DAC not drawn | synthesised | 33.5 min | 222 core-min | PASS column, PASS dinqa |
+| attempt 1 (abf330a) | synthesised | 31 min 56 s | 223.6 core-min | PASS dac, PASS column, FAIL dinqa (flow) |
+| attempt 2 (aa4153f) | synthesised | 32 min 9 s | 210.4 core-min | PASS dac, PASS column, PASS dinqa |
+| attempt 3 (8a2c6ab) | synthesised | 32 min 40 s | 236.5 core-min | PASS dac, PASS column, PASS dinqa |
+| 2204974, as attempt 2 | synthesised | 34 min 24 s | 224.1 core-min | PASS dac, PASS column, PASS dinqa |
+| this version (3131aa8) | as routed | 63 min 31 s | 409.6 core-min | PASS dac, PASS column, OPEN dinqa (energy) |
 
-Attempt 1 brought the configurations side by side, the comparator's ramp to +-25 mV, the writes
-bench's read-back to two counts and the model bench's transistor sweep to one word of weights.
-Under the parallel make, the ORFS flow inherited make's job server and raced its own Makefile,
-so the logic rows had no value (design notes). Attempt 2 mended that, split the model's sweep into
-two short ones run side by side, put the comparator's ramp at 1 mV a decision and the column
-bench's step at 0.25 ns. Its whole-circuit runs queued one a core in the order of the rows, so
-the last 100 MHz sweep started 22.7 min into the run and ended the run. Attempt 3 gave that
-configuration half as many runs again as cores. Its runs then shared the cores from the start,
-the 100 MHz sweeps still started 20 min in, behind the model and the logic rows, and the
-contention cost 26 more core-min, so the configuration is back to one run a core as in attempt 2.
+The three attempts brought the configurations side by side, the comparator's ramp to +-25 mV at
+1 mV a decision, the writes bench's read-back to two counts, the model bench's transistor codes
+to two short sweeps run side by side and the column bench's step to 0.25 ns. Under the parallel
+make the ORFS flow had inherited make's job server and raced its own Makefile (attempt 1, design
+notes). Half as many runs again as cores (attempt 3) made the runs contend from the start and
+cost 26 more core-min, so the whole circuit runs one run a core.
 
-The specification aims CI at 30 min. Three attempts missed it, the best by 2 min 9 s, and the
-miss stands as a row of signoff/pending. The CPU total fell below the 222 core-min of the version
-before in attempt 2, with the DAC drawn and its configuration added, but the run of this version
-took 224.1 core-min for the same work, so the fall is within the spread between runs. The whole circuit's rows alone ask for
-about 200 core-min of simulation, 25 min on eight cores with perfect packing, and they queue in
-the order of the locked rows, so the 100 MHz sweeps start last.
+Every whole-circuit bench now simulates the logic as routed, 203 cells with 464 fF of wiring
+against the 136 synthesised cells on ideal wires, and each sweep takes about twice as long. The
+whole circuit's rows ask for about 435 run-min, and they queue in the order of the locked rows,
+so the last 100 MHz sweep starts 45 min into the run and ends it. The specification aims CI at 30 min,
+and the miss stands as a row of signoff/pending.
 
-Run time by bench in attempt 2:
+Run time by bench in the run of this version:
 
 | configuration | bench | runs | run-min | longest run, min |
 |---|---|---|---|---|
-| dinqa | sweep | 15 | 160.1 | 12.3 |
-| dinqa | model | 2 | 31.5 | 16.2 |
+| dinqa | sweep | 15 | 349.9 | 28.1 |
+| dinqa | model | 2 | 56.3 | 30.1 |
 | dinqa | comparator | 150 | 9.1 | 0.1 |
-| dinqa | tie | 25 | 7.5 | 0.4 |
-| dinqa | flow | 1 | 5.1 | 5.1 |
-| dinqa | writes | 1 | 4.5 | 4.5 |
-| column | column | 5 | 3.3 | 0.7 |
-| dac | dac | 5 | 2.5 | 0.5 |
-| dinqa | faults | 12 | 1.6 | 0.4 |
-| dinqa | resolution | 1 | 0.8 | 0.8 |
-| dinqa | logic | 1 | 0.6 | 0.6 |
-| dinqa | dac_linearity | 5 | 0.5 | 0.1 |
-| column | drc | 1 | 0.1 | 0.1 |
+| dinqa | writes | 1 | 8.9 | 8.9 |
+| dinqa | tie | 25 | 5.5 | 0.3 |
+| column | column | 5 | 5.0 | 1.4 |
+| dac | dac | 5 | 2.8 | 0.7 |
+| dinqa | flow | 1 | 2.5 | 2.5 |
+| dinqa | faults | 12 | 1.7 | 0.5 |
+| dinqa | resolution | 1 | 0.7 | 0.7 |
+| dinqa | logic | 1 | 0.7 | 0.7 |
+| dinqa | dac_linearity | 5 | 0.3 | 0.1 |
 | dac | drc | 1 | 0.1 | 0.1 |
+| column | drc | 1 | 0.1 | 0.1 |
+| dac | faults | 2 | 0.1 | 0.0 |
 | column | faults | 2 | 0.1 | 0.0 |
-| dac | faults | 2 | 0.0 | 0.0 |
 | dinqa | bitcell | 2 | 0.0 | 0.0 |
 | dinqa | cells | 2 | 0.0 | 0.0 |
 | column | cells | 1 | 0.0 | 0.0 |
 | dac | cells | 1 | 0.0 | 0.0 |
-| all | | 235 | 227.4 | |
+| all | | 235 | 443.8 | |
 
 Each run's time is read from its log, from its creation to its last change
 (`python3 -m dinqa.cputime`, printed by `make test`). Every run is one thread, but the runs share
 the cores, so a run's time is more than its CPU time and the sum exceeds the CPU above. The model
 bench prints its ngspice CPU time itself.
 
-The sweep's CPU time per simulated microsecond and per clock cycle, each a `signoff sim` run on
-one thread with two to six other runs sharing the machine, so the times compare only roughly:
+The sweep's time per simulated microsecond and per clock cycle. The first rows are `signoff sim`
+runs on one thread with two to six other runs sharing the machine, and the last rows come from
+the sign-off runs with every core busy, so the times compare only roughly:
 
 | sweep | simulated | time | s per us | s per cycle |
 |---|---|---|---|---|
-| before the DAC was drawn, tt, 50 MHz | 3.48 us, 174 cycles | 574 s | 165 | 3.30 |
-| before the DAC was drawn, tt, 100 MHz | 1.74 us, 174 cycles | 492 s | 283 | 2.83 |
-| DAC drawn, tt, 50 MHz | 3.48 us, 174 cycles | 576 s | 165 | 3.31 |
-| DAC drawn, new state flops and plate stage, tt, 50 MHz | 3.48 us, 174 cycles | 548 s | 157 | 3.15 |
+| synthesised logic, tt, 50 MHz | 3.48 us, 174 cycles | 548 s | 157 | 3.15 |
 | the same at ss | 3.48 us, 174 cycles | 621 s | 178 | 3.57 |
-| the model's sweep of one word, tt (ngspice CPU) | 3.14 us, 157 cycles | 531 s | 169 | 3.38 |
-| the model's two sweeps, tt (ngspice CPU) | 2 x 1.70 us, 2 x 85 cycles | 257 s, 253 s | 150 | 3.00 |
-| the writes bench, ff, 1.98 V, -40 C | 1.06 us, 53 cycles | 195 s | 184 | 3.69 |
+| the model's two sweeps, synthesised logic, tt (ngspice CPU) | 2 x 1.70 us, 2 x 85 cycles | 257 s, 253 s | 150 | 3.00 |
+| the writes bench, synthesised logic, ff, 1.98 V, -40 C | 1.06 us, 53 cycles | 195 s | 184 | 3.69 |
+| synthesised logic, tt, sign-off run of 2204974 | 3.48 us, 174 cycles | 661 s | 190 | 3.80 |
+| logic as routed, tt, sign-off run of this version | 3.48 us, 174 cycles | 1429 s | 411 | 8.21 |
+| logic as routed, ss, the same run | 3.48 us, 174 cycles | 1687 s | 485 | 9.70 |
+| the model's two sweeps, logic as routed, tt (ngspice CPU) | 2 x 1.70 us, 2 x 85 cycles | 625 s, 621 s | 366 | 7.33 |
+| the writes bench, logic as routed, ff, 1.98 V, -40 C | 1.06 us, 53 cycles | 535 s | 505 | 10.09 |
 
-In attempt 2 a sweep at tt took 661 s and one at ss 679 s with every core busy. The sweep's
-step of at most 0.25 ns stays: the closed-latch case (`make closed_latch`) shows that reltol=7e-4
-holds the latch for about 9 % more Newton iterations, and the 0.1 ns cap for 44 % more, while a
-flip of this kind can only turn a right count wrong.
+The time depends on the routed netlist itself: the flow's first attempt (198 cells) took 46 min
+at tt against 21 min for this version's, with about three times the Newton iterations a time
+point (design notes). The sweep's step of at most 0.25 ns stays: the closed-latch case
+(`make closed_latch`) shows that reltol=7e-4 holds the latch for about 9 % more Newton iterations,
+and the 0.1 ns cap for 44 % more, while a flip of this kind can only turn a right count wrong.
 
 ## Setting up and running
 
@@ -241,12 +243,12 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `sig
 
 | target | what it does |
 |---|---|
-| `make` | netlists the xschem leaves into `build/xschem/`, synthesises `dinqa_ctrl` with Yosys to sky130_fd_sc_hd and writes its SPICE netlist of kit cells to `build/dinqa_ctrl.spice`, and draws, netlists and extracts the column and the DAC into `build/layout/`, `build/lvs/` and `build/extracted/` |
+| `make` | netlists the xschem leaves into `build/xschem/`, synthesises `dinqa_ctrl` with Yosys to sky130_fd_sc_hd and writes its SPICE netlist of kit cells to `build/dinqa_ctrl.spice`, takes it through the kit's stock OpenROAD flow into `build/flow/` and writes the routed netlist with each net's extracted capacitance for every corner into `build/routed/`, and draws, netlists and extracts the column and the DAC into `build/layout/`, `build/lvs/` and `build/extracted/` |
 | `make mac W=0xA5C3 X=0x0FF0 CORNER=tt VDD=1.8 T=27` | writes the weights through the bit lines, runs one evaluation in ngspice on the extracted column and DAC, and prints the true count, the code, the decoded count and the column voltage; each run has a folder of its own under `build/mac/` |
 | `make sweep CORNER=ff` | runs counts 0 to 16 once each and prints a table with the column error and energy, in a folder of its own under `build/sweep/` |
 | `make logic` | runs the logic's self-checking testbench in Icarus and Verilator and its reset test in Icarus, with the run folders in `build/logic/`, and prints the failed checks and the unknown outputs |
 | `make test` | builds everything, runs the unit tests, then side by side `signoff run` on signoff/column.toml, signoff/dac.toml and signoff/dinqa.toml, each whole with its own verdict, and one `make mac` with its defaults whose count is checked, with a bad argument refused with exit status 2 (`make main-job`); then prints the run time of every bench and `signoff/pending` |
-| `make flow` | takes dinqa_ctrl through the kit's stock OpenROAD flow on sky130hd in `build/flow/` and prints the worst setup and hold slack over the slow and fast corners and the violations left by the router |
+| `make flow` | prints the worst setup and hold slack over the slow and fast corners and the violations left by the router, from the build's run of the kit's stock OpenROAD flow on sky130hd in `build/flow/` |
 | `make column` | draws dinqa_column with Magic into `build/layout/`, runs `signoff run signoff/column.toml` (KLayout and Magic DRC, netgen LVS, capacitance extraction, the column bench at every corner) and prints the column's area and CL's wiring capacitance |
 | `make dac` | draws dinqa_cdac the same way, runs `signoff run signoff/dac.toml` (DRC, LVS against `spice/dinqa_cdac.spice`, extraction, the DAC's own bench at every corner, the planted plate-bus fault) and prints VDAC beside CL from the two extractions |
 | `make -j 2 review`, `make -j 2 crossings` | the design review's runs at ss and ff and the crossing runs, outside CI, one log a run under `build/review/` and `build/crossings/` (or REVIEW_OUT, CROSSINGS_OUT), then their tables |
@@ -269,8 +271,8 @@ out-of-range VDD or T stops with exit status 2 before anything is simulated.
 | `layout/` | the Magic Tcl scripts that draw dinqa_column and dinqa_cdac, over the procs that both share (`dinqa_rows.tcl`) |
 | `rtl/` | dinqa_ctrl in SystemVerilog, its self-checking testbench and its reset test |
 | `synth/` | the Yosys script |
-| `flow/` | the ORFS configuration, the SDC and the two Tcl steps that the flow runs for dinqa_ctrl |
+| `flow/` | the ORFS configuration, the SDC and the Tcl steps that the flow runs for dinqa_ctrl: port buffers on the user's pins alone, the one clock buffer, timing repair after the clock, and the corners' extractions |
 | `benches/` | ngspice decks run by signoff: sweep, writes, model_low, model_high, closed_latch, breakdown, column, dac_levels, dac_linearity and dac (generated), comparator, resolution, tie, kickback, bitcell; `breakdown_top.spice`, dinqa_top with each block on a supply branch of its own; `crossings.toml`, the configuration of the review and crossing runs |
-| `dinqa/` | Python: stimulus plans and deck writers, measurements, the two lines side by side from their extractions, the comparator's offset shares, the review tables, the SPICE writer for the logic, the OpenROAD flow's runner, `make mac`, the run time of each bench of a sign-off run, the error and noise model, and the datasheet with its plots |
+| `dinqa/` | Python: stimulus plans and deck writers, measurements, the two lines side by side from their extractions, the comparator's offset shares, the review tables, the SPICE writer for the logic, the OpenROAD flow's runner and the routed views that it feeds, `make mac`, the run time of each bench of a sign-off run, the error and noise model, and the datasheet with its plots |
 | `signoff/` | the three sign-off configurations (the whole circuit, the drawn column and the drawn DAC), the locked limits, the drawn blocks' own limits and the pending list |
 | `doc/` | the datasheet and its plots, the design review table, the crossing runs, the design notes, and the layouts' pictures with the script that draws them |
