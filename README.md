@@ -212,7 +212,7 @@ the sign-off runs with every core busy, so the times compare only roughly:
 | the same at ss | 3.48 us, 174 cycles | 621 s | 178 | 3.57 |
 | the model's two sweeps, synthesised logic, tt (ngspice CPU) | 2 x 1.70 us, 2 x 85 cycles | 257 s, 253 s | 150 | 3.00 |
 | the writes bench, synthesised logic, ff, 1.98 V, -40 C | 1.06 us, 53 cycles | 195 s | 184 | 3.69 |
-| synthesised logic, tt, sign-off run of 2204974 | 3.48 us, 174 cycles | 661 s | 190 | 3.80 |
+| synthesised logic, tt, sign-off run of attempt 2 | 3.48 us, 174 cycles | 661 s | 190 | 3.80 |
 | logic as routed, tt, sign-off run of this version | 3.48 us, 174 cycles | 1429 s | 411 | 8.21 |
 | logic as routed, ss, the same run | 3.48 us, 174 cycles | 1687 s | 485 | 9.70 |
 | the model's two sweeps, logic as routed, tt (ngspice CPU) | 2 x 1.70 us, 2 x 85 cycles | 625 s, 621 s | 366 | 7.33 |
