@@ -20,7 +20,7 @@ BUFFER_CELL = "sky130_fd_sc_hd__buf_1"
 TIE_CELL = "sky130_fd_sc_hd__conb_1"
 # the supply branch of the cells that synthesis placed
 SYNTHESISED = "synthesised"
-# a pin of a routed net that reaches two ports
+# two output ports on one routed net are joined by a wire
 JOIN_OHMS = 1
 LINE_LENGTH = 100
 
@@ -243,13 +243,12 @@ def write_subcircuit(name, module, kit, source="", loads=None, supplies=None, jo
     def power(group):
         return {pin: supply_node(group) if group and net == SUPPLY else net for pin, net in POWER_PINS.items()}
 
-    lines = []
+    groups = sorted({group for *_, group in instances if group} | ({added} if added else set()))
+    lines = [f"vsupply_{group} {SUPPLY} {supply_node(group)} 0" for group in groups]
     if any(isinstance(bit, str) for bit in nets):
         nodes = {"HI": node_of.get("constant 1") or names.fresh("tie_high"),
                  "LO": node_of.get("constant 0") or names.fresh("tie_low"), **power(added)}
-        lines.insert(0, instance_line(instance_names.fresh("Xtie"), [nodes[pin] for pin in kit[TIE_CELL]], TIE_CELL))
-    groups = sorted({group for *_, group in instances if group} | ({added} if added and (buffers or lines) else set()))
-    lines[:0] = [f"vsupply_{group} {SUPPLY} {supply_node(group)} 0" for group in groups]
+        lines.append(instance_line(instance_names.fresh("Xtie"), [nodes[pin] for pin in kit[TIE_CELL]], TIE_CELL))
     for kind, instance, bound, group in instances:
         nodes = []
         for pin in kit[kind]:
