@@ -24,15 +24,15 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(DINQA_ROOT)/flow/post_cts.tcl
 export POST_FINAL_REPORT_TCL = $(DINQA_ROOT)/flow/corners.tcl
 
-# Only the user's pins get port buffers; the resizer's own choice would be the delay cell
-# clkdlybuf4s15_1. Buffers on the 51 outputs that face the analog blocks drew 1.3 pJ an evaluation.
+# port buffers on the user's pins alone; the resizer's own choice would be the delay cell
+# clkdlybuf4s15_1
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 export PRE_GLOBAL_PLACE_TCL = $(DINQA_ROOT)/flow/ports.tcl
 export POST_GLOBAL_PLACE_TCL = $(DINQA_ROOT)/flow/ports_released.tcl
 
-# CLK reaches its sinks through one clkbuf_2, which CTS finds in place and leaves. Three clkbuf_4
-# in an H-tree drew 1.64 pJ an evaluation against 0.85 pJ, and the stock flow also built a tree
-# behind every gate with CLK at an input.
+# CLK reaches its ten sinks through one clkbuf_2, which CTS finds in place and leaves. The stock
+# flow builds an H-tree of clkbuf_4 on CLK and a tree behind every gate with CLK at an input, all
+# of it drawing VDDD in every cycle.
 export DINQA_CLOCK_ROOT = sky130_fd_sc_hd__clkbuf_2
 export PRE_CTS_TCL = $(DINQA_ROOT)/flow/clock_root.tcl
 export CTS_ARGS = -clk_nets CLK -no_insertion_delay -dont_use_dummy_load -buf_list $(DINQA_CLOCK_ROOT)
