@@ -244,7 +244,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `sig
 | target | what it does |
 |---|---|
 | `make` | netlists the xschem leaves into `build/xschem/`, synthesises `dinqa_ctrl` with Yosys to sky130_fd_sc_hd and writes its SPICE netlist of kit cells to `build/dinqa_ctrl.spice`, takes it through the kit's stock OpenROAD flow into `build/flow/` and writes the routed netlist with each net's extracted capacitance for every corner into `build/routed/`, and draws, netlists and extracts the column and the DAC into `build/layout/`, `build/lvs/` and `build/extracted/` |
-| `make mac W=0xA5C3 X=0x0FF0 CORNER=tt VDD=1.8 T=27` | writes the weights through the bit lines, runs one evaluation in ngspice on the extracted column and DAC, and prints the true count, the code, the decoded count and the column voltage; each run has a folder of its own under `build/mac/` |
+| `make mac W=0xA5C3 X=0x0FF0 CORNER=tt VDD=1.8 T=27` | writes the weights through the bit lines, runs one evaluation in ngspice on the extracted column and DAC and the logic as routed, and prints the true count, the code, the decoded count and the column voltage; each run has a folder of its own under `build/mac/` |
 | `make sweep CORNER=ff` | runs counts 0 to 16 once each and prints a table with the column error and energy, in a folder of its own under `build/sweep/` |
 | `make logic` | runs the logic's self-checking testbench in Icarus and Verilator and its reset test in Icarus, with the run folders in `build/logic/`, and prints the failed checks and the unknown outputs |
 | `make test` | builds everything, runs the unit tests, then side by side `signoff run` on signoff/column.toml, signoff/dac.toml and signoff/dinqa.toml, each whole with its own verdict, and one `make mac` with its defaults whose count is checked, with a bad argument refused with exit status 2 (`make main-job`); then prints the run time of every bench and `signoff/pending` |
