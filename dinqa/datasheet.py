@@ -358,7 +358,7 @@ LOGIC_WORDS = {
 }
 # the logic's supply branches, as the sweep and the breakdown bench name them
 LOGIC_GROUPS = [
-    ("synthesised", "cells placed by synthesis, some resized by the flow"),
+    ("synthesised", "the cells placed by synthesis"),
     ("inputs", "port buffers of the user's inputs"),
     ("outputs", "port buffers of the user's outputs"),
     ("clock", "the clock buffer"),
@@ -393,11 +393,11 @@ def simulated(value, row):
     """What a value was simulated on: schematic, extracted cells, RTL or routed logic."""
     if value.netlist == "layout":
         return "extracted"
-    if value.netlist == "configured":
-        if row.bench not in COMMAND_NETLISTS:
-            raise DatasheetError(f"row {row.name}: the command bench {row.bench} has no netlist known to the datasheet")
+    if value.netlist == "configured" and row.bench in COMMAND_NETLISTS:
         return COMMAND_NETLISTS[row.bench]
-    if value.netlist != "schematic":
+    # a deck whose every block is extracted or configured runs on configured netlists, and its
+    # cells file says which
+    if value.netlist not in ("schematic", "configured"):
         raise DatasheetError(f"row {row.name}: unknown netlist '{value.netlist}'")
     folders = run_folders(value.run.folder / "spec" / row.bench, value.where)
     kinds = {netlist_of(folder / "cells.spice") for folder in folders}
@@ -942,7 +942,7 @@ def energy_section(inputs):
         "Energy per evaluation and conversion at tt, 1.8 V, 27 C, averaged over the seventeen counts, against the",
         "lines of the energy budget. The breakdown bench runs the sweep's counts with each analog block on a",
         "supply branch of its own, and draws the column out from its schematic so that the row drivers have a",
-        f"branch too. It simulated {netlist_words(inputs.breakdown.netlist)} in the {inputs.breakdown.run.describe()}.",
+        f"branch too. The {inputs.breakdown.run.describe()} simulated {netlist_words(inputs.breakdown.netlist)}.",
     ]
     for value in values_of(inputs.results, "energy"):
         if value.where != "tt":
@@ -956,9 +956,10 @@ def energy_section(inputs):
                   f"{supplies['energy_vddd_pj']:.2f} pJ from VDDD."]
         groups = logic_groups(log, "energy_vddd_{}_pj", supplies["energy_vddd_pj"])
         if groups:
-            shares = [f"{words} {groups[f'energy_vddd_{group}_pj']:.2f} pJ" for group, words in LOGIC_GROUPS
+            shares = [f"{groups[f'energy_vddd_{group}_pj']:.2f} pJ for {words}" for group, words in LOGIC_GROUPS
                       if f"energy_vddd_{group}_pj" in groups]
-            lines += [f"Of its VDDD, {', '.join(shares[:-1])} and {shares[-1]}." if len(shares) > 1 else f"Of its VDDD, {shares[0]}."]
+            listed = f"{', '.join(shares[:-1])} and {shares[-1]}" if len(shares) > 1 else shares[0]
+            lines += [f"The logic's supply branches share out its VDDD as {listed}."]
     return lines + ["", *table(["consumer", "budget pJ", "measured pJ", "over pJ", "branch"], rows), ""]
 
 

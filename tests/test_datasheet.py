@@ -219,6 +219,16 @@ def test_logic_views_in_words():
         datasheet.netlist_words("schematic, logic drawn by hand")
 
 
+def test_a_deck_on_configured_netlists_reads_its_cells_file(tmp_path):
+    run = datasheet.read_run(make_run(tmp_path / "run"), "signoff")
+    row = datasheet.Row("dac_linearity", "DAC levels", "sweep")
+    assert datasheet.simulated(Value("dac_linearity", "tt", 0.01, "LSB", "configured", run), row) == \
+        "dinqa_column extracted, logic routed"
+    assert datasheet.simulated(Value("logic_bench", "tt", 0, "", "configured", run), datasheet.Row("logic_bench", "", "logic")) == "RTL"
+    with pytest.raises(DatasheetError, match="unknown netlist 'drawn'"):
+        datasheet.simulated(Value("dac_linearity", "tt", 0.01, "LSB", "drawn", run), row)
+
+
 def test_inputs_changed_since_the_run_are_found(tmp_path):
     (tmp_path / "deck.sp").write_text("* deck\n")
     (tmp_path / "cell.spice").write_text("* cell\n")
