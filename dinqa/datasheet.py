@@ -848,13 +848,48 @@ def document(inputs, figures):
     lines += ["What each row measures, and whether its limit is the specification's (from the locked limits",
               "files) or the project's own, set by the design review:", ""]
     lines += table(["row", "limit from", "figure"], [[row_name(inputs, result), "specification" if result.row.locked else "design review",
-                                                     result.row.about] for result in ordered(inputs)])
+                                                     figure_words(result.row)] for result in ordered(inputs)])
     lines += [""]
 
     lines += error_budget_section(inputs, corners)
     lines += energy_section(inputs)
     lines += figures_section(inputs, figures)
     return "\n".join(lines).rstrip() + "\n"
+
+
+# rows whose figure depends on how the sweep drives and loads the circuit
+SWEEP_CONDITIONS = ("energy", "energy_5pj")
+
+
+def sweep_conditions(plan=None, load=None):
+    """The sweep's output load and patterns, in a sentence, from the plan that writes its deck."""
+    plan = plan or stimulus.sweep_plan()
+    load = load or stimulus.OUTPUT_LOAD
+    farads = re.fullmatch(r"(\d+(?:\.\d+)?)f", load)
+    if not farads:
+        raise DatasheetError(f"the sweep's output load {load!r} is not in femtofarads")
+    words = {}
+    for evaluation in plan.evaluations:
+        if evaluation.aborted:
+            continue
+        if evaluation.x != stimulus.activations(evaluation.weights, evaluation.count):
+            raise DatasheetError(f"the sweep's count {evaluation.count} has activations 0x{evaluation.x:04X}, "
+                                 "not its lowest rows of weight one and every row of weight zero")
+        words.setdefault(evaluation.weights, []).append(evaluation.count)
+    if not words:
+        raise DatasheetError("the sweep has no complete evaluation")
+    for word, counts in words.items():
+        if sorted(counts) != list(range(min(counts), max(counts) + 1)):
+            raise DatasheetError(f"the sweep's counts on 0x{word:04X} are not one run: {sorted(counts)}")
+    runs = [f"{min(counts)} to {max(counts)} on {'the weight word ' if not index else ''}0x{word:04X}"
+            for index, (word, counts) in enumerate(words.items())]
+    listed = f"{', '.join(runs[:-1])} and {runs[-1]}" if len(runs) > 1 else runs[0]
+    return (f"The sweep loads each of CODE, COUNT, DONE and BUSY with {farads[1]} fF, runs counts {listed}, and for "
+            "each count activates its lowest rows of weight one and every row of weight zero.")
+
+
+def figure_words(row):
+    return f"{row.about}. {sweep_conditions()}" if row.name in SWEEP_CONDITIONS else row.about
 
 
 def error_budget_section(inputs, corners):

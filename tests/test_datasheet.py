@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from dinqa import datasheet
+from dinqa import datasheet, stimulus
 from dinqa.datasheet import DatasheetError, Value
 
 CASES = Path(__file__).parent / "cases"
@@ -227,6 +227,47 @@ def test_a_deck_on_configured_netlists_reads_its_cells_file(tmp_path):
     assert datasheet.simulated(Value("logic_bench", "tt", 0, "", "configured", run), datasheet.Row("logic_bench", "", "logic")) == "RTL"
     with pytest.raises(DatasheetError, match="unknown netlist 'drawn'"):
         datasheet.simulated(Value("dac_linearity", "tt", 0.01, "LSB", "drawn", run), row)
+
+
+def test_the_energy_row_names_the_sweeps_load_and_patterns():
+    assert datasheet.sweep_conditions() == (
+        "The sweep loads each of CODE, COUNT, DONE and BUSY with 5 fF, runs counts 0 to 8 on the weight word "
+        "0xA5C3 and 9 to 16 on 0xFFFF, and for each count activates its lowest rows of weight one and every row "
+        "of weight zero.")
+    row = datasheet.Row("energy", "energy per evaluation", "sweep")
+    assert datasheet.figure_words(row).startswith("energy per evaluation. The sweep loads each of CODE")
+    assert datasheet.figure_words(datasheet.Row("decode_margin", "smallest gap", "sweep")) == "smallest gap"
+
+
+def plan_of(words_and_counts):
+    plan = stimulus.Plan()
+    for word, count in words_and_counts:
+        plan.weights = word
+        plan.evaluate(stimulus.activations(word, count))
+    return plan
+
+
+def test_the_sweeps_patterns_follow_its_plan():
+    plan = plan_of([(0x00FF, 0), (0x00FF, 1), (0x00FF, 2)])
+    assert "runs counts 0 to 2 on the weight word 0x00FF, and" in datasheet.sweep_conditions(plan, "2.5f")
+    assert "with 2.5 fF" in datasheet.sweep_conditions(plan, "2.5f")
+
+
+@pytest.mark.parametrize("plan, load, message", [
+    (plan_of([(0x00FF, 0), (0x00FF, 2)]), "5f", "not one run: \\[0, 2\\]"),
+    (plan_of([(0x00FF, 1)]), "5p", "not in femtofarads"),
+    (stimulus.Plan(), "5f", "no complete evaluation"),
+])
+def test_sweep_conditions_that_cannot_be_worded_fail(plan, load, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.sweep_conditions(plan, load)
+
+
+def test_activations_other_than_the_rule_fail():
+    plan = plan_of([(0x00FF, 1)])
+    plan.evaluations[0].x = 0x0001
+    with pytest.raises(DatasheetError, match="activations 0x0001"):
+        datasheet.sweep_conditions(plan, "5f")
 
 
 def test_inputs_changed_since_the_run_are_found(tmp_path):

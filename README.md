@@ -105,7 +105,10 @@ sign-off run (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.62 V 125 C, 
 
 The energy is the charge drawn from VDDA and VDDD over the eight cycles of each evaluation, times
 the supply, averaged over the seventeen counts, with the logic as routed and wired. The sweep
-puts each group of the logic's cells on a supply branch of its own. At tt the cells placed by
+loads each of CODE, COUNT, DONE and BUSY with 5 fF. It runs counts 0 to 8 on the weight word
+0xA5C3 and 9 to 16 on 0xFFFF, and each count activates its lowest rows of weight one and every
+row of weight zero, whose XB line switches although its plate does not. The sweep also puts each
+group of the logic's cells on a supply branch of its own. At tt the cells placed by
 synthesis draw 3.49 pJ of VDDD, the clock buffer 0.81 pJ, the port buffers of the user's outputs
 and inputs 0.30 pJ and 0.05 pJ, the buffers of the flow's timing repair 0.27 pJ and its hold
 buffers 0.03 pJ. Of the 4.94 pJ, 0.85 pJ charges the one net of CLK (32 fF, ten sinks) and about

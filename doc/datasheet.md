@@ -142,7 +142,7 @@ files) or the project's own, set by the design review:
 | column_error | specification | worst \|column voltage - count x VDD/16\| before conversion, LSB = VDD/32, so 0.5 LSB = VDD/64 |
 | comparator_offset | specification | input-referred offset sigma, untrimmed, schematic, at input levels VDD/32, VDD/2 and 31 VDD/32 |
 | hold_snm | specification | bitcell hold noise margin with compute active, schematic |
-| energy | specification | energy per evaluation and conversion from every supply, averaged over the seventeen counts |
+| energy | specification | energy per evaluation and conversion from every supply, averaged over the seventeen counts. The sweep loads each of CODE, COUNT, DONE and BUSY with 5 fF, runs counts 0 to 8 on the weight word 0xA5C3 and 9 to 16 on 0xFFFF, and for each count activates its lowest rows of weight one and every row of weight zero. |
 | model_agreement | specification | worst \|model code - transistor code\| over counts 0 to 16 |
 | logic_bench | specification | failed checks of the self-checking bench in Icarus and Verilator |
 | logic_reset | specification | outputs unknown after reset in Icarus |
@@ -160,7 +160,7 @@ files) or the project's own, set by the design review:
 | decode_margin_mismatch | design review | the decode margin in the fixed-seed mismatch run |
 | column_error, column alone | specification | worst \|column voltage - count x VDD/16\| for counts 0 to 16, the extracted column alone with its next stage as load, 50 MHz timing |
 | count_100mhz (stretch) | specification | counts decoded wrongly at 100 MHz |
-| energy_5pj (stretch) | specification | averaged energy at typical |
+| energy_5pj (stretch) | specification | averaged energy at typical. The sweep loads each of CODE, COUNT, DONE and BUSY with 5 fF, runs counts 0 to 8 on the weight word 0xA5C3 and 9 to 16 on 0xFFFF, and for each count activates its lowest rows of weight one and every row of weight zero. |
 
 ## Error budget
 
