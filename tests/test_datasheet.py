@@ -305,17 +305,16 @@ def test_breakdown_gives_the_logic_by_group(tmp_path):
     assert "logic_hold_pj" not in breakdown.figures
 
 
-def test_breakdown_whose_groups_miss_the_logic_fails(tmp_path):
+@pytest.mark.parametrize("clock, message", [
+    ("0.25", "branches add up to 2.2500 pJ against 2.7500 pJ"),
+    ("1.25", "branches add up to 3.2500 pJ"),
+    ("none", "not a number"),
+])
+def test_breakdown_whose_groups_miss_the_logic_fails(tmp_path, clock, message):
     folder = breakdown_run(tmp_path / "run", "datasheet_breakdown_groups.log")
     log = folder / "spec" / "breakdown" / "tt" / "post.log"
-    log.write_text(log.read_text().replace("logic_clock_pj = 0.75", "logic_clock_pj = 0.25"))
-    with pytest.raises(DatasheetError, match="branches add up to 2.2500 pJ against 2.7500 pJ"):
-        datasheet.read_breakdown(folder)
-    log.write_text(log.read_text().replace("logic_clock_pj = 0.25", "logic_clock_pj = 1.25"))
-    with pytest.raises(DatasheetError, match="branches add up to 3.2500 pJ"):
-        datasheet.read_breakdown(folder)
-    log.write_text(log.read_text().replace("logic_clock_pj = 1.25", "logic_clock_pj = none"))
-    with pytest.raises(DatasheetError, match="not a number"):
+    log.write_text(log.read_text().replace("logic_clock_pj = 0.75", f"logic_clock_pj = {clock}"))
+    with pytest.raises(DatasheetError, match=message):
         datasheet.read_breakdown(folder)
 
 

@@ -47,13 +47,13 @@ def routed_run(folder, monkeypatch):
     results = folder / "results" / flow.STAGES
     results.mkdir(parents=True, exist_ok=True)
     (results / "6_final.v").write_text(case("flow_final.v"))
-    (results / "6_final_nom.spef").write_text(case("flow_final.spef"))
+    (results / "6_final_nom.spef").write_text(case("flow_final.spef.txt"))
     monkeypatch.setattr(flow, "SYNTHESISED", CASES / "flow_synthesised.json")
 
 
 def simulated_view(folder):
     design = routed.verilog_design(folder / "results" / flow.STAGES / "6_final.v", LIBERTY)
-    return routed.routed_spice(design, ["Y", "A"], gates.load_kit(), routed.read_spef(case("flow_final.spef")),
+    return routed.routed_spice(design, ["Y", "A"], gates.load_kit(), routed.read_spef(case("flow_final.spef.txt")),
                                "6_final.v with 6_final_nom.spef")
 
 
@@ -87,7 +87,7 @@ def test_simulated_wiring_follows_the_capacitor_setting(tmp_path, monkeypatch):
     with pytest.raises(ReportError, match="6_final_max.spef"):
         flow.check_simulated(simulated, tmp_path, "high")
     spef = tmp_path / "results" / flow.STAGES / "6_final_max.spef"
-    spef.write_text(case("flow_final.spef").replace("*D_NET *1 0.001", "*D_NET *1 0.0012"))
+    spef.write_text(case("flow_final.spef.txt").replace("*D_NET *1 0.001", "*D_NET *1 0.0012"))
     with pytest.raises(ReportError, match="'cwire_A A VSS 1f' against 'cwire_A A VSS 1.2f'"):
         flow.check_simulated(simulated, tmp_path, "high")
 

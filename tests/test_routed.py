@@ -34,17 +34,17 @@ def lines(text, start):
 # known answers
 
 def test_spef_totals_are_read_in_farads():
-    loads = routed.read_spef(case("routed_small.spef"))
+    loads = routed.read_spef(case("routed_small.spef.txt"))
     assert loads == pytest.approx({"A": 2e-15, "net1": 0.5e-15, "Y[1]": 1.3e-15, "dac.sar[2]": 0.25e-15}, rel=1e-9)
 
 
 def test_spef_unit_is_applied():
-    loads = routed.read_spef(case("routed_small.spef").replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))
+    loads = routed.read_spef(case("routed_small.spef.txt").replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))
     assert loads["A"] == pytest.approx(2e-18)
 
 
 def test_wire_loads_sit_on_their_nets(kit):
-    text = small(kit, routed.read_spef(case("routed_small.spef")))
+    text = small(kit, routed.read_spef(case("routed_small.spef.txt")))
     assert sorted(lines(text, "cwire_")) == ["cwire_A A VSS 2f", "cwire_Y1 Y1 VSS 1.3f",
                                              "cwire_dac_sar_2 dac_sar_2 VSS 0.25f", "cwire_net1 net1 VSS 0.5f"]
 
@@ -97,11 +97,11 @@ def test_corners_take_the_capacitor_setting():
 ])
 def test_bad_spef_fails(edit, message):
     with pytest.raises(RoutedError, match=message):
-        routed.read_spef(edit(case("routed_small.spef")))
+        routed.read_spef(edit(case("routed_small.spef.txt")))
 
 
 def test_spef_net_missing_from_the_netlist_fails(kit):
-    loads = routed.read_spef(case("routed_small.spef")) | {"net7": 1e-15}
+    loads = routed.read_spef(case("routed_small.spef.txt")) | {"net7": 1e-15}
     with pytest.raises(RoutedError, match="net7"):
         small(kit, loads)
 
